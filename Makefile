@@ -1,0 +1,23 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bandgap startup vtoi trigen pwmcomp
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists symbols sim check test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem writes the top schematic with its .subckt lines commented out
+build/%.spice: circuit/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
+
+symbols:
+	@mkdir -p $(HOME)/.xschem
+	for cell in $(CELLS); do xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o /tmp --command 'xschem make_symbol' circuit/$$cell.sch; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+import sys
+
+from ricflat import measure, spice
+from ricflat.carrier import PERIODS, SETTLE_S
+
+SIMULATED = (0, 1, 15, 16, 31)
+CORE = """xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
+xstartup vdd 0 vg sense startup
+xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
+vitrim itrim itrimin 0
+xtrigen vdd 0 itrimin ibtri vh vl vtri clk trigen
+* pwmcomp's bias input
+xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+vsup nsup 0 {vdd}
+rsup nsup vdd 1
+vload vddload 0 {vdd}
+xloadclk clkb clk vddload 0 sg13g2_inv_1
+cwclk clk 0 20f
+"""
+
+
+def trim_sources(code, alter=False):
+    lines = []
+    for bit in range(5):
+        level = "vdd" if (code >> bit) & 1 else "0"
+        lines.append(f"alter vtrim{bit} dc = {spice.corner_value('VDD') if level == 'vdd' else 0}" if alter
+                     else f"vtrim{bit} ntrim{bit} 0 {{{level}}}\nrtrim{bit} ntrim{bit} trim{bit} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def currents():
+    """itrim at all 32 codes from operating points."""
+    control = "".join(trim_sources(code, alter=True) + f"op\necho itrim_code_{code} = $&i(vitrim)\n" for code in range(32))
+    text = spice.run("codes", CORE + trim_sources(16) + f".control\n{control}.endc\n")
+    found = spice.every_value(text, [f"itrim_code_{code}" for code in range(32)])
+    return [found[f"itrim_code_{code}"] for code in range(32)]
+
+
+def period(code):
+    stop = SETTLE_S + (PERIODS + 1) / 0.8e6
+    name = f"code{code}"
+    spice.run(name, CORE + trim_sources(code) + f".tran 2n {stop:.3e}\n.control\nrun\nwrdata {name}.txt v(clk)\n.endc\n")
+    wave = spice.waves(name, ["clk"])
+    vdd = spice.corner_value("VDD")
+    return 1 / measure.frequency(wave["time"], wave["clk"], vdd / 2, start=SETTLE_S, count=PERIODS)
+
+
+try:
+    itrim = currents()
+    simulated = {code: period(code) for code in SIMULATED}
+    scale, delay = measure.fit_period([itrim[code] for code in SIMULATED], [simulated[code] for code in SIMULATED])
+except (spice.SimulationError, measure.MeasurementError) as error:
+    sys.exit(f"steps: {error}")
+
+periods = [simulated.get(code, scale / itrim[code] + delay) for code in range(32)]
+steps = [100 * abs(periods[code] / periods[code + 1] - 1) for code in range(31)]
+worst = max(range(31), key=lambda code: steps[code])
+print(f"fit_scale = {scale:.6e}")
+print(f"fit_delay_ns = {1e9 * delay:.4f}")
+print(f"itrim_code16_ua = {1e6 * itrim[16]:.5f}")
+print(f"worst_step_code = {worst}")
+print(f"max_step_pct = {steps[worst]:.4f}")

@@ -1,0 +1,51 @@
+* ricflat whole circuit, code 16, control at 25, 50 and 75% of the span
+.include circuit/ricflat.spice
+
+xdut vdd 0 vctrl trim4 trim3 trim2 trim1 trim0 pwm clk ricflat
+
+* supply through pad and wire resistance
+vsup nsup 0 {vdd}
+rsup nsup vdd 1
+
+* code 16 from cmos drivers
+vtrim4 ntrim4 0 {vdd}
+rtrim4 ntrim4 trim4 1k
+vtrim3 ntrim3 0 0
+rtrim3 ntrim3 trim3 1k
+vtrim2 ntrim2 0 0
+rtrim2 ntrim2 trim2 1k
+vtrim1 ntrim1 0 0
+rtrim1 ntrim1 trim1 1k
+vtrim0 ntrim0 0 0
+rtrim0 ntrim0 trim0 1k
+
+* control steps from the error amplifier, 50 ns edges
+vctrl nctrl 0 pwl(0 0.45 7.5u 0.45 7.55u 0.55 13.5u 0.55 13.55u 0.65)
+rctrl nctrl vctrl 10k
+
+* output loads on their own supply
+vload vddload 0 {vdd}
+xloadpwm pwmb pwm vddload 0 sg13g2_inv_1
+cwpwm pwm 0 20f
+xloadclk clkb clk vddload 0 sg13g2_inv_1
+cwclk clk 0 20f
+
+.tran 2n 19.5u
+
+* four whole carrier periods at each control level
+.meas tran start1 when v(clk)={vdd/2} rise=1 td=2.5u
+.meas tran stop1 when v(clk)={vdd/2} rise=5 td=2.5u
+.meas tran start2 when v(clk)={vdd/2} rise=1 td=8.5u
+.meas tran stop2 when v(clk)={vdd/2} rise=5 td=8.5u
+.meas tran start3 when v(clk)={vdd/2} rise=1 td=14.5u
+.meas tran stop3 when v(clk)={vdd/2} rise=5 td=14.5u
+.meas tran level1 avg v(pwm) from=start1 to=stop1
+.meas tran level3 avg v(pwm) from=start3 to=stop3
+.meas tran level2 avg v(pwm) from=start2 to=stop2
+.meas tran supply avg i(vsup) from=start2 to=stop2
+.meas tran duty_quarter_pct param='100 * level1 / vdd'
+.meas tran duty_mid_pct param='100 * level2 / vdd'
+.meas tran duty_three_quarter_pct param='100 * level3 / vdd'
+.meas tran duty_span_pp param='100 * (level3 - level1) / vdd'
+.meas tran idd_ua param='-1e6 * supply'
+.meas tran carrier_mhz param='4e-6 / (stop2 - start2)'

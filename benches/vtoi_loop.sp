@@ -1,0 +1,50 @@
+* vtoi loop gain at the fb/vr pin pair by tian's method
+
+vsup nsup 0 {vdd}
+rsup nsup vdd 1
+
+* references and bias from the bandgap
+xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
+xstartup vdd 0 vg sense startup
+xdtri ibtri ibtri 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+
+xdut vdd 0 vslope fb vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
+
+* trigen input stand-in
+xload itrim itrim 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
+
+* code 16 from cmos drivers
+rtrim4 nsup trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+
+* loop break: series voltage probe from vr to fb, shunt current into fb
+vprobe fb vr dc 0 ac 0
+iprobe 0 fb dc 0 ac 0
+
+.nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75
+
+.control
+alter vprobe acmag = 1
+ac dec 40 10 1g
+let vload = v(fb)
+let vdrive = v(vr)
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 10 1g
+let idrive = i(vprobe)
+let tv = -ac1.vdrive / ac1.vload
+let ti = idrive / (1 - idrive)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = cph(loop) * 180 / pi
+meas ac unity_gain_hz when loop_db=0 fall=1
+meas ac loop_phase find loop_deg when loop_db=0 fall=1
+let phase_margin = 180 + loop_phase
+let dc_gain = loop_db[0]
+echo "dc_loop_gain_db = $&dc_gain"
+echo "phase_margin_deg = $&phase_margin"
+.endc

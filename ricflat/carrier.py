@@ -1,0 +1,21 @@
+"""Carrier frequency of one part: untrimmed at code 16, and after the production trim."""
+
+from ricflat import measure, spice, trim
+
+SETTLE_S = 2e-6
+PERIODS = 4
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
+
+
+def frequency(name, code, temp, vdd, vctrl=0.55):
+    """Carrier frequency in Hz at a code, from the whole circuit started at its operating point."""
+    stop = SETTLE_S + (PERIODS + 1) / 0.8e6
+    body = spice.stimulus(code, vctrl) + (
+        f".tran 2n {stop:.3e}\n"
+        ".control\nrun\n"
+        f"wrdata {name}.txt v(clk)\n"
+        ".endc\n")
+    spice.run(name, body, temp=temp, vdd=vdd)
+    wave = spice.waves(name, ["clk"])
+    return measure.frequency(wave["time"], wave["clk"], vdd / 2, start=SETTLE_S, count=PERIODS)

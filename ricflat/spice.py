@@ -1,0 +1,109 @@
+"""Runs the command benches' decks through ngspice with the sign-off header and netlist."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from ricflat.measure import MeasurementError, read_columns
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def header(temp=None, vdd=None):
+    """The sign-off header, with the temperature or supply replaced where given."""
+    text = Path(environment("SIGNOFF_HEADER")).read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
+        if count != 1:
+            raise SimulationError("the header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+        if count != 1:
+            raise SimulationError("the header has no single .param vdd line")
+    return text
+
+
+def corner_value(name):
+    """A number of the point being run (SIGNOFF_TEMP, SIGNOFF_VDD, ...)."""
+    text = environment(f"SIGNOFF_{name}")
+    try:
+        return float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_{name} = {text!r} is not a number") from None
+
+
+def run(name, body, temp=None, vdd=None, minutes=20):
+    """Run one deck in the bench's folder and return its log. Any ngspice error raises."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    netlist = environment("SIGNOFF_NETLIST")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n{header(temp, vdd)}.include \"{netlist}\"\n"
+                    f".include \"{ROOT / 'circuit' / 'ricflat.spice'}\"\n{body}\n.end\n")
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck.name} ran past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                        r"no such command|Unable to open|Too (few|many) parameters", line)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{deck.name} failed ({done.returncode}): {' | '.join(bad[:3])}; see {log}")
+    return text
+
+
+def waves(name, names):
+    """The vectors a deck wrote with 'wrdata NAME.txt' in the order given."""
+    try:
+        return read_columns(Path(environment("SIGNOFF_DIR")) / f"{name}.txt", names)
+    except (OSError, MeasurementError) as error:
+        raise SimulationError(f"waveform of {name}: {error}") from None
+
+
+def stimulus(code, vctrl, supply="{vdd}", ramp=None):
+    """Supply, trim code and control of the whole circuit, with real source impedance and kit loads."""
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    lines = ["xdut vdd 0 vctrl trim4 trim3 trim2 trim1 trim0 pwm clk ricflat"]
+    if ramp is None:
+        lines.append(f"vsup nsup 0 {supply}")
+    else:
+        lines.append(f"vsup nsup 0 dc {supply} pwl(0 0 {ramp} {supply})")
+    lines.append("rsup nsup vdd 1")
+    for bit, level in zip(range(4, -1, -1), bits):
+        lines.append(f"rtrim{bit} {'nsup' if level else 0} trim{bit} 1k")
+    lines += [f"vctrl nctrl 0 {vctrl}", "rctrl nctrl vctrl 10k",
+              "vload vddload 0 {vdd}" if ramp is None else f"vload vddload 0 dc {supply} pwl(0 0 {ramp} {supply})",
+              "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1", "cwpwm pwm 0 20f",
+              "xloadclk clkb clk vddload 0 sg13g2_inv_1", "cwclk clk 0 20f"]
+    return "\n".join(lines) + "\n"
+
+
+def every_value(text, names):
+    """{name: number} of 'name = number' lines in a log; a name missing or not a number raises."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match[1] in names:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise SimulationError(f"{match[1]} = {match[2]!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the log has no value for {', '.join(missing[:3])}")
+    return found
