@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bandgap startup vtoi trigen pwmcomp
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists symbols sim check test clean
+.PHONY: all netlists symbols schematics sim check test signoff steps-full clean
 
 all: netlists
 
@@ -15,9 +15,24 @@ build/%.spice: circuit/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 
+schematics:
+	cd circuit/generators && python3 vtoi.py ../vtoi.sch && python3 trigen.py ../trigen.sch
+
 symbols:
 	@mkdir -p $(HOME)/.xschem
 	for cell in $(CELLS); do xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o /tmp --command 'xschem make_symbol' circuit/$$cell.sch; done
 
 clean:
 	rm -rf build
+
+test:
+	python3 -m pytest -q
+
+sim: netlists
+	signoff sim signoff/ricflat.toml top --corner tt --at temp=27
+
+signoff: netlists
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "== signoff run $$config"; signoff run $$config; done
+
+check: test signoff

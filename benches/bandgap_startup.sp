@@ -52,6 +52,7 @@ if last_off >= stop * 0.999
   echo bandgap outputs never reached the operating point
   let settle = (stop - ramp_end) * 1e6
 end
-echo operating point vh $vh_op vslope $vslope_op
+echo "vh_op = $vh_op"
+echo "vslope_op = $vslope_op"
 echo "settle_us = $&settle"
 .endc

@@ -16,6 +16,7 @@ rsup nsup vdd 1
 vload vddload 0 {vdd}
 xloadclk clkb clk vddload 0 sg13g2_inv_1
 cwclk clk 0 20f
+.ic v(vtri)=0.5
 """
 
 

@@ -5,19 +5,20 @@ V {}
 S {}
 E {}
 T {current-mode core, npn ratio 1:8} 0 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+T {npn self-heating is off: 1 uW heats them by millikelvin, and the thermal node stalls the solver} 0 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=p1 lab=na}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=na}
 C {lab_pin.sym} 20 30 0 0 {name=p3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=p4 lab=vss}
 T {unit emitter, about 1 uA} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model="npn13G2 selft=0" spiceprefix=X Nx=8}
 C {lab_pin.sym} 220 -30 0 0 {name=p5 lab=nq2}
 C {lab_pin.sym} 180 0 0 0 {name=p6 lab=nq2}
 C {lab_pin.sym} 220 30 0 0 {name=p7 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=p8 lab=vss}
 T {8 emitters, dVBE = Vt ln 8} 160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 -30 0 0 {name=p9 lab=sense}
 C {lab_pin.sym} 380 0 0 0 {name=p10 lab=na}
 C {lab_pin.sym} 420 30 0 0 {name=p11 lab=vss}

@@ -8,8 +8,8 @@ T {bias} -40 -140 0 0 0.3 0.3 {}
 T {bias diode, 1 uA, long for matching} 60 -20 0 0 0.2 0.2 {}
 T {copy of diode, feeds pmos bias} 60 180 0 0 0.2 0.2 {}
 T {pmos bias diode} 60 380 0 0 0.2 0.2 {}
-T {tail 6 uA, wide for low vdsat} 60 580 0 0 0.2 0.2 {}
-T {tail 6 uA, wide for low vdsat} 60 780 0 0 0.2 0.2 {}
+T {tail 8 uA, wide for low vdsat} 60 580 0 0 0.2 0.2 {}
+T {tail 8 uA, wide for low vdsat} 60 780 0 0 0.2 0.2 {}
 T {input pairs} 460 -140 0 0 0.3 0.3 {}
 T {weak inversion, low vgs at vl} 560 -20 0 0 0.2 0.2 {}
 T {matched to M6} 560 180 0 0 0.2 0.2 {}
@@ -18,14 +18,14 @@ T {matched to M8} 560 580 0 0 0.2 0.2 {}
 T {diode loads} 960 -140 0 0 0.3 0.3 {}
 T {small for speed, keeps pair saturated} 1060 -20 0 0 0.2 0.2 {}
 T {matched to M10} 1060 180 0 0 0.2 0.2 {}
-T {small for speed, keeps pair saturated} 1060 380 0 0 0.2 0.2 {}
+T {area for matching, keeps pair saturated} 1060 380 0 0 0.2 0.2 {}
 T {matched to M12} 1060 580 0 0 0.2 0.2 {}
 T {summing} 1460 -140 0 0 0.3 0.3 {}
 T {1:1 with M10, l=1u for gain} 1560 -20 0 0 0.2 0.2 {}
 T {1:1 with M11} 1560 180 0 0 0.2 0.2 {}
 T {turns nminus current down} 1560 380 0 0 0.2 0.2 {}
-T {1:1 with M16, l=1u for gain} 1560 580 0 0 0.2 0.2 {}
-T {1:1 with M12, l=1u for gain} 1560 780 0 0 0.2 0.2 {}
+T {1:1 with M16} 1560 580 0 0 0.2 0.2 {}
+T {1:1 with M12} 1560 780 0 0 0.2 0.2 {}
 T {1:1 with M13} 1560 980 0 0 0.2 0.2 {}
 T {turns pplus current up} 1560 1180 0 0 0.2 0.2 {}
 T {1:1 with M20, l=1u for gain} 1560 1380 0 0 0.2 0.2 {}
@@ -49,12 +49,12 @@ C {lab_pin.sym} 20 370 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=bias_p}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=bias_p}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4 l=1u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M4 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=tail_n}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M5 l=1u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M5 l=1u w=26u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=bias_p}
 C {lab_pin.sym} 20 830 0 1 {name=l19 lab=tail_p}
@@ -89,12 +89,12 @@ C {lab_pin.sym} 1020 170 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 980 200 0 0 {name=l42 lab=nminus}
 C {lab_pin.sym} 1020 230 0 1 {name=l43 lab=nminus}
 C {lab_pin.sym} 1020 200 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M12 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M12 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l45 lab=pminus}
 C {lab_pin.sym} 980 400 0 0 {name=l46 lab=pminus}
 C {lab_pin.sym} 1020 430 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1020 400 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=M13 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=M13 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 1 {name=l49 lab=pplus}
 C {lab_pin.sym} 980 600 0 0 {name=l50 lab=pplus}
 C {lab_pin.sym} 1020 630 0 1 {name=l51 lab=vss}
@@ -109,22 +109,22 @@ C {lab_pin.sym} 1520 170 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1480 200 0 0 {name=l58 lab=nminus}
 C {lab_pin.sym} 1520 230 0 1 {name=l59 lab=nfold}
 C {lab_pin.sym} 1520 200 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M16 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M16 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l61 lab=nfold}
 C {lab_pin.sym} 1480 400 0 0 {name=l62 lab=nfold}
 C {lab_pin.sym} 1520 430 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1520 400 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M17 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M17 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l65 lab=sum}
 C {lab_pin.sym} 1480 600 0 0 {name=l66 lab=nfold}
 C {lab_pin.sym} 1520 630 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M18 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M18 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l69 lab=sum}
 C {lab_pin.sym} 1480 800 0 0 {name=l70 lab=pminus}
 C {lab_pin.sym} 1520 830 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1520 800 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=M19 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=M19 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 1 {name=l73 lab=pfold}
 C {lab_pin.sym} 1480 1000 0 0 {name=l74 lab=pplus}
 C {lab_pin.sym} 1520 1030 0 1 {name=l75 lab=vss}

@@ -147,3 +147,20 @@ def fit_period(currents, periods):
         raise MeasurementError("the fit needs two different currents")
     scale = sum((x - mean_x) * (y - mean_y) for x, y in zip(inverse, periods)) / spread
     return scale, mean_y - scale * mean_x
+
+
+def ringing(time, value, start):
+    """Ratio of the first opposite swing to the first excursion from the final value, after start.
+
+    The final value is the waveform's last point. A loop with 45 degrees of margin gives about 0.23."""
+    time, value = _checked(time, value)
+    after = [(moment, level - value[-1]) for moment, level in zip(time, value) if moment >= start]
+    if len(after) < 3:
+        raise MeasurementError(f"fewer than three points after {start} s")
+    peak_index = max(range(len(after)), key=lambda index: abs(after[index][1]))
+    peak = after[peak_index][1]
+    if peak == 0:
+        raise MeasurementError("the waveform does not move after the step")
+    sign = 1 if peak > 0 else -1
+    swing = max([0.0] + [-sign * deviation for _, deviation in after[peak_index:]])
+    return swing / abs(peak)

@@ -90,6 +90,9 @@ def stimulus(code, vctrl, supply="{vdd}", ramp=None):
               "vload vddload 0 {vdd}" if ramp is None else f"vload vddload 0 dc {supply} pwl(0 0 {ramp} {supply})",
               "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1", "cwpwm pwm 0 20f",
               "xloadclk clkb clk vddload 0 sg13g2_inv_1", "cwclk clk 0 20f"]
+    if ramp is None:
+        # start the ramp inside the window, away from the balanced operating point
+        lines.append(".ic v(xdut.vtri)=0.5")
     return "\n".join(lines) + "\n"
 
 

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from ricflat.measure import (MeasurementError, crossings, duty, fit_period, frequency, periods, read_columns,
-                             settling, worst)
+                             ringing, settling, worst)
 
 
 def pulse_train(frequency_hz, high_share, cycles, points=200, low=0.0, high=1.2):
@@ -129,3 +129,38 @@ def test_fit_period_known_answer():
 def test_fit_period_garbled(currents, periods):
     with pytest.raises(MeasurementError):
         fit_period(currents, periods)
+
+
+def damped(ratio_per_half_period, start=1e-6):
+    time = [index * 1e-8 for index in range(2000)]
+    value = []
+    for moment in time:
+        if moment < start:
+            value.append(1.0)
+        else:
+            cycles = (moment - start) / 2e-6
+            envelope = ratio_per_half_period ** (2 * cycles)
+            value.append(1.0 + 0.1 * envelope * math.sin(2 * math.pi * cycles + math.pi / 2))
+    return time, value
+
+
+def test_ringing_known_answer():
+    time, value = damped(0.3)
+    assert ringing(time, value, 1e-6) == pytest.approx(0.3, rel=0.1)
+
+
+def test_ringing_of_a_falling_step():
+    time, value = damped(0.3)
+    mirrored = [2.0 - point for point in value]
+    assert ringing(time, mirrored, 1e-6) == pytest.approx(0.3, rel=0.1)
+
+
+def test_ringing_without_overshoot_is_zero():
+    time = [index * 1e-8 for index in range(500)]
+    value = [1.0 + 0.1 * math.exp(-moment / 5e-7) for moment in time]
+    assert ringing(time, value, 0.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_ringing_of_a_flat_wave_fails():
+    with pytest.raises(MeasurementError):
+        ringing([0.0, 1.0, 2.0, 3.0], [1.0, 1.0, 1.0, 1.0], 0.0)

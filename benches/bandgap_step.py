@@ -1,0 +1,32 @@
+import sys
+
+from ricflat import measure, spice
+
+STEP_AT_S = 5e-6
+STEP_V = 0.1
+
+vdd = spice.corner_value("VDD")
+body = f"""xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
+xstartup vdd 0 vg sense startup
+xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xdtri ibtri ibtri 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+cvh vh 0 100f
+cvl vl 0 100f
+cvslope vslope 0 50f
+vsup nsup 0 pwl(0 {vdd - STEP_V} {STEP_AT_S} {vdd - STEP_V} {STEP_AT_S + 20e-9:.4e} {vdd})
+rsup nsup vdd 2
+.nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75
+.tran 1n 15u
+.control
+run
+wrdata step.txt v(vg) v(vh)
+.endc
+"""
+try:
+    spice.run("step", body)
+    wave = spice.waves("step", ["vg", "vh"])
+    ratio = measure.ringing(wave["time"], wave["vg"], STEP_AT_S)
+except (spice.SimulationError, measure.MeasurementError) as error:
+    sys.exit(f"bandgap_step: {error}")
+print(f"ringing_pct = {100 * ratio:.3f}")

@@ -1,0 +1,42 @@
+* trigen charge and discharge source sweep
+vsupply vdd 0 {vdd}
+vground vss 0 0
+itrim vdd itrim 5u
+ibias vdd ibias 1u
+vhigh vh 0 1.2
+vlow vl 0 1.2
+vramp vtri 0 0.55
+xdut vdd vss itrim ibias vh vl vtri clk trigen
+
+.control
+* thresholds above vtri hold the latch in charge, below it in discharge
+alter vhigh dc = 1.2
+alter vlow dc = 1.2
+dc vramp 0.35 0.75 0.01
+let charge = abs(i(vramp))
+let charge_span_pct = (vecmax(charge) - vecmin(charge)) / charge[20] * 100
+set charge_span_pct = "$&charge_span_pct"
+alter vramp dc = 0.55
+dc vsupply 1.08 1.32 0.01
+let charge_supply = abs(i(vramp))
+let charge_supply_pct = (vecmax(charge_supply) - vecmin(charge_supply)) / charge_supply[12] * 100
+set charge_supply_pct = "$&charge_supply_pct"
+
+alter vhigh dc = 0
+alter vlow dc = 0
+dc vramp 0.35 0.75 0.01
+let discharge = abs(i(vramp))
+let discharge_span_pct = (vecmax(discharge) - vecmin(discharge)) / discharge[20] * 100
+set discharge_span_pct = "$&discharge_span_pct"
+alter vramp dc = 0.55
+dc vsupply 1.08 1.32 0.01
+let discharge_supply = abs(i(vramp))
+let discharge_supply_pct = (vecmax(discharge_supply) - vecmin(discharge_supply)) / discharge_supply[12] * 100
+set discharge_supply_pct = "$&discharge_supply_pct"
+
+echo charge_span_pct = $charge_span_pct
+echo discharge_span_pct = $discharge_span_pct
+echo charge_supply_pct = $charge_supply_pct
+echo discharge_supply_pct = $discharge_supply_pct
+.endc
+.end
