@@ -16,7 +16,7 @@ build/%.spice: circuit/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 
 schematics:
-	cd circuit/generators && python3 vtoi.py ../vtoi.sch && python3 trigen.py ../trigen.sch
+	cd circuit/generators && python3 vtoi.py ../vtoi.sch && python3 trigen.py ../trigen.sch && python3 pwmcomp.py ../pwmcomp.sch
 
 symbols:
 	@mkdir -p $(HOME)/.xschem
@@ -36,3 +36,7 @@ signoff: netlists
 		echo "== signoff run $$config"; signoff run $$config; done
 
 check: test signoff
+
+# every code by transient at typical, outside ci; the result is kept in doc/trim_steps.md
+steps-full: netlists
+	RICFLAT_STEPS=full signoff sim signoff/ricflat.toml steps --corner tt --samples 0 --out build/signoff/steps-full

@@ -7,11 +7,12 @@ xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
 xstartup vdd 0 vg sense startup
 xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
 
-* trigen and pwmcomp inputs
+* next stages as the loads
 vitrim itrim itrimin 0
-xdtrim itrimin itrimin 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
-xdtri ibtri ibtri 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xtrigen vdd 0 itrimin ibtri vh vl vtri clk trigen
+xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
+vctrl nctrl 0 0.55
+rctrl nctrl vctrl 10k
 
 * trim code from cmos drivers
 vtrim4 ntrim4 0 0

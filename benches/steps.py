@@ -1,21 +1,37 @@
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from ricflat import measure, spice
 from ricflat.carrier import PERIODS, SETTLE_S
 
-SIMULATED = (0, 1, 15, 16, 31)
+# the sign-off fits five transients; 'make steps-full' sets RICFLAT_STEPS=full and simulates every code
+FULL = os.environ.get("RICFLAT_STEPS") == "full"
+SIMULATED = tuple(range(32)) if FULL else (0, 1, 15, 16, 31)
 CORE = """xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
 xstartup vdd 0 vg sense startup
 xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
 vitrim itrim itrimin 0
 xtrigen vdd 0 itrimin ibtri vh vl vtri clk trigen
-* pwmcomp's bias input
-xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
+vctrl nctrl 0 0.55
+rctrl nctrl vctrl 10k
+* estimated wire loads, as in the top level
+cwvslope vslope 0 30f
+cwvh vh 0 40f
+cwvl vl 0 40f
+cwitrim itrim 0 30f
+cwvtri vtri 0 30f
+cwibvtoi ibvtoi 0 20f
+cwibtri ibtri 0 30f
+cwibpwm ibpwm 0 40f
 vsup nsup 0 {vdd}
 rsup nsup vdd 1
 vload vddload 0 {vdd}
 xloadclk clkb clk vddload 0 sg13g2_inv_1
 cwclk clk 0 20f
+xloadpwm pwmb pwm vddload 0 sg13g2_inv_1
+cwpwm pwm 0 20f
 .ic v(vtri)=0.5
 """
 
@@ -48,7 +64,8 @@ def period(code):
 
 try:
     itrim = currents()
-    simulated = {code: period(code) for code in SIMULATED}
+    with ThreadPoolExecutor(max_workers=os.cpu_count() if FULL else 1) as pool:
+        simulated = dict(zip(SIMULATED, pool.map(period, SIMULATED)))
     scale, delay = measure.fit_period([itrim[code] for code in SIMULATED], [simulated[code] for code in SIMULATED])
 except (spice.SimulationError, measure.MeasurementError) as error:
     sys.exit(f"steps: {error}")
@@ -61,3 +78,8 @@ print(f"fit_delay_ns = {1e9 * delay:.4f}")
 print(f"itrim_code16_ua = {1e6 * itrim[16]:.5f}")
 print(f"worst_step_code = {worst}")
 print(f"max_step_pct = {steps[worst]:.4f}")
+if FULL:
+    for code in range(32):
+        fitted = scale / itrim[code] + delay
+        print(f"code {code:2d}: itrim {1e6 * itrim[code]:.5f} uA, period {1e9 * periods[code]:.3f} ns, "
+              f"fit {1e9 * fitted:.3f} ns")

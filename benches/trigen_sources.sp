@@ -1,5 +1,6 @@
 * trigen charge and discharge source sweep
-vsupply vdd 0 {vdd}
+vsupply nsupply 0 {vdd}
+rsupply nsupply vdd 1
 vground vss 0 0
 itrim vdd itrim 5u
 ibias vdd ibias 1u

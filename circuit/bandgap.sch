@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {current-mode core, npn ratio 1:8} 0 -160 0 0 0.3 0.3 {}
-T {npn self-heating is off: 1 uW heats them by millikelvin, and the thermal node stalls the solver} 0 -130 0 0 0.2 0.2 {}
+T {npn self-heating is off: about 1 uW heats them by a few millikelvin} 0 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model="npn13G2 selft=0" spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=p1 lab=na}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=na}
@@ -67,14 +67,14 @@ C {lab_pin.sym} 780 300 0 0 {name=p36 lab=vg}
 C {lab_pin.sym} 820 330 0 0 {name=p37 lab=vh}
 C {lab_pin.sym} 820 300 0 0 {name=p38 lab=vdd}
 T {flat output, same as M1} 760 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M14 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M14 l=2u w=4.08u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=p39 lab=vdd}
 C {lab_pin.sym} 980 300 0 0 {name=p40 lab=vg}
 C {lab_pin.sym} 1020 330 0 0 {name=p41 lab=vslope}
 C {lab_pin.sym} 1020 300 0 0 {name=p42 lab=vdd}
 T {sloped output, flat part} 960 350 0 0 0.2 0.2 {}
 T {slope and bias outputs} 0 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=2u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=2u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=p43 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=p44 lab=sense}
 C {lab_pin.sym} 20 630 0 0 {name=p45 lab=vslope}

@@ -67,7 +67,7 @@ C {lab_pin.sym} 780 -400 0 0 {name=p39 lab=gate}
 C {lab_pin.sym} 820 -400 0 1 {name=p40 lab=vdd}
 T {64 units
 same finger as dac} 740 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=R1 w=0.5u l=206u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=R1 w=0.5u l=207.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -230 0 1 {name=p41 lab=vr}
 C {lab_pin.sym} 800 -170 0 1 {name=p42 lab=vss}
 T {vslope / R

@@ -3,7 +3,7 @@ import sys
 P = dict(
     wf=0.3, lu=25.0,          # dac/output finger width and length (um)
     nout=256,                  # output pmos fingers (64 units)
-    rl=206.0, rw=0.5,           # rppd length, width (um)
+    rl=207.4, rw=0.5,           # rppd length, width (um)
     wsf=0.15, lsw=0.13,         # switch finger width, length
     wbias=4.0, lbias=2.0,      # bias diode
     wtail=2.6,                 # tail, 0.65 of the bias current
