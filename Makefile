@@ -18,9 +18,12 @@ build/%.spice: circuit/%.sch
 schematics:
 	cd circuit/generators && python3 vtoi.py ../vtoi.sch && python3 trigen.py ../trigen.sch && python3 pwmcomp.py ../pwmcomp.sch
 
+# make_symbol saves the schematic again in its own order, so it works on a copy
 symbols:
-	@mkdir -p $(HOME)/.xschem
-	for cell in $(CELLS); do xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o /tmp --command 'xschem make_symbol' circuit/$$cell.sch; done
+	@mkdir -p build/symbols $(HOME)/.xschem
+	for cell in $(CELLS); do cp circuit/$$cell.sch build/symbols/ && \
+		xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o /tmp --command 'xschem make_symbol' build/symbols/$$cell.sch && \
+		cp build/symbols/$$cell.sym circuit/; done
 
 clean:
 	rm -rf build

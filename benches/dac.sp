@@ -13,52 +13,37 @@ xtrigen vdd 0 itrimin ibtri vh vl vtri clk trigen
 xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
 vctrl nctrl 0 0.55
 rctrl nctrl vctrl 10k
+* the oscillator's balanced operating point shifts itrim by half a unit at some codes,
+* so vtri is held below vl, where the latch can only charge
+vhold nhold 0 0.3
+rhold nhold vtri 1k
 
-* trim code from cmos drivers
-vtrim4 ntrim4 0 0
+* trim code from cmos drivers: 16, 0, 15 and 31 for 3 us each
+* the operating point at some codes converges to a false state of the vtoi loop at slow and cold, so each code is
+* reached by a transient from the operating point at code 16, with slow edges because a 50 ns edge stalls the
+* solver in the bandgap npn at slow and cold
+vtrim4 ntrim4 0 pwl(0 {vdd} 3u {vdd} 3.5u 0 9u 0 9.5u {vdd})
 rtrim4 ntrim4 trim4 1k
-vtrim3 ntrim3 0 0
+vtrim3 ntrim3 0 pwl(0 0 6u 0 6.5u {vdd})
 rtrim3 ntrim3 trim3 1k
-vtrim2 ntrim2 0 0
+vtrim2 ntrim2 0 pwl(0 0 6u 0 6.5u {vdd})
 rtrim2 ntrim2 trim2 1k
-vtrim1 ntrim1 0 0
+vtrim1 ntrim1 0 pwl(0 0 6u 0 6.5u {vdd})
 rtrim1 ntrim1 trim1 1k
-vtrim0 ntrim0 0 0
+vtrim0 ntrim0 0 pwl(0 0 6u 0 6.5u {vdd})
 rtrim0 ntrim0 trim0 1k
 
 .nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75
 
 .control
-op
-let high = v(nsup)
-set high = $&high
-* code 0
-op
-let code0 = i(vitrim)
-set code0 = $&code0
-* code 15
-alter vtrim3 dc = $high
-alter vtrim2 dc = $high
-alter vtrim1 dc = $high
-alter vtrim0 dc = $high
-op
-let code15 = i(vitrim)
-set code15 = $&code15
-* code 31
-alter vtrim4 dc = $high
-op
-let code31 = i(vitrim)
-set code31 = $&code31
-* code 16
-alter vtrim3 dc = 0
-alter vtrim2 dc = 0
-alter vtrim1 dc = 0
-alter vtrim0 dc = 0
-op
-let code16 = i(vitrim)
-let down = 100 * (1 - $code0 / code16)
-let up = 100 * ($code31 / code16 - 1)
-let carry = 100 * (code16 / $code15 - 1)
+tran 10n 12u
+meas tran code16 avg i(vitrim) from=2.5u to=3u
+meas tran code0 avg i(vitrim) from=5.5u to=6u
+meas tran code15 avg i(vitrim) from=8.5u to=9u
+meas tran code31 avg i(vitrim) from=11.5u to=12u
+let down = 100 * (1 - code0 / code16)
+let up = 100 * (code31 / code16 - 1)
+let carry = 100 * (code16 / code15 - 1)
 let itrim_ua = 1e6 * code16
 echo "itrim_code16_ua = $&itrim_ua"
 echo "step_15_16_pct = $&carry"

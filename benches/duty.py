@@ -1,6 +1,6 @@
 import sys
 
-from ricflat import measure, spice
+from ricflat import carrier, measure, spice
 from ricflat.carrier import PERIODS, SETTLE_S
 from ricflat.trim import UNTRIMMED_CODE
 
@@ -9,7 +9,7 @@ REFERENCE_TEMP = 27
 
 def run(name, vctrl, temp):
     """Duty cycle and triangle peaks over whole periods, whole circuit at code 16."""
-    stop = SETTLE_S + (PERIODS + 1) / 0.8e6
+    stop = carrier.stop_time(UNTRIMMED_CODE)
     body = spice.stimulus(UNTRIMMED_CODE, vctrl) + (
         f".tran 2n {stop:.3e}\n.control\nrun\nwrdata {name}.txt v(pwm) v(xdut.vtri)\n.endc\n")
     spice.run(name, body, temp=temp)

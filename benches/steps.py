@@ -2,12 +2,14 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from ricflat import measure, spice
+from ricflat import carrier, measure, spice
 from ricflat.carrier import PERIODS, SETTLE_S
 
 # the sign-off fits five transients; 'make steps-full' sets RICFLAT_STEPS=full and simulates every code
 FULL = os.environ.get("RICFLAT_STEPS") == "full"
 SIMULATED = tuple(range(32)) if FULL else (0, 1, 15, 16, 31)
+CODE_S = 2e-6
+EDGE_S = 0.5e-6  # a 50 ns edge stalls the solver in the bandgap npn at slow and cold
 CORE = """xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
 xstartup vdd 0 vg sense startup
 xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
@@ -32,31 +34,43 @@ xloadclk clkb clk vddload 0 sg13g2_inv_1
 cwclk clk 0 20f
 xloadpwm pwmb pwm vddload 0 sg13g2_inv_1
 cwpwm pwm 0 20f
-.ic v(vtri)=0.5
 """
 
 
-def trim_sources(code, alter=False):
+def trim_sources(code):
+    """The code, stepped from code 16 after the operating point (see currents)."""
     lines = []
     for bit in range(5):
-        level = "vdd" if (code >> bit) & 1 else "0"
-        lines.append(f"alter vtrim{bit} dc = {spice.corner_value('VDD') if level == 'vdd' else 0}" if alter
-                     else f"vtrim{bit} ntrim{bit} 0 {{{level}}}\nrtrim{bit} ntrim{bit} trim{bit} 1k")
+        start, level = ("{vdd}" if (value >> bit) & 1 else "0" for value in (16, code))
+        lines.append(f"vtrim{bit} ntrim{bit} 0 pwl(0 {start} {EDGE_S:.3e} {level})\nrtrim{bit} ntrim{bit} trim{bit} 1k")
     return "\n".join(lines) + "\n"
 
 
 def currents():
-    """itrim at all 32 codes from operating points."""
-    control = "".join(trim_sources(code, alter=True) + f"op\necho itrim_code_{code} = $&i(vitrim)\n" for code in range(32))
-    text = spice.run("codes", CORE + trim_sources(16) + f".control\n{control}.endc\n")
+    """itrim at all 32 codes, CODE_S each, by one transient from the operating point at code 16."""
+    # the operating point at some codes converges to a false state of the vtoi loop at slow and cold, so the codes
+    # are stepped by a transient; the oscillator is stopped with vtri held below vl, where the latch can only charge
+    vdd = spice.corner_value("VDD")
+    lines = [CORE, "vhold nhold 0 0.3\nrhold nhold vtri 1k"]
+    for bit in range(5):
+        points = [f"0 {vdd if (16 >> bit) & 1 else 0}"]
+        for code in range(32):
+            level = vdd if (code >> bit) & 1 else 0
+            start = (code + 1) * CODE_S
+            points.append(f"{start:.4e} {points[-1].split()[-1]} {start + EDGE_S:.4e} {level}")
+        lines.append(f"vtrim{bit} ntrim{bit} 0 pwl({' '.join(points)})\nrtrim{bit} ntrim{bit} trim{bit} 1k")
+    stop = 33 * CODE_S
+    measures = "".join(f"meas tran itrim{code} avg i(vitrim) from={(code + 2) * CODE_S - 0.5e-6:.4e} "
+                       f"to={(code + 2) * CODE_S:.4e}\necho itrim_code_{code} = $&itrim{code}\n" for code in range(32))
+    text = spice.run("codes", "\n".join(lines) + f"\n.tran 10n {stop:.4e}\n.control\nrun\n{measures}.endc\n")
     found = spice.every_value(text, [f"itrim_code_{code}" for code in range(32)])
     return [found[f"itrim_code_{code}"] for code in range(32)]
 
 
 def period(code):
-    stop = SETTLE_S + (PERIODS + 1) / 0.8e6
+    stop = carrier.stop_time(code)
     name = f"code{code}"
-    spice.run(name, CORE + trim_sources(code) + f".tran 2n {stop:.3e}\n.control\nrun\nwrdata {name}.txt v(clk)\n.endc\n")
+    spice.run(name, CORE + ".ic v(vtri)=0.5\n" + trim_sources(code) + f".tran 2n {stop:.3e}\n.control\nrun\nwrdata {name}.txt v(clk)\n.endc\n")
     wave = spice.waves(name, ["clk"])
     vdd = spice.corner_value("VDD")
     return 1 / measure.frequency(wave["time"], wave["clk"], vdd / 2, start=SETTLE_S, count=PERIODS)

@@ -4,13 +4,20 @@ from ricflat import measure, spice, trim
 
 SETTLE_S = 2e-6
 PERIODS = 4
+LOWEST_HZ = 0.8e6  # below the untrimmed window, at code 16
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 
 
+def stop_time(code):
+    """Transient length that holds PERIODS whole periods after SETTLE_S at the slowest carrier for the code."""
+    lowest = LOWEST_HZ * (trim.FIXED_UNITS + code) / (trim.FIXED_UNITS + trim.UNTRIMMED_CODE)
+    return SETTLE_S + (PERIODS + 1) / lowest
+
+
 def frequency(name, code, temp, vdd, vctrl=0.55):
     """Carrier frequency in Hz at a code, from the whole circuit started at its operating point."""
-    stop = SETTLE_S + (PERIODS + 1) / 0.8e6
+    stop = stop_time(code)
     body = spice.stimulus(code, vctrl) + (
         f".tran 2n {stop:.3e}\n"
         ".control\nrun\n"

@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from ricflat.measure import MeasurementError, read_columns
+from ricflat.trim import UNTRIMMED_CODE
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -85,7 +86,14 @@ def stimulus(code, vctrl, supply="{vdd}", ramp=None):
         lines.append(f"vsup nsup 0 dc {supply} pwl(0 0 {ramp} {supply})")
     lines.append("rsup nsup vdd 1")
     for bit, level in zip(range(4, -1, -1), bits):
-        lines.append(f"rtrim{bit} {'nsup' if level else 0} trim{bit} 1k")
+        if ramp is not None or code == UNTRIMMED_CODE:
+            lines.append(f"rtrim{bit} {'nsup' if level else 0} trim{bit} 1k")
+        else:
+            # other codes are stepped from code 16 after the operating point, which at some codes converges to a
+            # false state of the vtoi loop at slow and cold; a 50 ns edge stalls the solver there
+            start = supply if (UNTRIMMED_CODE >> bit) & 1 else "0"
+            lines.append(f"vtrim{bit} ntrim{bit} 0 pwl(0 {start} 500n {supply if level else '0'})")
+            lines.append(f"rtrim{bit} ntrim{bit} trim{bit} 1k")
     lines += [f"vctrl nctrl 0 {vctrl}", "rctrl nctrl vctrl 10k",
               "vload vddload 0 {vdd}" if ramp is None else f"vload vddload 0 dc {supply} pwl(0 0 {ramp} {supply})",
               "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1", "cwpwm pwm 0 20f",

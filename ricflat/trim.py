@@ -10,8 +10,9 @@ TARGET_HZ = 1.0e6
 READING_MIN_HZ = 0.82e6
 READING_MAX_HZ = 1.30e6
 
-# 2 (td_h + td_l) of the window comparators, from the trigen simulation at typical
-DELAY_TERM_S = 8e-9
+# delay term b of T = a / I + b, from the steps bench's fit at typical; it holds the window comparators' delays and
+# the part of the period that does not scale with the trim current
+DELAY_TERM_S = 39e-9
 
 
 class TrimError(ValueError):

@@ -41,3 +41,11 @@ The first sizes of the PTAT leg of vslope (M15 0.62 um, M14 4 um) gave vslope ab
 ## Untrimmed window off centre
 
 With code 16 at 1.023 MHz at typical, the fast corner at 125 C reached 1.284 MHz, 1.3% below the 1.30 MHz limit, while the slow corner kept 3.2% above 0.82 MHz. The simulated corners spread by a ratio of 1.50, not the 1.54 of the budget, and unevenly about typical. The vtoi resistor was lengthened from 206 to 207.4 um, which puts code 16 near 1.016 MHz at typical, the geometric centre of the simulated slow and fast extremes.
+
+## Trim currents from operating points
+
+The first dac and steps benches took itrim from one operating point per code. Two faults showed up. At some codes the operating point of the whole circuit put the oscillator at its balanced state, and itrim came out half a unit high (code 4 at typical, 4.117 instead of 4.075 uA). At ss, 1.08 V and -40 C the operating point at code 31 did not converge, and ngspice's fallback gave a false state of the vtoi loop with vr at 0.30 V and span_up at -31%. A transient from the code-16 operating point reaches code 31 correctly (5.724 uA, +24.1%). Both benches now hold vtri below vl through 1 kohm, so the latch can only charge, and step the codes by one transient from the operating point at code 16. The command benches that run other codes than 16 also step them from code 16.
+
+## Trim edges stalled the solver
+
+A 50 ns edge on the trim inputs stopped the dac transient at ss, 1.08 V and -40 C with 'timestep too small' in the bandgap npn. The trim inputs are static, so the benches now step them with 0.5 us edges.

@@ -1,0 +1,42 @@
+# Temperature slope of vslope
+
+The carrier period is
+
+    T = 2 C (vh - vl) / I + b,    I = k vslope / R
+
+where R is the rppd resistor of vtoi, k the DAC ratio at the chosen code and b the delay term. The window vh - vl is a resistor ratio times the flat bandgap output, so it is flat to first order. The period is flat in temperature when
+
+    TC(vslope) = TC(R) + TC(C) + (b / (T - b)) TC(b)
+
+## How vslope is made
+
+vslope is the voltage across R4 (rppd) carried by two PMOS copies in the bandgap:
+
+| Device | Current | Share of vslope at 27 C |
+|---|---|---|
+| M14 (4.08/2 um, gate vg) | core current, Vflat / R of rppd | 1 - x, flat |
+| M15 (0.42/2 um, gate sense) | replica npn current, dVBE / R1 | x, proportional to absolute temperature |
+
+Both currents are set by rppd resistors in the core, so R4 times either of them is a resistor ratio times a voltage. The flat part keeps the TC of Vflat (near zero) and the PTAT part has 1 / T0, which is 3340 ppm/K at 27 C. The slope of vslope is therefore
+
+    TC(vslope) = x / T0
+
+and the ratio of M15 to M14 sets x.
+
+## First estimate
+
+The kit's rppd has TC1 = +170 ppm/K in its body (the contact part has -950 ppm/K but is a small share of a 0.5 um wide, 200 um long resistor), cap_cmim has +3.6 ppm/K, and b is about 1% of the period with a TC of a few thousand ppm/K, which adds a few tens of ppm/K. The first cut aimed at +186 ppm/K, which is x = 0.056 and gave M15 0.62 um beside M14 4 um.
+
+## Correction from simulation
+
+The top bench at the three corners (signoff sim, top, each corner at -40, 27 and 125 C) showed the carrier at code 16 rising with temperature by about 79 ppm/K at typical, 37 ppm/K at slow and 112 ppm/K at fast. The first estimate was therefore about 60 ppm/K too steep on the average of the corners. The estimate leaves out rppd TC2 and the contact share, the temperature behaviour of the narrow M15 against its diode, and the temperature dependence of the comparator delays. These terms were not separated by simulation, and the slope was corrected from the drift of the whole circuit.
+
+The target was lowered to 186 - 60 = 126 ppm/K, which is x = 0.038. M15 was narrowed to 0.42 um (0.62 x 0.038 / 0.056) and M14 widened to 4.08 um so that vslope keeps 0.549 V at 27 C. The same runs after the change (vtoi resistor 207.8 um) give the drift from the 27 C value in this table.
+
+| Corner | -40 C | 125 C |
+|---|---|---|
+| typical (tt, 1.2 V) | -0.12% | +0.21% |
+| slow (ss, 1.08 V) | 0.00% | -0.35% |
+| fast (ff, 1.32 V) | -0.41% | +0.45% |
+
+The remaining spread between corners is the curvature and the corner dependence of the delay term, which a single linear slope cannot remove. It leaves the after-trim budget for temperature (0.7%) with margin.
