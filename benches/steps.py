@@ -34,6 +34,8 @@ xloadclk clkb clk vddload 0 sg13g2_inv_1
 cwclk clk 0 20f
 xloadpwm pwmb pwm vddload 0 sg13g2_inv_1
 cwpwm pwm 0 20f
+* without a start near the running core the operating point fails at -40 C for some mismatch samples
+.nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75
 """
 
 

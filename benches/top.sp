@@ -32,6 +32,8 @@ cwclk clk 0 20f
 
 * start the ramp inside the window, away from the oscillator's balanced operating point
 .ic v(xdut.vtri)=0.5
+* start near the running core, as in the command benches
+.nodeset v(xdut.vg)=0.7 v(xdut.xbandgap.na)=0.67 v(xdut.xbandgap.nb)=0.67 v(xdut.sense)=0.75
 
 .control
 tran 2n 20.5u

@@ -50,7 +50,7 @@ The plan was read against the specification before design work, and again later 
    * - 8
      - With code 16 at 1.02 MHz the slow corner sits only 2.7% above 0.82 MHz.
      - binding row at risk
-     - Code 16 is placed at the geometric centre of the simulated slow and fast extremes (near 1.016 MHz at typical), which gives the slow and fast corners an equal share of the window.
+     - Code 16 is placed at the geometric centre of the simulated slow and fast extremes (near 1.015 MHz at typical), which gives the slow and fast corners an equal share of the window.
      - untrimmed_frequency rows
    * - 9
      - Start-up lets go while the core npn devices are still off, because the resistors across the npn branches carry current on their own. An amplifier offset of 2 mV can then hold the core at a low current.

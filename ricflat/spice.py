@@ -101,6 +101,8 @@ def stimulus(code, vctrl, supply="{vdd}", ramp=None):
     if ramp is None:
         # start the ramp inside the window, away from the balanced operating point
         lines.append(".ic v(xdut.vtri)=0.5")
+        # without a start near the running core the operating point fails at -40 C for some mismatch samples
+        lines.append(".nodeset v(xdut.vg)=0.7 v(xdut.xbandgap.na)=0.67 v(xdut.xbandgap.nb)=0.67 v(xdut.sense)=0.75")
     return "\n".join(lines) + "\n"
 
 

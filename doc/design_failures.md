@@ -40,7 +40,7 @@ The first sizes of the PTAT leg of vslope (M15 0.62 um, M14 4 um) gave vslope ab
 
 ## Untrimmed window off centre
 
-With code 16 at 1.023 MHz at typical, the fast corner at 125 C reached 1.284 MHz, 1.3% below the 1.30 MHz limit, while the slow corner kept 3.2% above 0.82 MHz. The simulated corners spread by a ratio of 1.50, not the 1.54 of the budget, and unevenly about typical. The vtoi resistor was lengthened from 206 to 207.4 um, which puts code 16 near 1.016 MHz at typical, the geometric centre of the simulated slow and fast extremes.
+With code 16 at 1.023 MHz at typical, the fast corner at 125 C reached 1.284 MHz, 1.3% below the 1.30 MHz limit, while the slow corner kept 3.2% above 0.82 MHz. The simulated fast corner at 125 C sits 25.5% above typical at 27 C, more than the 23.5% of the budget, and the slow corner 17% below it. The vtoi resistor was lengthened from 206 to 207.4 um, which puts code 16 near 1.015 MHz at typical, the geometric centre of the simulated slow and fast extremes. The carrier bench then gives 0.840 MHz at slow and 1.267 MHz at fast, 2.5% inside each limit.
 
 ## Trim currents from operating points
 
