@@ -56,7 +56,7 @@ The plan was read against the specification before design work, and again later 
      - Start-up lets go while the core npn devices are still off, because the resistors across the npn branches carry current on their own. An amplifier offset of 2 mV can then hold the core at a low current.
      - references wrong after power-up
      - Start-up senses a replica npn (Q3) whose base is on a core node, and lets go only once it conducts.
-     - bandgap_startup rows, bandgap_startup_mismatch row (6 fixed-seed samples, each against its own operating point)
+     - bandgap_startup rows, bandgap_startup_mismatch row (6 fixed-seed samples, each against its own operating point). One run outside CI put a source of -12, -6, +6 and +12 mV in series with the amplifier input (a copy of the bandgap netlist, typical, 10 us ramp). 12 mV is about three sigma of the input-referred offset that the mismatch samples imply (sigma of vh 24 mV, over a gain of 6.2 from the input to vh). The core started at every offset and met its own operating point at the end of the ramp.
    * - 10
      - A start-up bench that compares the outputs with their own final values passes a circuit that settles in a false state.
      - false pass of both start-up rows

@@ -17,7 +17,39 @@ Ricflat is a 1 MHz triangle carrier and PWM comparator for the on-chip buck conv
 
 ## Results
 
-RESULTS
+The figures below are from `signoff run signoff/ricflat.toml`, run by .ci/run in a clean clone on 2026-12-24 (SIGNOFF OPEN, 14 minutes on 8 cores). Every figure is from the schematic netlists with estimated wire loads; no block is laid out yet. Rows not measured stand in signoff/pending. The last six rows are the project's own.
+
+| Row | Limit | Worst | Where | Range | Status |
+|---|---|---|---|---|---|
+| function_typical | at least 45, at most 55 % | 48.919 % | tt | 48.919 to 48.919 | met on the schematic |
+| function | at least 45, at most 55 % | 46.219 % | slow temp=-40 | 46.219 to 49.791 | met on the schematic |
+| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.84016 MHz | slow temp=125 | 0.84016 to 1.2669 | met on the schematic |
+| untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.93097 MHz | tt temp=125 sample 5 | 0.93097 to 1.1102 | met on the schematic |
+| trimmed_frequency | at least -3, at most 3 % |  |  |  | not measured |
+| trimmed_frequency_mismatch | at least -3, at most 3 % |  |  |  | not measured |
+| trimmed_frequency_stretch | at least -2, at most 2 % |  |  |  | not measured (stretch) |
+| trim_span_down | at least 24 % | 25.688 % | fast temp=125 | 25.688 to 25.702 | met on the schematic |
+| trim_span_up | at least 24 % | 24.079 % | fast temp=125 | 24.079 to 24.096 | met on the schematic |
+| trim_span_down_mismatch | at least 24 % | 25.676 % | tt sample 4 | 25.676 to 25.743 | met on the schematic |
+| trim_span_up_mismatch | at least 24 % | 24.066 % | tt sample 5 | 24.066 to 24.129 | met on the schematic |
+| trim_step | at least 0, at most 2.2 % | 2.1299 % | slow | 2.0041 to 2.1299 | met on the schematic |
+| trim_step_mismatch | at least 0, at most 2.2 % | 2.1091 % | tt sample 4 | 2.0654 to 2.1091 | met on the schematic |
+| duty_drift | at least -1.5, at most 1.5 % | -0.3755 % | slow temp=-40 | -0.3755 to 0.2532 | met on the schematic |
+| supply_current | at least 0, at most 180 uA | 127.56 uA | tt | 127.56 to 127.56 | met on the schematic |
+| settling | at least 0, at most 20 us | 3.3863 us | fast | 3.3863 to 7.635 | met on the schematic |
+| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 0.29109 | met on the schematic |
+| vtoi_phase_margin | at least 55 deg | 68.626 deg | fast temp=-40 | 68.626 to 78.489 | met on the schematic |
+| bandgap_phase_margin | at least 45 deg | 66.189 deg | fast temp=-40 | 66.189 to 80.822 | met on the schematic |
+| duty_linearity | at least 0, at most 2 % |  |  |  | not measured |
+| model_agreement | at least -1, at most 1 % |  |  |  | not measured |
+| bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=27 | 0 to 0.108 | met on the schematic |
+| bandgap_startup_mismatch | at least 0, at most 10 us | 0 us | tt tramp=10u sample 1 | 0 to 0 | met on the schematic |
+| charge_source_span | at least 0, at most 1 % | 0.015547 % | tt temp=27 | 0.015547 to 0.11945 | met on the schematic |
+| discharge_source_span | at least 0, at most 1 % | 0.16498 % | slow temp=-40 | 0.16498 to 0.57849 | met on the schematic |
+| charge_source_supply | at least 0, at most 1 % | 0.2067 % | fast temp=-40 | 0.2067 to 0.44332 | met on the schematic |
+| discharge_source_supply | at least 0, at most 1 % | 0.035654 % | fast temp=-40 | 0.035654 to 0.22377 | met on the schematic |
+
+The trimmed-frequency rows need the extracted trigen netlist and are not measured. On the schematic, the carrier bench's trimmed_error_schematic_pct was -0.19 to +1.90% over the corners and -1.81 to +1.81% over the six mismatch samples in the same run. Before trim, the six mismatch samples spread the carrier by about 5% (one sigma), and the bandgap outputs alone by about 3% in the bandgap_startup_mismatch samples. Over temperature the trimmed error of one sample moves by 2.7 points, so mismatch drift is the largest term left for the corners to close.
 
 ## Running it
 
