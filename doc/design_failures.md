@@ -8,7 +8,7 @@ The first lengths of R1 and R2 were worked out from a wrong rppd sheet resistanc
 
 ## Start-up pull-down held the detector low
 
-The pull-down of the start-up detector node was too strong against the sense PMOS, so the detector stayed low and the injector kept pushing current after the core had started. The pull-down is now a 0.15/100 um NMOS, which sinks a few nA and is overcome by the sense device once the replica npn conducts.
+The pull-down of the start-up detector node was too strong against the sense PMOS, so the detector stayed low and the injector kept pushing current after the core had started. The pull-down is now a 0.15/100 um NMOS, which sinks about 0.2 uA and is overcome by the sense device once the replica npn conducts.
 
 ## Flat output bowed the wrong way
 
