@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bandgap startup vtoi trigen pwmcomp
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists symbols schematics sim check test signoff steps-full clean
+.PHONY: all netlists views symbols schematics sim check test signoff steps-full clean
 
 all: netlists
 
@@ -15,15 +15,21 @@ build/%.spice: circuit/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 
-schematics:
-	cd circuit/generators && python3 vtoi.py ../vtoi.sch && python3 trigen.py ../trigen.sch && python3 pwmcomp.py ../pwmcomp.sch
+GENERATED := vtoi trigen pwmcomp
 
+schematics:
+	cd circuit/generators && for cell in $(GENERATED); do python3 $$cell.py ../$$cell.sch; done
+
+# the same generators and make_symbol into build/, which the sign-off compares with the committed files;
 # make_symbol saves the schematic again in its own order, so it works on a copy
-symbols:
-	@mkdir -p build/symbols $(HOME)/.xschem
+views:
+	@mkdir -p build/generated build/symbols $(HOME)/.xschem
+	cd circuit/generators && for cell in $(GENERATED); do python3 $$cell.py ../../build/generated/$$cell.sch; done
 	for cell in $(CELLS); do cp circuit/$$cell.sch build/symbols/ && \
-		xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o /tmp --command 'xschem make_symbol' build/symbols/$$cell.sch && \
-		cp build/symbols/$$cell.sym circuit/; done
+		xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/symbols --command 'xschem make_symbol' build/symbols/$$cell.sch; done
+
+symbols: views
+	for cell in $(CELLS); do cp build/symbols/$$cell.sym circuit/; done
 
 clean:
 	rm -rf build
@@ -34,7 +40,7 @@ test:
 sim: netlists
 	signoff sim signoff/ricflat.toml top --corner tt --at temp=27
 
-signoff: netlists
+signoff: netlists views
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; signoff run $$config; done
 

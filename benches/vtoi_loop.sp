@@ -6,13 +6,13 @@ rsup nsup vdd 1
 * references and bias from the bandgap
 xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
 xstartup vdd 0 vg sense startup
-xdtri ibtri ibtri 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
-xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xdtri ibtri ibtri 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
 
 xdut vdd 0 vslope fb vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
 
-* trigen input stand-in
-xload itrim itrim 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
+* trigen input diode, as drawn
+xload itrim itrim 0 0 sg13_lv_nmos w=6u l=4u ng=2 m=1
 
 * code 16 from cmos drivers
 rtrim4 nsup trim4 1k

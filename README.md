@@ -60,7 +60,7 @@ On a fresh machine with the tools below, from the project's root:
 
 `make check` is the test command. `.ci/run` installs pytest, runs `make check` and prints signoff/pending. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-Other targets: `make netlists` (xschem netlists into build/), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make steps-full` (the carrier at all 32 codes by transient, outside CI, kept in doc/trim_steps.md).
+Other targets: `make netlists` (xschem netlists into build/), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones), `make steps-full` (the carrier at all 32 codes by transient, outside CI, kept in doc/trim_steps.md).
 
 ## Tools
 
