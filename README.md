@@ -37,9 +37,9 @@ The figures below are from `signoff run signoff/ricflat.toml`, run by .ci/run in
 | duty_drift | at least -1.5, at most 1.5 % | -0.3755 % | slow temp=-40 | -0.3755 to 0.2532 | met on the schematic |
 | supply_current | at least 0, at most 180 uA | 127.56 uA | tt | 127.56 to 127.56 | met on the schematic |
 | settling | at least 0, at most 20 us | 3.3863 us | fast | 3.3863 to 7.635 | met on the schematic |
-| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 0.29109 | met on the schematic |
-| vtoi_phase_margin | at least 55 deg | 68.626 deg | fast temp=-40 | 68.626 to 78.489 | met on the schematic |
-| bandgap_phase_margin | at least 45 deg | 66.189 deg | fast temp=-40 | 66.189 to 80.822 | met on the schematic |
+| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 0.30405 | met on the schematic |
+| vtoi_phase_margin | at least 55 deg | 68.627 deg | fast temp=-40 | 68.627 to 78.489 | met on the schematic |
+| bandgap_phase_margin | at least 45 deg | 66.184 deg | fast temp=-40 | 66.184 to 80.819 | met on the schematic |
 | duty_linearity | at least 0, at most 2 % |  |  |  | not measured |
 | model_agreement | at least -1, at most 1 % |  |  |  | not measured |
 | bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=27 | 0 to 0.108 | met on the schematic |
