@@ -1,22 +1,16 @@
 import sys
 
-from ricflat import measure, spice
-from ricflat.carrier import SETTLE_S
+from ricflat import carrier, measure, spice
 from ricflat.trim import UNTRIMMED_CODE
 
 RAMP_S = 10e-6
 AFTER_S = 40e-6
 TOLERANCE = 0.03
-REFERENCE_PERIODS = 4
 
 vdd = spice.corner_value("VDD")
 try:
     # reference from the operating point, where the solver starts in the running state
-    stop = SETTLE_S + (REFERENCE_PERIODS + 1) / 0.8e6
-    spice.run("reference", spice.stimulus(UNTRIMMED_CODE, 0.55) +
-              f".tran 2n {stop:.3e}\n.control\nrun\nwrdata reference.txt v(clk)\n.endc\n")
-    wave = spice.waves("reference", ["clk"])
-    reference = 1 / measure.frequency(wave["time"], wave["clk"], vdd / 2, start=SETTLE_S, count=REFERENCE_PERIODS)
+    reference = 1 / carrier.frequency("reference", UNTRIMMED_CODE, spice.corner_value("TEMP"), vdd)
 
     spice.run("ramp", spice.stimulus(UNTRIMMED_CODE, 0.55, ramp=f"{RAMP_S:.3e}") +
               f".tran 2n {RAMP_S + AFTER_S:.3e} uic\n.control\nrun\nwrdata ramp.txt v(clk)\n.endc\n")

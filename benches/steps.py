@@ -9,7 +9,6 @@ from ricflat.carrier import PERIODS, SETTLE_S
 FULL = os.environ.get("RICFLAT_STEPS") == "full"
 SIMULATED = tuple(range(32)) if FULL else (0, 1, 15, 16, 31)
 CODE_S = 2e-6
-EDGE_S = 0.5e-6  # a 50 ns edge stalls the solver in the bandgap npn at slow and cold
 CORE = """xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
 xstartup vdd 0 vg sense startup
 xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
@@ -39,15 +38,6 @@ cwpwm pwm 0 20f
 """
 
 
-def trim_sources(code):
-    """The code, stepped from code 16 after the operating point (see currents)."""
-    lines = []
-    for bit in range(5):
-        start, level = ("{vdd}" if (value >> bit) & 1 else "0" for value in (16, code))
-        lines.append(f"vtrim{bit} ntrim{bit} 0 pwl(0 {start} {EDGE_S:.3e} {level})\nrtrim{bit} ntrim{bit} trim{bit} 1k")
-    return "\n".join(lines) + "\n"
-
-
 def currents():
     """itrim at all 32 codes, CODE_S each, by one transient from the operating point at code 16."""
     # the operating point at some codes converges to a false state of the vtoi loop at slow and cold, so the codes
@@ -59,7 +49,7 @@ def currents():
         for code in range(32):
             level = vdd if (code >> bit) & 1 else 0
             start = (code + 1) * CODE_S
-            points.append(f"{start:.4e} {points[-1].split()[-1]} {start + EDGE_S:.4e} {level}")
+            points.append(f"{start:.4e} {points[-1].split()[-1]} {start + spice.TRIM_EDGE_S:.4e} {level}")
         lines.append(f"vtrim{bit} ntrim{bit} 0 pwl({' '.join(points)})\nrtrim{bit} ntrim{bit} trim{bit} 1k")
     stop = 33 * CODE_S
     measures = "".join(f"meas tran itrim{code} avg i(vitrim) from={(code + 2) * CODE_S - 0.5e-6:.4e} "
@@ -72,7 +62,7 @@ def currents():
 def period(code):
     stop = carrier.stop_time(code)
     name = f"code{code}"
-    spice.run(name, CORE + ".ic v(vtri)=0.5\n" + trim_sources(code) + f".tran 2n {stop:.3e}\n.control\nrun\nwrdata {name}.txt v(clk)\n.endc\n")
+    spice.run(name, CORE + ".ic v(vtri)=0.5\n" + spice.trim_sources(code) + f"\n.tran 2n {stop:.3e}\n.control\nrun\nwrdata {name}.txt v(clk)\n.endc\n")
     wave = spice.waves(name, ["clk"])
     vdd = spice.corner_value("VDD")
     return 1 / measure.frequency(wave["time"], wave["clk"], vdd / 2, start=SETTLE_S, count=PERIODS)

@@ -9,6 +9,7 @@ from ricflat.measure import MeasurementError, read_columns
 from ricflat.trim import UNTRIMMED_CODE
 
 ROOT = Path(__file__).resolve().parent.parent
+TRIM_EDGE_S = 0.5e-6
 
 
 class SimulationError(RuntimeError):
@@ -76,6 +77,19 @@ def waves(name, names):
         raise SimulationError(f"waveform of {name}: {error}") from None
 
 
+def trim_sources(code, supply="{vdd}"):
+    """Trim inputs through 1 kohm, stepped from code 16 to the code just after the operating point.
+
+    The operating point at some codes converges to a false state of the vtoi loop at slow and cold, and a 50 ns
+    edge stalls the solver there, so the step takes TRIM_EDGE_S."""
+    lines = []
+    for bit in range(4, -1, -1):
+        start, level = (supply if (value >> bit) & 1 else "0" for value in (UNTRIMMED_CODE, code))
+        lines.append(f"vtrim{bit} ntrim{bit} 0 pwl(0 {start} {TRIM_EDGE_S:.3e} {level})")
+        lines.append(f"rtrim{bit} ntrim{bit} trim{bit} 1k")
+    return "\n".join(lines)
+
+
 def stimulus(code, vctrl, supply="{vdd}", ramp=None):
     """Supply, trim code and control of the whole circuit, with real source impedance and kit loads."""
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
@@ -85,15 +99,11 @@ def stimulus(code, vctrl, supply="{vdd}", ramp=None):
     else:
         lines.append(f"vsup nsup 0 dc {supply} pwl(0 0 {ramp} {supply})")
     lines.append("rsup nsup vdd 1")
-    for bit, level in zip(range(4, -1, -1), bits):
-        if ramp is not None or code == UNTRIMMED_CODE:
+    if ramp is None:
+        lines.append(trim_sources(code, supply))
+    else:
+        for bit, level in zip(range(4, -1, -1), bits):
             lines.append(f"rtrim{bit} {'nsup' if level else 0} trim{bit} 1k")
-        else:
-            # other codes are stepped from code 16 after the operating point, which at some codes converges to a
-            # false state of the vtoi loop at slow and cold; a 50 ns edge stalls the solver there
-            start = supply if (UNTRIMMED_CODE >> bit) & 1 else "0"
-            lines.append(f"vtrim{bit} ntrim{bit} 0 pwl(0 {start} 500n {supply if level else '0'})")
-            lines.append(f"rtrim{bit} ntrim{bit} trim{bit} 1k")
     lines += [f"vctrl nctrl 0 {vctrl}", "rctrl nctrl vctrl 10k",
               "vload vddload 0 {vdd}" if ramp is None else f"vload vddload 0 dc {supply} pwl(0 0 {ramp} {supply})",
               "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1", "cwpwm pwm 0 20f",

@@ -1,14 +1,5 @@
 import sys
-from schematic import write
-
-
-def n(name, d, g, s, w, l, ng=1, note='', b='vss'):
-    return ('n', name, {'D': d, 'G': g, 'S': s, 'B': b}, dict(w=w, l=l, ng=ng), note)
-
-
-def p(name, d, g, s, w, l, ng=1, note='', b='vdd'):
-    return ('p', name, {'S': s, 'G': g, 'D': d, 'B': b}, dict(w=w, l=l, ng=ng), note)
-
+from schematic import n, p, write
 
 devices = [
     ('bias', [

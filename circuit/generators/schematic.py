@@ -12,6 +12,14 @@ SYM = {'n': 'sg13g2_pr/sg13_lv_nmos.sym', 'p': 'sg13g2_pr/sg13_lv_pmos.sym',
        'r': 'sg13g2_pr/rppd.sym', 'c': 'sg13g2_pr/cap_cmim.sym'}
 
 
+def n(name, d, g, s, w, l, ng=1, note='', b='vss'):
+    return ('n', name, {'D': d, 'G': g, 'S': s, 'B': b}, dict(w=w, l=l, ng=ng), note)
+
+
+def p(name, d, g, s, w, l, ng=1, note='', b='vdd'):
+    return ('p', name, {'S': s, 'G': g, 'D': d, 'B': b}, dict(w=w, l=l, ng=ng), note)
+
+
 def attrs(kind, name, p):
     if kind == 'n':
         return f"name={name} l={p['l']} w={p['w']} ng={p.get('ng', 1)} m=1 model=sg13_lv_nmos spiceprefix=X"

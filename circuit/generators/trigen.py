@@ -1,5 +1,5 @@
 import sys
-from schematic import write
+from schematic import n, p, write
 
 P = dict(
     wn='6u', ln='4u', ngn=2, wnc='40u', lnc='2u', ngnc=4, wnr='16u', ngnr=2,
@@ -7,14 +7,6 @@ P = dict(
     rl='200u', rw='0.5u',
     wi='2u', li='0.5u',
 )
-
-
-def n(name, d, g, s, w, l, ng=1, note='', b='vss'):
-    return ('n', name, {'D': d, 'G': g, 'S': s, 'B': b}, dict(w=w, l=l, ng=ng), note)
-
-
-def p(name, d, g, s, w, l, ng=1, note='', b='vdd'):
-    return ('p', name, {'S': s, 'G': g, 'D': d, 'B': b}, dict(w=w, l=l, ng=ng), note)
 
 
 def inv(prefix, a, y, wn='0.5u', wp='1u', l='0.13u', note='logic inverter'):
