@@ -24,7 +24,7 @@ The first tail of the vtoi op-amp left the phase margin too close to 55 degrees 
 
 ## Window comparators too slow for the delay budget
 
-The first window comparators of trigen let the ramp overshoot the thresholds by more than the delay budget allows at slow. A lead resistor R3 (about 250 ohm) in series with the ramp capacitor makes the comparators see the ramp a little ahead of the capacitor voltage, which cuts the effective delay. The sum td_h + td_l is 3.4 to 3.8 ns in the trigen block bench.
+The first window comparators of trigen let the ramp overshoot the thresholds by more than the delay budget allows at slow. A lead resistor R3 (about 250 ohm) in series with the ramp capacitor makes the comparators see the ramp a little ahead of the capacitor voltage, which cuts the effective delay. A trigen block run with an ideal 5 uA input, made while the block was designed and not kept as a bench, gave td_h + td_l of 3.4 to 3.8 ns.
 
 ## Oscillator at its balanced operating point
 
