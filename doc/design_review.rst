@@ -25,7 +25,7 @@ The plan was read against the specification before design work, and again later 
    * - 3
      - A 32-code transient at every steps point, with the model fault, needs 290 to 340 CPU minutes, beyond the CI time on two cores.
      - CI times out
-     - steps takes itrim at all 32 codes from one short transient of the bandgap, vtoi and a stopped trigen, which steps the code from the operating point at code 16 (operating points at single codes converged to false states), and fits T = a / I + b through carrier transients at codes 0, 1, 15, 16 and 31. The full 32-code carrier transient is the target ``make steps-full``. The whole sign-off took 90 CPU minutes, 14 minutes on 8 cores.
+     - steps takes itrim at all 32 codes from one short transient of the bandgap, vtoi and a stopped trigen, which steps the code from the operating point at code 16 (operating points at single codes converged to false states), and fits T = a / I + b through carrier transients at codes 0, 1, 15, 16 and 31. The full 32-code carrier transient is the target ``make steps-full``. The whole sign-off took 88 CPU minutes, 13 minutes on 8 cores.
      - steps bench, trim step record, run times in the CI log
    * - 4
      - A model built from constant currents and fixed delays is exactly linear in vctrl, so the duty-linearity row cannot fail.

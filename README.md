@@ -17,13 +17,13 @@ Ricflat is a 1 MHz triangle carrier and PWM comparator for the on-chip buck conv
 
 ## Results
 
-The figures below are from `signoff run signoff/ricflat.toml`, run by .ci/run in a clean clone on 2026-12-24 (SIGNOFF OPEN, 14 minutes on 8 cores). Every figure is from the schematic netlists with estimated wire loads; no block is laid out yet. Rows not measured stand in signoff/pending. The last six rows are the project's own.
+The figures below are from `signoff run signoff/ricflat.toml`, run by .ci/run in a clean clone on 2026-12-25 (SIGNOFF OPEN, 13 minutes on 8 cores). Every figure is from the schematic netlists with estimated wire loads; no block is laid out yet. Rows not measured stand in signoff/pending. The last six rows are the project's own.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
 | function_typical | at least 45, at most 55 % | 48.919 % | tt | 48.919 to 48.919 | met on the schematic |
 | function | at least 45, at most 55 % | 46.219 % | slow temp=-40 | 46.219 to 49.791 | met on the schematic |
-| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.84016 MHz | slow temp=125 | 0.84016 to 1.2669 | met on the schematic |
+| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.84017 MHz | slow temp=125 | 0.84017 to 1.2669 | met on the schematic |
 | untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.93097 MHz | tt temp=125 sample 5 | 0.93097 to 1.1102 | met on the schematic |
 | trimmed_frequency | at least -3, at most 3 % |  |  |  | not measured |
 | trimmed_frequency_mismatch | at least -3, at most 3 % |  |  |  | not measured |
@@ -32,9 +32,9 @@ The figures below are from `signoff run signoff/ricflat.toml`, run by .ci/run in
 | trim_span_up | at least 24 % | 24.079 % | fast temp=125 | 24.079 to 24.096 | met on the schematic |
 | trim_span_down_mismatch | at least 24 % | 25.676 % | tt sample 4 | 25.676 to 25.743 | met on the schematic |
 | trim_span_up_mismatch | at least 24 % | 24.066 % | tt sample 5 | 24.066 to 24.129 | met on the schematic |
-| trim_step | at least 0, at most 2.2 % | 2.1299 % | slow | 2.0041 to 2.1299 | met on the schematic |
-| trim_step_mismatch | at least 0, at most 2.2 % | 2.1091 % | tt sample 4 | 2.0654 to 2.1091 | met on the schematic |
-| duty_drift | at least -1.5, at most 1.5 % | -0.3755 % | slow temp=-40 | -0.3755 to 0.2532 | met on the schematic |
+| trim_step | at least 0, at most 2.2 % | 2.1299 % | slow | 2.004 to 2.1299 | met on the schematic |
+| trim_step_mismatch | at least 0, at most 2.2 % | 2.1091 % | tt sample 4 | 2.0653 to 2.1091 | met on the schematic |
+| duty_drift | at least -1.5, at most 1.5 % | -0.3764 % | slow temp=-40 | -0.3764 to 0.2532 | met on the schematic |
 | supply_current | at least 0, at most 180 uA | 127.56 uA | tt | 127.56 to 127.56 | met on the schematic |
 | settling | at least 0, at most 20 us | 3.3863 us | fast | 3.3863 to 7.635 | met on the schematic |
 | bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 0.30405 | met on the schematic |
