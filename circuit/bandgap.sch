@@ -37,99 +37,99 @@ C {lab_pin.sym} 1000 -30 0 0 {name=p17 lab=nb}
 C {lab_pin.sym} 1000 30 0 0 {name=p18 lab=vss}
 T {equal to R2A} 960 50 0 0 0.2 0.2 {}
 T {pmos mirror, 2.7 uA each} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=p19 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=p20 lab=vg}
 C {lab_pin.sym} 20 330 0 0 {name=p21 lab=na}
 C {lab_pin.sym} 20 300 0 0 {name=p22 lab=vdd}
-T {long L for matching, 0.3 V headroom cold} -40 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long L for matching, 0.3 V headroom cold, every mirror pmos at 8 um} -40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=M2 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=p23 lab=vdd}
 C {lab_pin.sym} 180 300 0 0 {name=p24 lab=vg}
 C {lab_pin.sym} 220 330 0 0 {name=p25 lab=nb}
 C {lab_pin.sym} 220 300 0 0 {name=p26 lab=vdd}
 T {same as M1} 160 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M11 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M11 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=p27 lab=vdd}
 C {lab_pin.sym} 380 300 0 0 {name=p28 lab=vg}
 C {lab_pin.sym} 420 330 0 0 {name=p29 lab=nbn}
 C {lab_pin.sym} 420 300 0 0 {name=p30 lab=vdd}
 T {amplifier bias leg} 360 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M12 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=p31 lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=p32 lab=sense}
 C {lab_pin.sym} 620 330 0 0 {name=p33 lab=sense}
 C {lab_pin.sym} 620 300 0 0 {name=p34 lab=vdd}
 T {diode for the Q3 current} 560 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M13 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=M13 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=p35 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=p36 lab=vg}
 C {lab_pin.sym} 820 330 0 0 {name=p37 lab=vh}
 C {lab_pin.sym} 820 300 0 0 {name=p38 lab=vdd}
-T {flat output, same as M1} 760 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M14 l=2u w=4.08u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {flat output, w/l of M1, 128 um2 against M14} 760 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M14 l=8u w=16.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=p39 lab=vdd}
 C {lab_pin.sym} 980 300 0 0 {name=p40 lab=vg}
 C {lab_pin.sym} 1020 330 0 0 {name=p41 lab=vslope}
 C {lab_pin.sym} 1020 300 0 0 {name=p42 lab=vdd}
-T {sloped output, flat part} 960 350 0 0 0.2 0.2 {}
+T {sloped output, flat part, 128 um2 against M13} 960 350 0 0 0.2 0.2 {}
 T {slope and bias outputs} 0 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=2u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=8u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=p43 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=p44 lab=sense}
 C {lab_pin.sym} 20 630 0 0 {name=p45 lab=vslope}
 C {lab_pin.sym} 20 600 0 0 {name=p46 lab=vdd}
-T {ptat share of vslope, sets its slope} -40 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M16 l=2u w=1.73u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ptat share of vslope, sets its slope, long as M14} -40 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=M16 l=8u w=6.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=p47 lab=vdd}
 C {lab_pin.sym} 180 600 0 0 {name=p48 lab=vg}
 C {lab_pin.sym} 220 630 0 0 {name=p49 lab=ibvtoi}
 C {lab_pin.sym} 220 600 0 0 {name=p50 lab=vdd}
 T {1 uA bias out} 160 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M17 l=2u w=1.73u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M17 l=8u w=6.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=p51 lab=vdd}
 C {lab_pin.sym} 380 600 0 0 {name=p52 lab=vg}
 C {lab_pin.sym} 420 630 0 0 {name=p53 lab=ibtri}
 C {lab_pin.sym} 420 600 0 0 {name=p54 lab=vdd}
 T {1 uA bias out} 360 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M18 l=2u w=1.73u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M18 l=8u w=6.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=p55 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=p56 lab=vg}
 C {lab_pin.sym} 620 630 0 0 {name=p57 lab=ibpwm}
 C {lab_pin.sym} 620 600 0 0 {name=p58 lab=vdd}
 T {1 uA bias out} 560 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R3A w=0.5e-6 l=281e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R3A w=1e-6 l=562e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=p59 lab=vh}
 C {lab_pin.sym} 800 630 0 0 {name=p60 lab=vl}
 T {vh - vl = 0.40 V} 760 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=R3B w=0.5e-6 l=246e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=R3B w=1e-6 l=492e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 570 0 0 {name=p61 lab=vl}
 C {lab_pin.sym} 1000 630 0 0 {name=p62 lab=vss}
 T {vl = 0.35 V} 960 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R4 w=0.5e-6 l=357e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R4 w=1e-6 l=714e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=p63 lab=vslope}
 C {lab_pin.sym} 1200 630 0 0 {name=p64 lab=vss}
 T {vslope = 0.55 V} 1160 650 0 0 0.2 0.2 {}
 T {nmos-input amplifier} 0 740 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M5 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=p65 lab=nd5}
 C {lab_pin.sym} -20 900 0 0 {name=p66 lab=nb}
 C {lab_pin.sym} 20 930 0 0 {name=p67 lab=ntail}
 C {lab_pin.sym} 20 900 0 0 {name=p68 lab=vss}
-T {wide for low offset} -40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 um2 for low offset} -40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=M6 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 870 0 0 {name=p69 lab=vamp}
 C {lab_pin.sym} 180 900 0 0 {name=p70 lab=na}
 C {lab_pin.sym} 220 930 0 0 {name=p71 lab=ntail}
 C {lab_pin.sym} 220 900 0 0 {name=p72 lab=vss}
 T {same as M5} 160 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M8 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M8 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=p73 lab=vdd}
 C {lab_pin.sym} 380 900 0 0 {name=p74 lab=nd5}
 C {lab_pin.sym} 420 930 0 0 {name=p75 lab=nd5}
 C {lab_pin.sym} 420 900 0 0 {name=p76 lab=vdd}
-T {load, long L for gain} 360 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=M9 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load, long L for gain and matching} 360 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=M9 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 870 0 0 {name=p77 lab=vdd}
 C {lab_pin.sym} 580 900 0 0 {name=p78 lab=nd5}
 C {lab_pin.sym} 620 930 0 0 {name=p79 lab=vamp}

@@ -2,10 +2,13 @@ import sys
 from schematic import n, p, write
 
 P = dict(
-    wn='6u', ln='4u', ngn=2, wnc='40u', lnc='2u', ngnc=4, wnr='16u', ngnr=2,
-    wp='40u', lp='2u', ngp=8, wpc='40u', lpc='2u', ngpc=8, wpr='16u', ngpr=4,
-    rl='200u', rw='0.5u',
-    wi='2u', li='0.5u',
+    wn='28u', ln='16u', ngn=4, wnc='40u', lnc='2u', ngnc=4, wnr='16u', ngnr=2,
+    wp='64u', lp='8u', ngp=8, wpc='40u', lpc='2u', ngpc=8, wpr='16u', ngpr=4,
+    rl='200u', rw='0.5u', rlead='1.65u', cw='59u',
+    wtail_h='8u', ngtail_h=4, win_h='32u', lin_h='2u', ngin_h=8,
+    wload_h='8u', lload_h='2u', wgain_h='4u', lgain_h='0.5u',
+    wtail_l='18u', ngtail_l=3, win_l='48u', lin_l='2u', ngin_l=12,
+    wload_l='4u', lload_l='4u', wgain_l='2u', lgain_l='1u',
 )
 
 
@@ -22,19 +25,19 @@ def nand(prefix, a, b, y, wn='1u', wp='1u', l='0.13u', note='latch gate'):
             p(f'MP{prefix}A', y, a, 'vdd', wp, l, note=note), p(f'MP{prefix}B', y, b, 'vdd', wp, l, note=note)]
 
 
-wn, ln, ngn = P['wn'], P['ln'], int(P['ngn'])
-wnc, lnc, ngnc = P['wnc'], P['lnc'], int(P['ngnc'])
-wp, lp, ngp = P['wp'], P['lp'], int(P['ngp'])
-wpc, lpc, ngpc = P['wpc'], P['lpc'], int(P['ngpc'])
+wn, ln, ngn = P['wn'], P['ln'], P['ngn']
+wnc, lnc, ngnc = P['wnc'], P['lnc'], P['ngnc']
+wp, lp, ngp = P['wp'], P['lp'], P['ngp']
+wpc, lpc, ngpc = P['wpc'], P['lpc'], P['ngpc']
 
 sources = [
-    n('M1', 'source_n0', 'itrim', 'vss', wn, ln, ngn, 'itrim diode, w/l 1.5 keeps vgs above vds when hot'),
+    n('M1', 'source_n0', 'itrim', 'vss', wn, ln, ngn, 'itrim diode, 448 um2 for 0.2% matching, w/l 1.75 keeps vgs above vds when hot'),
     n('M2', 'itrim', 'cascode_n', 'source_n0', wnc, lnc, ngnc, 'diode cascode, copies source drain voltage'),
     n('M3', 'source_n1', 'itrim', 'vss', wn, ln, ngn, 'discharge source, matched to diode'),
     n('M4', 'discharge', 'cascode_n', 'source_n1', wnc, lnc, ngnc, 'discharge cascode'),
     n('M5', 'source_n2', 'itrim', 'vss', wn, ln, ngn, 'feeds pmos mirror, matched to diode'),
     n('M6', 'mirror_p', 'cascode_n', 'source_n2', wnc, lnc, ngnc, 'feed cascode'),
-    p('M7', 'source_p0', 'mirror_p', 'vdd', wp, lp, ngp, 'pmos diode, wide for low vdsat'),
+    p('M7', 'source_p0', 'mirror_p', 'vdd', wp, lp, ngp, 'pmos diode, w/l 8 in strong inversion, 512 um2 for matching'),
     p('M8', 'mirror_p', 'cascode_p', 'source_p0', wpc, lpc, ngpc, 'pmos diode cascode'),
     p('M9', 'source_p1', 'mirror_p', 'vdd', wp, lp, ngp, 'charge source, matched to pmos diode'),
     p('M10', 'charge', 'cascode_p', 'source_p1', wpc, lpc, ngpc, 'charge cascode'),
@@ -44,8 +47,8 @@ switches = [
     p('M12', 'vss', 'charging', 'charge', '2u', '0.13u', 1, 'charge dump'),
     n('M13', 'vtri_lead', 'charge_off', 'discharge', '2u', '0.13u', 1, 'discharge switch'),
     n('M14', 'vdd', 'charging', 'discharge', '2u', '0.13u', 1, 'discharge dump'),
-    ('r', 'R3', {'P': 'vtri_lead', 'M': 'vtri'}, dict(w='2u', l=P.get('rlead', '1.65u')), 'lead of R3*C1, cuts comparator delay'),
-    ('c', 'C1', {'c0': 'vtri', 'c1': 'vss'}, dict(w=P.get('cw', '63.2u'), l=P.get('cw', '63.2u')), 'ramp capacitor, about 6 pF'),
+    ('r', 'R3', {'P': 'vtri_lead', 'M': 'vtri'}, dict(w='2u', l=P['rlead']), 'lead of R3*C1, cuts comparator delay'),
+    ('c', 'C1', {'c0': 'vtri', 'c1': 'vss'}, dict(w=P['cw'], l=P['cw']), 'ramp capacitor, 5.3 pF beside about 0.7 pF of comparator gates'),
 ]
 # bias from ibias and cascode bias
 bias = [
@@ -54,32 +57,32 @@ bias = [
     p('M22', 'bias_p', 'bias_p', 'vdd', '2u', '1u', 1, 'pmos bias diode, 1 uA'),
     p('M23', 'cascode_n', 'bias_p', 'vdd', '4u', '1u', 2, 'nmos cascode bias current, 2 uA'),
     ('r', 'R1', {'P': 'cascode_n', 'M': 'cascode_n_drop'}, dict(w=P['rw'], l=P['rl']), 'sets source vds near 0.2 V'),
-    n('M24', 'cascode_n_drop', 'cascode_n_drop', 'vss', P.get('wnr','4u'), lnc, int(P.get('ngnr',1)), 'replica of nmos cascode'),
+    n('M24', 'cascode_n_drop', 'cascode_n_drop', 'vss', P['wnr'], lnc, P['ngnr'], 'replica of nmos cascode'),
     n('M25', 'cascode_p', 'ibias', 'vss', '2u', '1u', 2, 'pmos cascode bias sink, 2 uA'),
     ('r', 'R2', {'P': 'cascode_p_drop', 'M': 'cascode_p'}, dict(w=P['rw'], l=P['rl']), 'sets source vds near 0.2 V'),
-    p('M26', 'cascode_p_drop', 'cascode_p_drop', 'vdd', P.get('wpr','8u'), lpc, int(P.get('ngpr',2)), 'replica of pmos cascode'),
+    p('M26', 'cascode_p_drop', 'cascode_p_drop', 'vdd', P['wpr'], lpc, P['ngpr'], 'replica of pmos cascode'),
 ]
 
 # comparator at vh, nmos input
 high = [
-    n('M30', 'high_tail', 'ibias', 'vss', '6u', '1u', 3, 'tail 6 uA'),
-    n('M31', 'high_diode', 'vtri_lead', 'high_tail', '4u', '0.5u', 1, 'input pair, area for offset'),
-    n('M32', 'high_out1', 'vh', 'high_tail', '4u', '0.5u', 1, 'input pair, area for offset'),
-    p('M33', 'high_diode', 'high_diode', 'vdd', P.get('wload','0.5u'), P.get('lload','0.13u'), 1, 'mirror load, small for speed'),
-    p('M34', 'high_out1', 'high_diode', 'vdd', P.get('wload','0.5u'), P.get('lload','0.13u'), 1, 'mirror load, small for speed'),
-    p('M35', 'high_out2', 'high_out1', 'vdd', P.get('wgain','1u'), P.get('lload','0.13u'), 1, 'gain stage, twice load density'),
-    n('M36', 'high_out2', 'ibias', 'vss', '6u', '1u', 3, 'gain stage sink 6 uA'),
+    n('M30', 'high_tail', 'ibias', 'vss', P['wtail_h'], '1u', P['ngtail_h'], 'tail 8 uA, sets comparator delay'),
+    n('M31', 'high_diode', 'vtri_lead', 'high_tail', P['win_h'], P['lin_h'], P['ngin_h'], 'input pair, 64 um2 for 0.35 mV sigma'),
+    n('M32', 'high_out1', 'vh', 'high_tail', P['win_h'], P['lin_h'], P['ngin_h'], 'input pair, 64 um2 for 0.35 mV sigma'),
+    p('M33', 'high_diode', 'high_diode', 'vdd', P['wload_h'], P['lload_h'], 1, 'mirror load, w/l 4 fits slow and cold, 16 um2 for matching'),
+    p('M34', 'high_out1', 'high_diode', 'vdd', P['wload_h'], P['lload_h'], 1, 'mirror load, w/l 4 fits slow and cold, 16 um2 for matching'),
+    p('M35', 'high_out2', 'high_out1', 'vdd', P['wgain_h'], P['lgain_h'], 1, 'gain stage, w/l twice the load, short for light out1'),
+    n('M36', 'high_out2', 'ibias', 'vss', P['wtail_h'], '1u', P['ngtail_h'], 'gain stage sink 8 uA'),
 ] + inv('37', 'high_out2', 'high_buffer', wn='0.3u', wp='2u', note='trips high, early on falling input') + inv('38', 'high_buffer', 'high_n', wn='1u', wp='0.3u', note='trips low, early on rising input')
 
 # comparator at vl, pmos input
 low = [
-    p('M40', 'low_tail', 'bias_p', 'vdd', P.get('wtl','18u'), '1u', int(P.get('ngtl',3)), 'tail 9 uA'),
-    p('M41', 'low_out1', 'vtri_lead', 'low_tail', P.get('wip','8u'), '0.5u', 2, 'input pair, area for offset'),
-    p('M42', 'low_diode', 'vl', 'low_tail', P.get('wip','8u'), '0.5u', 2, 'input pair, area for offset'),
-    n('M43', 'low_diode', 'low_diode', 'vss', P.get('wloadl','0.5u'), P.get('lload','0.13u'), 1, 'mirror load, small for speed'),
-    n('M44', 'low_out1', 'low_diode', 'vss', P.get('wloadl','0.5u'), P.get('lload','0.13u'), 1, 'mirror load, small for speed'),
-    n('M45', 'low_out2', 'low_out1', 'vss', P.get('wgainl','1u'), P.get('lload','0.13u'), 1, 'gain stage, twice load density'),
-    p('M46', 'low_out2', 'bias_p', 'vdd', P.get('wtl','18u'), '1u', int(P.get('ngtl',3)), 'gain stage source 9 uA'),
+    p('M40', 'low_tail', 'bias_p', 'vdd', P['wtail_l'], '1u', P['ngtail_l'], 'tail 9 uA'),
+    p('M41', 'low_out1', 'vtri_lead', 'low_tail', P['win_l'], P['lin_l'], P['ngin_l'], 'input pair, 96 um2 for 0.3 mV sigma'),
+    p('M42', 'low_diode', 'vl', 'low_tail', P['win_l'], P['lin_l'], P['ngin_l'], 'input pair, 96 um2 for 0.3 mV sigma'),
+    n('M43', 'low_diode', 'low_diode', 'vss', P['wload_l'], P['lload_l'], 1, 'mirror load, long for low gm, 16 um2 for matching'),
+    n('M44', 'low_out1', 'low_diode', 'vss', P['wload_l'], P['lload_l'], 1, 'mirror load, long for low gm, 16 um2 for matching'),
+    n('M45', 'low_out2', 'low_out1', 'vss', P['wgain_l'], P['lgain_l'], 1, 'gain stage, w/l twice the load, short for light out1'),
+    p('M46', 'low_out2', 'bias_p', 'vdd', P['wtail_l'], '1u', P['ngtail_l'], 'gain stage source 9 uA'),
 ] + inv('47', 'low_out2', 'low_buffer', wn='0.3u', wp='2u', note='trips high, early on falling input') + inv('48', 'low_buffer', 'low_n', wn='1u', wp='0.3u', note='trips low, early on rising input')
 
 logic = nand('50', 'low_n', 'latch_b', 'charging') + nand('51', 'charging', 'high_n', 'latch_b') \
@@ -87,5 +90,8 @@ logic = nand('50', 'low_n', 'latch_b', 'charging') + nand('51', 'charging', 'hig
     + inv('53', 'charge_off', 'clk', wn='1u', wp='2u', note='clk buffer')
 
 ports = [('io', 'vdd'), ('io', 'vss'), ('i', 'itrim'), ('i', 'ibias'), ('i', 'vh'), ('i', 'vl'), ('o', 'vtri'), ('o', 'clk')]
-write([('sources', sources), ('switches', switches), ('bias', bias), ('high comparator', high),
-       ('low comparator', low), ('latch', logic)], ports, sys.argv[1])
+groups = [('sources', sources), ('switches', switches), ('bias', bias), ('high comparator', high),
+          ('low comparator', low), ('latch', logic)]
+
+if __name__ == '__main__':
+    write(groups, ports, sys.argv[1])
