@@ -28,13 +28,18 @@ iprobe 0 fb dc 0 ac 0
 .nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75
 
 .control
+op
+let vr_error = 100 * (v(vr) - v(vslope)) / v(vslope)
+echo "vr_error_pct = $&vr_error"
+
+* the first point must lie well below the dominant pole (50 to 200 hz) to give the dc gain
 alter vprobe acmag = 1
-ac dec 40 10 1g
+ac dec 20 0.1 1g
 let vload = v(fb)
 let vdrive = v(vr)
 alter vprobe acmag = 0
 alter iprobe acmag = 1
-ac dec 40 10 1g
+ac dec 20 0.1 1g
 let idrive = i(vprobe)
 let tv = -ac1.vdrive / ac1.vload
 let ti = idrive / (1 - idrive)

@@ -37,99 +37,99 @@ C {lab_pin.sym} 20 730 0 1 {name=l19 lab=tail_p}
 C {lab_pin.sym} 20 700 0 1 {name=l20 lab=vdd}
 T {tail 8 uA, wide for low vdsat} 60 680 0 0 0.2 0.2 {}
 T {input pairs} 560 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M6 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l21 lab=nplus}
 C {lab_pin.sym} 580 -100 0 0 {name=l22 lab=vctrl}
 C {lab_pin.sym} 620 -70 0 1 {name=l23 lab=tail_n}
 C {lab_pin.sym} 620 -100 0 1 {name=l24 lab=vss}
-T {weak inversion, low vgs at vl} 660 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion, area for offset} 660 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M7 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l25 lab=nminus}
 C {lab_pin.sym} 580 100 0 0 {name=l26 lab=vtri}
 C {lab_pin.sym} 620 130 0 1 {name=l27 lab=tail_n}
 C {lab_pin.sym} 620 100 0 1 {name=l28 lab=vss}
 T {matched to M6} 660 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M8 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M8 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l29 lab=tail_p}
 C {lab_pin.sym} 580 300 0 0 {name=l30 lab=vctrl}
 C {lab_pin.sym} 620 330 0 1 {name=l31 lab=pminus}
 C {lab_pin.sym} 620 300 0 1 {name=l32 lab=vdd}
-T {weak inversion, high limit at slow} 660 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=M9 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion, low vsg near vl at slow} 660 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=M9 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 1 {name=l33 lab=tail_p}
 C {lab_pin.sym} 580 500 0 0 {name=l34 lab=vtri}
 C {lab_pin.sym} 620 530 0 1 {name=l35 lab=pplus}
 C {lab_pin.sym} 620 500 0 1 {name=l36 lab=vdd}
 T {matched to M8} 660 480 0 0 0.2 0.2 {}
 T {diode loads} 1160 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1180 -100 0 0 {name=l38 lab=nplus}
 C {lab_pin.sym} 1220 -70 0 1 {name=l39 lab=nplus}
 C {lab_pin.sym} 1220 -100 0 1 {name=l40 lab=vdd}
-T {small for speed, keeps pair saturated} 1260 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {w/l 8, low vsg keeps M6 saturated at 0.75 V and ss 1.08 V} 1260 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=M11 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1180 100 0 0 {name=l42 lab=nminus}
 C {lab_pin.sym} 1220 130 0 1 {name=l43 lab=nminus}
 C {lab_pin.sym} 1220 100 0 1 {name=l44 lab=vdd}
 T {matched to M10} 1260 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M12 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M12 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l45 lab=pminus}
 C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=pminus}
 C {lab_pin.sym} 1220 330 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=vss}
 T {area for matching, keeps pair saturated} 1260 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M13 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=M13 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l49 lab=pplus}
 C {lab_pin.sym} 1180 500 0 0 {name=l50 lab=pplus}
 C {lab_pin.sym} 1220 530 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1220 500 0 1 {name=l52 lab=vss}
 T {matched to M12} 1260 480 0 0 0.2 0.2 {}
 T {summing} 1760 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M14 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1780 -100 0 0 {name=l54 lab=nplus}
 C {lab_pin.sym} 1820 -70 0 1 {name=l55 lab=sum}
 C {lab_pin.sym} 1820 -100 0 1 {name=l56 lab=vdd}
-T {1:1 with M10, l=1u for gain} 1860 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=M15 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:1 with M10} 1860 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=M15 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 1780 100 0 0 {name=l58 lab=nminus}
 C {lab_pin.sym} 1820 130 0 1 {name=l59 lab=nfold}
 C {lab_pin.sym} 1820 100 0 1 {name=l60 lab=vdd}
 T {1:1 with M11} 1860 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M16 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M16 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l61 lab=nfold}
 C {lab_pin.sym} 1780 300 0 0 {name=l62 lab=nfold}
 C {lab_pin.sym} 1820 330 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1820 300 0 1 {name=l64 lab=vss}
 T {turns nminus current down} 1860 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=M17 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=M17 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l65 lab=sum}
 C {lab_pin.sym} 1780 500 0 0 {name=l66 lab=nfold}
 C {lab_pin.sym} 1820 530 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1820 500 0 1 {name=l68 lab=vss}
 T {1:1 with M16} 1860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=M18 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=M18 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l69 lab=sum}
 C {lab_pin.sym} 1780 700 0 0 {name=l70 lab=pminus}
 C {lab_pin.sym} 1820 730 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1820 700 0 1 {name=l72 lab=vss}
 T {1:1 with M12} 1860 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=M19 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=M19 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 1 {name=l73 lab=pfold}
 C {lab_pin.sym} 1780 900 0 0 {name=l74 lab=pplus}
 C {lab_pin.sym} 1820 930 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1820 900 0 1 {name=l76 lab=vss}
 T {1:1 with M13} 1860 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=M20 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1100 0 0 {name=M20 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1780 1100 0 0 {name=l78 lab=pfold}
 C {lab_pin.sym} 1820 1130 0 1 {name=l79 lab=pfold}
 C {lab_pin.sym} 1820 1100 0 1 {name=l80 lab=vdd}
 T {turns pplus current up} 1860 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1300 0 0 {name=M21 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1300 0 0 {name=M21 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1270 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1780 1300 0 0 {name=l82 lab=pfold}
 C {lab_pin.sym} 1820 1330 0 1 {name=l83 lab=sum}
