@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bandgap startup vtoi trigen pwmcomp
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists views symbols schematics sim check test signoff steps-full clean
+.PHONY: all netlists views symbols schematics sim check test signoff steps-full mismatch clean
 
 all: netlists
 
@@ -40,12 +40,33 @@ test:
 sim: netlists
 	signoff sim signoff/ricflat.toml top --corner tt --at temp=27
 
-signoff: netlists views
+signoff: netlists views layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; signoff run $$config; done
 
-check: test signoff
+check: test rules signoff
 
 # every code by transient at typical, outside ci; the result is kept in doc/trim_steps.md
 steps-full: netlists
 	RICFLAT_STEPS=full signoff sim signoff/ricflat.toml steps --corner tt --samples 0 --out build/signoff/steps-full
+
+.PHONY: layout layout-picture rules
+
+# the trigen layout from the kit's pcells, sized by its schematic generator
+build/layout/trigen.gds: layout/trigen.py circuit/generators/trigen.py circuit/generators/schematic.py
+	@mkdir -p build/layout
+	$${PYTHON_EXE:-python3} layout/trigen.py $@
+
+layout: build/layout/trigen.gds
+
+layout-picture: build/layout/trigen.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< doc/trigen_layout.png
+
+# latch-up tie distance and wide-metal spacing, measured by the project's own script
+rules: build/layout/trigen.gds
+	$${PYTHON_EXE:-python3} layout/rules.py $<
+
+# untrimmed frequency over 30 fixed-seed samples at typical, outside ci; the result is kept in doc/mismatch.md
+mismatch: netlists layout
+	signoff sim signoff/ricflat.toml carrier --corner tt --samples 30 --at temp=27 --out build/signoff/mismatch
+	python3 -m ricflat.spread build/signoff/mismatch/spec/values.csv untrimmed_frequency_mismatch
