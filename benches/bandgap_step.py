@@ -18,8 +18,6 @@ vsup nsup 0 {{vdd}}
 rsup nsup vdd 2
 istep vg 0 pwl(0 0 {STEP_AT_S} 0 {STEP_AT_S + 10e-9:.4e} {STEP_A})
 .nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75
-* second order, because first-order integration damps ringing numerically
-.options method=gear maxord=2
 .tran 1n 15u
 .control
 run
@@ -27,7 +25,8 @@ wrdata step.txt v(vg) v(vh)
 .endc
 """
 try:
-    spice.run("step", body)
+    # first-order integration damps ringing numerically, so this bench never falls back to it
+    spice.run("step", body, fallback=False)
     wave = spice.waves("step", ["vg", "vh"])
     ratio = measure.ringing(wave["time"], wave["vg"], STEP_AT_S)
 except (spice.SimulationError, measure.MeasurementError) as error:

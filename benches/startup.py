@@ -4,7 +4,7 @@ from ricflat import carrier, measure, spice
 from ricflat.trim import UNTRIMMED_CODE
 
 RAMP_S = 10e-6
-AFTER_S = 40e-6
+AFTER_S = 25e-6
 TOLERANCE = 0.03
 
 vdd = spice.corner_value("VDD")

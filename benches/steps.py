@@ -19,12 +19,7 @@ vctrl nctrl 0 0.55
 rctrl nctrl vctrl 10k
 * estimated wire loads, as in the top level
 cwvslope vslope 0 30f
-cwvh vh 0 40f
-cwvl vl 0 40f
-cwitrim itrim 0 30f
-cwvtri vtri 0 30f
 cwibvtoi ibvtoi 0 20f
-cwibtri ibtri 0 30f
 cwibpwm ibpwm 0 40f
 vsup nsup 0 {vdd}
 rsup nsup vdd 1

@@ -13,14 +13,10 @@ xvtoi vdd vss vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
 xtrigen vdd vss itrim ibtri vh vl vtri clk trigen
 xpwmcomp vdd vss vctrl vtri ibpwm pwm pwmcomp
 
-* estimated wire loads between the blocks, about 0.2 fF/um
+* estimated wire loads between the blocks, about 0.2 fF/um; the nets into trigen are routed to its ports inside
+* the drawn block, and its extraction carries them
 cwvslope vslope vss 30f
-cwvh vh vss 40f
-cwvl vl vss 40f
-cwitrim itrim vss 30f
-cwvtri vtri vss 30f
 cwibvtoi ibvtoi vss 20f
-cwibtri ibtri vss 30f
 cwibpwm ibpwm vss 40f
 
 .ends

@@ -98,7 +98,7 @@ T {lead of R3*C1, cuts comparator delay} 660 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=C1 model=cap_cmim w=59u l=59u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l59 lab=vtri}
 C {lab_pin.sym} 600 930 0 0 {name=l60 lab=vss}
-T {ramp capacitor, 5.3 pF beside about 0.7 pF of comparator gates} 660 880 0 0 0.2 0.2 {}
+T {ramp capacitor, 5.3 pF beside the comparator gates} 660 880 0 0 0.2 0.2 {}
 T {bias} 1160 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M20 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l61 lab=ibias}
@@ -157,18 +157,18 @@ C {lab_pin.sym} 1780 -100 0 0 {name=l94 lab=ibias}
 C {lab_pin.sym} 1820 -70 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1820 -100 0 1 {name=l96 lab=vss}
 T {tail 8 uA, sets comparator delay} 1860 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M31 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M31 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 1 {name=l97 lab=high_diode}
 C {lab_pin.sym} 1780 100 0 0 {name=l98 lab=vtri_lead}
 C {lab_pin.sym} 1820 130 0 1 {name=l99 lab=high_tail}
 C {lab_pin.sym} 1820 100 0 1 {name=l100 lab=vss}
-T {input pair, 64 um2 for 0.35 mV sigma} 1860 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M32 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 8 um2, larger gates kick vh back} 1860 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M32 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l101 lab=high_out1}
 C {lab_pin.sym} 1780 300 0 0 {name=l102 lab=vh}
 C {lab_pin.sym} 1820 330 0 1 {name=l103 lab=high_tail}
 C {lab_pin.sym} 1820 300 0 1 {name=l104 lab=vss}
-T {input pair, 64 um2 for 0.35 mV sigma} 1860 280 0 0 0.2 0.2 {}
+T {input pair, 8 um2, larger gates kick vh back} 1860 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=M33 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 1780 500 0 0 {name=l106 lab=high_diode}
@@ -224,18 +224,18 @@ C {lab_pin.sym} 2380 -100 0 0 {name=l138 lab=bias_p}
 C {lab_pin.sym} 2420 -70 0 1 {name=l139 lab=low_tail}
 C {lab_pin.sym} 2420 -100 0 1 {name=l140 lab=vdd}
 T {tail 9 uA} 2460 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=M41 l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=M41 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 70 0 1 {name=l141 lab=low_tail}
 C {lab_pin.sym} 2380 100 0 0 {name=l142 lab=vtri_lead}
 C {lab_pin.sym} 2420 130 0 1 {name=l143 lab=low_out1}
 C {lab_pin.sym} 2420 100 0 1 {name=l144 lab=vdd}
-T {input pair, 96 um2 for 0.3 mV sigma} 2460 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=M42 l=2u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 16 um2, larger gates kick vl back} 2460 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=M42 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l145 lab=low_tail}
 C {lab_pin.sym} 2380 300 0 0 {name=l146 lab=vl}
 C {lab_pin.sym} 2420 330 0 1 {name=l147 lab=low_diode}
 C {lab_pin.sym} 2420 300 0 1 {name=l148 lab=vdd}
-T {input pair, 96 um2 for 0.3 mV sigma} 2460 280 0 0 0.2 0.2 {}
+T {input pair, 16 um2, larger gates kick vl back} 2460 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=M43 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 1 {name=l149 lab=low_diode}
 C {lab_pin.sym} 2380 500 0 0 {name=l150 lab=low_diode}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work, and again later by reading alone. Each finding below has a failing case that was worked by hand. The first eight changed the plan before any circuit was drawn. The last three came from the second reading and were each checked with the shortest simulation that could show them.
+The plan was read against the specification before design work, and again later by reading alone. Each finding below has a failing case that was worked by hand. The first eight changed the plan before any circuit was drawn. Findings 9 to 11 came from the second reading and were each checked with the shortest simulation that could show them. Findings 12 to 18 came from a review of the first cut, which re-ran the sign-off on a clean clone, read every leaf netlist and bench, and ran the carrier, loop and start-up benches at the crossings and at slow and fast with six samples.
 
 .. list-table::
    :header-rows: 1
@@ -65,5 +65,45 @@ The plan was read against the specification before design work, and again later 
    * - 11
      - The carrier bench simulates trigen from its schematic, so the after-trim figure misses the layout parasitics that the specification includes.
      - binding row judged on the wrong netlist
-     - trimmed_error_pct is printed only from the extracted, LVS-clean trigen netlist, for the trim reading and the final run. Until that netlist exists, the carrier bench prints the schematic's figure under its own name and the trimmed_frequency rows stay pending.
-     - trimmed_frequency rows, pending
+     - trimmed_error_pct is printed only when the bench's netlist holds trigen from its extracted, LVS-clean layout, for the trim reading and the final run. From the schematic the carrier bench prints the figure under another name, which no row reads.
+     - trimmed_frequency rows; signoff/trigen.toml (DRC, LVS, extraction)
+   * - 12
+     - At slow and fast with six fixed-seed samples, 4 of 12 parts read outside 0.82 to 1.30 MHz at 27 C and could not be trimmed (0.772, 1.319, 1.359 and 1.308 MHz). Mismatch spread the untrimmed frequency by about 5.4% (one sigma), mostly through the window comparators' 0.5/0.13 um loads.
+     - binding row fails
+     - Comparator loads of 16 um2, trigen's mirrors at 448 and 512 um2 in strong inversion, every bandgap mirror device at 8 um length, and the bandgap's npn devices as separate unit instances (the kit draws npn mismatch per instance). Input pairs stay at 8 and 16 um2 and vh and vl get 2.4 pF each, because larger gates kicked the thresholds back. Code 16 is re-centred on the extracted trigen (vtoi's R1 229.6 um). The spread before and after is in the mismatch record.
+     - untrimmed_frequency_mismatch and trimmed_frequency_mismatch at tt, slow and fast with six samples each; ``make mismatch`` (30 samples at typical, kept in the mismatch record)
+   * - 13
+     - At ss, 1.08 V and 125 C vtoi's input device kept 0.115 V, the loop gain fell to 34.6 dB and vr missed vslope by 0.67% (0.27% at -40 C), a drift that the trim does not remove.
+     - untrimmed temperature drift
+     - Folded-cascode input stage with the input drains near vdd, weak-inversion folding sources and a wide-swing cascode mirror.
+     - vtoi_loop_gain (at least 60 dB) and vtoi_error (within 0.1%) at every corner and temperature; vtoi_loop at the crossings
+   * - 14
+     - vtoi had no Miller capacitor, against the specification's description.
+     - specification not followed
+     - 8 pF of cap_cmim from the gate line with about 110 kohm of rppd in series to vr. The resistor moves the right-half-plane zero that a plain capacitor adds.
+     - vtoi_phase_margin at every corner and temperature; vtoi_loop at the crossings
+   * - 15
+     - The supply-step ringing row read 0.000% whatever the loop did, because C1 ties vamp to vdd and vg follows a supply step exactly.
+     - a row that cannot fail
+     - The bench injects a 100 nA current step into the amplifier output (a 2.7 mV move of vg, in its linear range) and always runs second-order integration. A loop with 78 to 85 degrees of margin is overdamped, so no overshoot is expected; a loop at 45 degrees would give about 23%.
+     - bandgap_supply_step_ringing at every corner and temperature
+   * - 16
+     - Every simulation ran backward Euler, which damps ringing numerically, so settling and overshoot could read better than the circuit is.
+     - stability and start-up figures optimistic
+     - The configuration runs second-order gear with at most 2 ns steps. A transient that stalls on the bandgap npn with second order is run again with first order by the command benches, and says so in its log. startup and bandgap_startup were compared at each corner with both orders (design failure notes).
+     - every transient row; the loop-step bench never falls back
+   * - 17
+     - pwmcomp seemed to add 12 mV of offset near the bottom of its range at ss, 1.08 V, -40 C (function 46.2). Most of it was the top bench's four-period window running past the next control step at 0.84 MHz. pwmcomp's real weak spot was the top of the range, 5.9 mV and a 16 ns fall delay at 0.75 V, where the NMOS pair ran out of drain voltage.
+     - binding rows at risk
+     - The top bench averages three periods. pwmcomp's NMOS-pair loads and mirrors are 4/0.5 um. The thresholds are placed so that the ramp, not the thresholds, turns at 0.35 and 0.75 V.
+     - function at every corner and temperature; pwmcomp_duty rows (duty error at 10, 50 and 90% of a measured triangle, and its mismatch row); pwmcomp_duty at the crossings
+   * - 18
+     - The first cut's sign-off took 139 CPU minutes, and the mismatch points at three corners and the extracted trigen add more, beyond what a 2-core machine finishes in 120 minutes.
+     - CI times out
+     - Two measured periods in place of four, a 25 us window after the start-up ramp, second-order integration, and no repeated simulation inside a bench beyond the first-order fallback. .ci/run prints its CPU minutes.
+     - CPU minutes in the CI log and the closing record of the run
+   * - 19
+     - The crossing list left out ff, 1.08 V, 125 C, where the untrimmed frequency and the trimmed error are highest.
+     - corners closed too early
+     - Added to the crossings, with the carrier bench.
+     - crossings record

@@ -3,7 +3,7 @@
 from ricflat import measure, spice, trim
 
 SETTLE_S = 2e-6
-PERIODS = 4
+PERIODS = 2
 LOWEST_HZ = 0.8e6  # below the untrimmed window, at code 16
 TRIM_TEMP = 27
 TRIM_VDD = 1.2

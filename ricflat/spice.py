@@ -46,8 +46,22 @@ def corner_value(name):
         raise SimulationError(f"SIGNOFF_{name} = {text!r} is not a number") from None
 
 
-def run(name, body, temp=None, vdd=None, minutes=20):
-    """Run one deck in the bench's folder and return its log. Any ngspice error raises."""
+def run(name, body, temp=None, vdd=None, minutes=20, fallback=True):
+    """Run one deck in the bench's folder and return its log. Any ngspice error raises.
+
+    Second-order gear now and then stops on the bandgap npn with 'timestep too small'; with fallback such a run is
+    repeated once with first-order integration, which has not stalled there, and a note says so."""
+    try:
+        return simulate(name, body, temp, vdd, minutes)
+    except SimulationError as error:
+        if not fallback or "Timestep too small" not in str(error):
+            raise
+    print(f"note: {name}.sp stalled with second-order integration and was run again with first order")
+    # the body's wrdata keeps the first deck's file name, so the waveform is read as before
+    return simulate(f"{name}_first_order", f".options method=gear maxord=1\n{body}", temp, vdd, minutes)
+
+
+def simulate(name, body, temp, vdd, minutes):
     folder = Path(environment("SIGNOFF_DIR"))
     netlist = environment("SIGNOFF_NETLIST")
     deck = folder / f"{name}.sp"
@@ -67,6 +81,18 @@ def run(name, body, temp=None, vdd=None, minutes=20):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{deck.name} failed ({done.returncode}): {' | '.join(bad[:3])}; see {log}")
     return text
+
+
+def extracted(cell):
+    """Whether the bench's netlist holds the cell from its extracted layout, as signoff marks it."""
+    path = Path(environment("SIGNOFF_NETLIST"))
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"netlist {path}: {error}") from None
+    if not re.search(rf"(?mi)^\.subckt\s+{re.escape(cell)}\s", text):
+        raise SimulationError(f"netlist {path} has no subcircuit {cell}")
+    return re.search(rf"(?m)^\*\s*{re.escape(cell)}, extracted\b", text) is not None
 
 
 def waves(name, names):

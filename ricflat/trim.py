@@ -3,16 +3,16 @@
 import math
 import sys
 
-FIXED_UNITS = 46.25
+FIXED_UNITS = 46.0
 UNTRIMMED_CODE = 16
 CODES = range(32)
 TARGET_HZ = 1.0e6
 READING_MIN_HZ = 0.82e6
 READING_MAX_HZ = 1.30e6
 
-# delay term b of T = a / I + b, from the steps bench's fit at typical; it holds the window comparators' delays and
-# the part of the period that does not scale with the trim current
-DELAY_TERM_S = 39e-9
+# delay term b of T = a / I + b, from the steps bench's fit at typical with trigen extracted (62.6 ns); it holds the
+# window comparators' delays and the part of the period that does not scale with the trim current
+DELAY_TERM_S = 63e-9
 
 
 class TrimError(ValueError):

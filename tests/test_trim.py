@@ -4,7 +4,7 @@ import pytest
 
 from ricflat.trim import TrimError, main, period, trim_code
 
-# worked by hand: 62.25 (1/1.023 MHz - 8 ns) / (1 us - 8 ns) - 46.25 = 14.59
+# worked by hand: 62 (1/1.023 MHz - 8 ns) / (1 us - 8 ns) - 46 = 14.59
 KNOWN_HZ = 1.023e6
 KNOWN_CODE = 15
 
@@ -21,7 +21,7 @@ def test_string_reading_is_read():
 def test_error_of_each_sign(measured, direction):
     code = trim_code(measured, delay_term=8e-9)
     assert (code - 16) * direction > 0
-    scale = (46.25 + 16) * (1 / measured - 8e-9)
+    scale = (46 + 16) * (1 / measured - 8e-9)
     trimmed = 1 / period(code, scale, 8e-9)
     step = 1 / period(code + direction, scale, 8e-9) - trimmed
     assert abs(trimmed - 1e6) <= abs(step) / 2

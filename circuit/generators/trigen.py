@@ -5,9 +5,9 @@ P = dict(
     wn='28u', ln='16u', ngn=4, wnc='40u', lnc='2u', ngnc=4, wnr='16u', ngnr=2,
     wp='64u', lp='8u', ngp=8, wpc='40u', lpc='2u', ngpc=8, wpr='16u', ngpr=4,
     rl='200u', rw='0.5u', rlead='1.65u', cw='59u',
-    wtail_h='8u', ngtail_h=4, win_h='32u', lin_h='2u', ngin_h=8,
+    wtail_h='8u', ngtail_h=4, win_h='8u', lin_h='1u', ngin_h=2,
     wload_h='8u', lload_h='2u', wgain_h='4u', lgain_h='0.5u',
-    wtail_l='18u', ngtail_l=3, win_l='48u', lin_l='2u', ngin_l=12,
+    wtail_l='18u', ngtail_l=3, win_l='16u', lin_l='1u', ngin_l=4,
     wload_l='4u', lload_l='4u', wgain_l='2u', lgain_l='1u',
 )
 
@@ -48,7 +48,7 @@ switches = [
     n('M13', 'vtri_lead', 'charge_off', 'discharge', '2u', '0.13u', 1, 'discharge switch'),
     n('M14', 'vdd', 'charging', 'discharge', '2u', '0.13u', 1, 'discharge dump'),
     ('r', 'R3', {'P': 'vtri_lead', 'M': 'vtri'}, dict(w='2u', l=P['rlead']), 'lead of R3*C1, cuts comparator delay'),
-    ('c', 'C1', {'c0': 'vtri', 'c1': 'vss'}, dict(w=P['cw'], l=P['cw']), 'ramp capacitor, 5.3 pF beside about 0.7 pF of comparator gates'),
+    ('c', 'C1', {'c0': 'vtri', 'c1': 'vss'}, dict(w=P['cw'], l=P['cw']), 'ramp capacitor, 5.3 pF beside the comparator gates'),
 ]
 # bias from ibias and cascode bias
 bias = [
@@ -66,8 +66,8 @@ bias = [
 # comparator at vh, nmos input
 high = [
     n('M30', 'high_tail', 'ibias', 'vss', P['wtail_h'], '1u', P['ngtail_h'], 'tail 8 uA, sets comparator delay'),
-    n('M31', 'high_diode', 'vtri_lead', 'high_tail', P['win_h'], P['lin_h'], P['ngin_h'], 'input pair, 64 um2 for 0.35 mV sigma'),
-    n('M32', 'high_out1', 'vh', 'high_tail', P['win_h'], P['lin_h'], P['ngin_h'], 'input pair, 64 um2 for 0.35 mV sigma'),
+    n('M31', 'high_diode', 'vtri_lead', 'high_tail', P['win_h'], P['lin_h'], P['ngin_h'], 'input pair, 8 um2, larger gates kick vh back'),
+    n('M32', 'high_out1', 'vh', 'high_tail', P['win_h'], P['lin_h'], P['ngin_h'], 'input pair, 8 um2, larger gates kick vh back'),
     p('M33', 'high_diode', 'high_diode', 'vdd', P['wload_h'], P['lload_h'], 1, 'mirror load, w/l 4 fits slow and cold, 16 um2 for matching'),
     p('M34', 'high_out1', 'high_diode', 'vdd', P['wload_h'], P['lload_h'], 1, 'mirror load, w/l 4 fits slow and cold, 16 um2 for matching'),
     p('M35', 'high_out2', 'high_out1', 'vdd', P['wgain_h'], P['lgain_h'], 1, 'gain stage, w/l twice the load, short for light out1'),
@@ -77,8 +77,8 @@ high = [
 # comparator at vl, pmos input
 low = [
     p('M40', 'low_tail', 'bias_p', 'vdd', P['wtail_l'], '1u', P['ngtail_l'], 'tail 9 uA'),
-    p('M41', 'low_out1', 'vtri_lead', 'low_tail', P['win_l'], P['lin_l'], P['ngin_l'], 'input pair, 96 um2 for 0.3 mV sigma'),
-    p('M42', 'low_diode', 'vl', 'low_tail', P['win_l'], P['lin_l'], P['ngin_l'], 'input pair, 96 um2 for 0.3 mV sigma'),
+    p('M41', 'low_out1', 'vtri_lead', 'low_tail', P['win_l'], P['lin_l'], P['ngin_l'], 'input pair, 16 um2, larger gates kick vl back'),
+    p('M42', 'low_diode', 'vl', 'low_tail', P['win_l'], P['lin_l'], P['ngin_l'], 'input pair, 16 um2, larger gates kick vl back'),
     n('M43', 'low_diode', 'low_diode', 'vss', P['wload_l'], P['lload_l'], 1, 'mirror load, long for low gm, 16 um2 for matching'),
     n('M44', 'low_out1', 'low_diode', 'vss', P['wload_l'], P['lload_l'], 1, 'mirror load, long for low gm, 16 um2 for matching'),
     n('M45', 'low_out2', 'low_out1', 'vss', P['wgain_l'], P['lgain_l'], 1, 'gain stage, w/l twice the load, short for light out1'),

@@ -56,20 +56,24 @@ The trimmed-frequency rows need the extracted trigen netlist and are not measure
 On a fresh machine with the tools below, from the project's root:
 
     make sim      # the whole circuit at typical: duty, supply current and carrier frequency
-    make check    # pytest, then signoff run on every configuration in signoff/
+    make check    # pytest, the layout rule script, then signoff run on every configuration in signoff/
 
-`make check` is the test command. `.ci/run` installs pytest, runs `make check` and prints signoff/pending. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
+`make check` is the test command. `.ci/run` installs pytest and the klayout module, runs `make check`, prints the CPU minutes of the run and prints signoff/pending. `signoff` is a required tool, and only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-Other targets: `make netlists` (xschem netlists into build/), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones), `make steps-full` (the carrier at all 32 codes by transient, outside CI, kept in doc/trim_steps.md).
+There are two configurations. signoff/ricflat.toml (kind models) holds every row of the specification and the project's own rows, and simulates trigen from its extracted layout and the other blocks from their schematics. signoff/trigen.toml (kind analog) holds the drawn trigen to DRC, LVS and capacitance extraction, and to its own row on trigen alone.
+
+Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record). The crossing corners are run from a scratch copy of the configuration, and their results are in the crossings record.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | the sign-off command (`signoff run`, `signoff sim`); required |
+| signoff | the sign-off command (`signoff run`, `signoff sim`, `signoff extract`); required |
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | xschem | netlists the leaf schematics, with the kit's xschemrc |
-| IHP SG13G2 kit under $PDK_ROOT | models, xschem symbols and the sg13g2_inv_1 load cell |
+| KLayout (Python module) | draws the trigen layout from the kit's PCells, the rule script and the layout picture |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| IHP SG13G2 kit under $PDK_ROOT | models, PCells, DRC deck, xschem symbols and the sg13g2_inv_1 load cell |
 | Python 3 with pytest | trim procedure, measurements, command benches and their tests |
 | GNU make | builds and runs everything |
 
@@ -79,10 +83,11 @@ Other targets: `make netlists` (xschem netlists into build/), `make schematics` 
 |---|---|
 | circuit/ | leaf schematics and symbols (bandgap, startup, vtoi, trigen, pwmcomp) and the hand-written top level ricflat.spice |
 | circuit/generators/ | the scripts that write vtoi.sch, trigen.sch and pwmcomp.sch, which are regular arrays of devices |
+| layout/ | the trigen layout script, the rule script and the layout picture script |
 | benches/ | ngspice decks and the command benches |
-| ricflat/ | the trim procedure, waveform measurements and the command benches' helpers |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | pytest cases and the planted fault (tests/faults/) |
-| doc/ | design review, design failures, the slope calculation and the trim step record |
+| ricflat/ | the trim procedure, waveform measurements, the spread of sampled figures and the command benches' helpers |
+| signoff/ | the two configurations, the copies of the locked limits and the pending list |
+| tests/ | pytest cases, the rule script's test shapes (tests/cases/) and the planted faults (tests/faults/) |
+| doc/ | design review, design failures, crossings, mismatch, slope, trim step records and the layout picture |
 
-bandgap.sch and startup.sch are hand-written. vtoi.sch, trigen.sch and pwmcomp.sch are written by the scripts in circuit/generators/, and each says so in a text line. The symbols are written by xschem from the schematics.
+bandgap.sch and startup.sch are hand-written. vtoi.sch, trigen.sch and pwmcomp.sch are written by the scripts in circuit/generators/, and each says so in a text line. The symbols are written by xschem from the schematics. layout/trigen.py takes every device, size and net of trigen from its generator, so a change of size needs no edit of the layout script.

@@ -49,3 +49,65 @@ The first dac and steps benches took itrim from one operating point per code. Tw
 ## Trim edges stalled the solver
 
 A 50 ns edge on the trim inputs stopped the dac transient at ss, 1.08 V and -40 C with 'timestep too small' in the bandgap npn. The trim inputs are static, so the benches now step them with 0.5 us edges.
+
+## Window comparator loads set the carrier's mismatch
+
+With the first-cut trigen, the six fixed-seed samples spread the untrimmed frequency by about 5% (one sigma). A trigen-alone transient with 20 fixed-seed samples at typical, fed an ideal 4.86 uA and the design window through 5 kohm, gave 4.64%. Enlarging the comparator loads from 0.5/0.13 um to 2/1 um alone brought it to 1.96%, so the loads' threshold mismatch, multiplied by their gm against the input pair's, was the main term. The loads are now 8/2 um (vh comparator, W/L 4 for headroom at slow and cold) and 4/4 um (vl comparator). The gain-stage devices got their own short length, because at the loads' length they tripled the capacitance of the first stage's output and the comparator delay reached 50 ns. The same bench measured the kit's matching on diode-connected pairs (40 samples): 0.50 mV per device for a 16/2 um NMOS and 0.67 mV for an 8/2 um PMOS, about 2.8 mV um for both, and 3.1 mV for a 2/1 um NMOS.
+
+## Charge mirror in weak inversion
+
+The charge ramp then spread 0.96% and the discharge ramp 0.48% (ramp times between 0.45 and 0.65 V in the same samples). The PMOS mirror M7 and M9 ran at W/L 20, in weak inversion, where the current's sensitivity to threshold mismatch is highest. It is now 64/8 um (W/L 8, 512 um2 each), and the NMOS mirror M1, M3 and M5 28/16 um (448 um2). trigen alone then spread 0.45%, and the four source rows still hold with at most 0.44% of change.
+
+## Input pairs kicked the thresholds back
+
+Input pairs of 64 and 96 um2 matched well in trigen alone, but in the whole circuit the ramp ran from 0.275 to 0.876 V and the carrier fell by a quarter. vh and vl come from the bandgap's divider, about 150 kohm, and the large gates coupled each comparator's switching back into its threshold. A trigen-alone run with 150 kohm sources showed the same overshoot (66 mV above vh). The input pairs are back to 8 and 16 um2, and the bandgap holds vh and vl with 2.4 pF each (C2, C3). The overshoot is now 7 mV at vh and 12 mV at vl, and vh still ripples by about 11 mV with the ramp, which the carrier rows include.
+
+## Mirror lengths mixed in the bandgap
+
+M13 and M14 at four times the length of the core mirror M1 moved vh from 0.74 to 0.57 V, because the long devices' threshold differs from the core's at the same W/L. Every PMOS mirror device of the bandgap is now 8 um long, with its width scaled by four.
+
+## npn mismatch is drawn per instance
+
+After M13 and M14 were enlarged, the ratio of vslope to the window, which sets the frequency, still spread 0.71%. Ammeters in a copy of the bandgap showed the PTAT leg's share (M15 against M13) spreading 14%. The kit draws an npn13G2's mismatch as a 10% spread of its area for each instance, whatever its Nx, so Q3's copy of Q1's current carries the ratio of two independent draws. Q1 and Q3 at Nx = 4 changed nothing. Q1 and Q3 are now four unit instances each and Q2 eight instances of Nx = 4, which keeps the 1:8 ratio and halved the spread (ratio 0.38%, PTAT share 8%). vh is 27 mV lower with the larger emitter area.
+
+## Second-order integration at long steps
+
+Whole-circuit transients with the extracted trigen took twice the schematic's time. Second-order gear ran them three times faster, but with a 10 ns step limit a window comparator fired without overdrive in one period of five (912 ns against 930 ns), a numerical event that a 2 ns limit removes. With `.tran 2n` the periods agree with first-order integration within 0.04%. The configuration now runs second-order gear, and every whole-circuit bench keeps its 2 ns step. reltol of 1e-3 was tried for speed and stopped on the bandgap npn.
+
+Second-order gear then stopped with 'timestep too small' on the bandgap npn (Q1A) in about 20 of the sign-off's runs, as it had in the first cut. gmin of 1e-11 cleared the first three cases but not the next set. abstol of 10 pA with vntol of 10 uV cleared five stalled decks (carrier, steps, start-up and top), where trapezoidal integration still failed the start-up, but the next sign-off run stalled the top bench at slow and 125 C and failed the dac bench's operating point at typical and 125 C. With gmin of 1e-11 added to those tolerances both decks ran, and the top bench's duty step agreed with first-order integration within 0.02 points. The configuration now sets all three, and the command benches run a transient that still stalls once more with first-order integration and print a note. The loop-step bench never falls back, because it measures ringing.
+
+## Delay term of the trim procedure
+
+The trim procedure used b = 39 ns from the first cut. The steps bench's fit with the extracted trigen gives 62.6 ns, because the larger comparators are slower, and a wrong b shifts the code near a rounding boundary. The procedure now uses 63 ns.
+
+## Trim span up with a new draw of samples
+
+After vtoi's amplifier was replaced, trim_span_up_mismatch read 23.985% with the default seed, although the DAC itself was unchanged. The new devices shift which random draw each DAC device gets, and the fixed leg of 46.25 units left only 0.1 point above 24%. The fixed leg is now 46 units (184 fingers): code 31 gives +24.2% and code 0 -25.8%, and the largest step in current is 2.17%, which the trim_step rows hold.
+
+## vtoi input stage out of headroom
+
+The first-cut input stage drove the gate line directly, so the input device kept about 0.1 V at ss, 1.08 V and 125 C, and the loop gain fell to 34.6 dB. The amplifier is now a folded cascode with the NMOS input pair (20/4 um) drains near vdd. The first folded cascode gave only 58 to 62 dB at fast and 125 C, because the gate leakage of M7 and the DAC legs loads the gate line, so the gain is set by the input pair's gm. Folding sources near triode at a 2.5 uA tail left vr 0.97% off vslope at fast and 125 C; weak-inversion folding sources and a narrow 1/8 um mirror fixed it. A cascode gate diode that fell less with temperature than the mirror put M15 in triode at 125 C and was retuned. A 2 uA tail without a new cascode bias lowered the gain to 59.4 dB and was not kept.
+
+## vtoi Miller capacitor
+
+A Miller capacitor alone barely helped, because 31 pF of gate load pulls the vr pole down with the crossover, and M7's own gate-drain charge puts a right-half-plane zero near 1.7 MHz. 8 pF with about 110 kohm of rppd in series gives 68 to 81 degrees at every corner and crossing; 4 pF gave 58 to 71 degrees.
+
+## Function row read low at slow
+
+The top bench averaged four carrier periods from the first clk rise after each window start. At 0.84 MHz the window ran past the next control step, so the 25% level took in part of the 50% level, and function read 46.2 at slow and -40 C where whole periods give 49.2. The bench now averages three periods, which fit each level down to 0.82 MHz.
+
+## pwmcomp at the top of its common-mode range
+
+At ss, 1.08 V and vctrl = 0.75 V the first cut had +5.9 mV of offset and a 16 ns fall delay (+0.7 points of duty error at 90%). The NMOS pair's 1/1 um PMOS diode loads needed 0.75 V, which left the pair 18 mV of drain-source voltage while the PMOS pair had no headroom left. The loads and their mirrors are now 4/0.5 um, and the offset stays within -1.25 to -0.15 mV from 0.35 to 0.75 V at every corner and crossing (pwmcomp_duty bench and a DC trip-point sweep). The delay grows by 2 to 3 ns with the time the last state lasted, because the summing node settles at a rail. That bends the duty line by about 0.1 point and is left as it is.
+
+## Trigen layout
+
+The first routing ran every shared net to columns at the block's right edge and put 30 to 50 fF on the comparator nodes, so the extracted carrier ran 8.4% below the schematic. The comparator rows now sit beside the latch and the Metal5 columns near each net's pins. Other faults found by LVS and DRC on the way: duplicate Metal1 strips in the PMOS PCell sent both straps to the same strips (vdd shorted to every net), a stub on the single-segment R3 shorted vtri to vtri_lead, the cap's top plate lacked its Via4, coordinates rounded to 1 nm gave off-grid errors (now snapped to 5 nm), neighbouring ntap1 ties 1.5 um apart broke NBL.b (rows now 2.5 um apart), and the long matched rows at L = 16 um made the block 82,000 um2 until they were folded into several rows.
+
+## vh drooped with four-emitter units
+
+With the npn units, vh fell by 1.5% from 27 to 125 C, where it had been flat within a few millivolts, and the duty at mid-scale drifted 1.65 points at slow and 125 C (duty_drift limit 1.5). A sweep of R2 in a bandgap-only operating-point bench put the flat point near 800 um (vh within 0.1% from -40 to 125 C at each corner). R2A and R2B are now 800 um, and R3A, R3B and R4 were scaled by 1.069 to keep vh and vslope, which leaves the ratio of vslope to the window, and so the carrier, unchanged.
+
+## Thresholds placed for the ramp's turning points
+
+With vh at 0.75 V and vl at 0.35 V the ramp turned about 7 mV above vh and 13 mV below vl, so the triangle spanned 0.42 V, and the top bench's 0.2 V control step gave a duty step of 46.6 points at typical, close to the 45 of the function row. vh is now 0.743 V and vl 0.363 V (R3A 572 um, R3B 546 um), so the ramp turns near 0.75 and 0.35 V, and the duty step is 48.4 to 49.4 at the three corners at 27 C (top bench, signoff sim). vtoi's R1 was lengthened by the same 4.9% to keep the carrier's centre.
