@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bandgap startup vtoi trigen pwmcomp
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists views symbols schematics sim check test signoff steps-full mismatch clean
+.PHONY: all netlists views symbols schematics sim check test signoff steps-full mismatch crossings clean
 
 all: netlists
 
@@ -70,3 +70,7 @@ rules: build/layout/trigen.gds
 mismatch: netlists layout
 	signoff sim signoff/ricflat.toml carrier --corner tt --samples 30 --at temp=27 --out build/signoff/mismatch
 	python3 -m ricflat.spread build/signoff/mismatch/spec/values.csv untrimmed_frequency_mismatch
+
+# each block's shortest bench and the carrier at the crossing corners, outside ci; writes doc/crossings.md
+crossings: netlists layout
+	python3 benches/crossings.py

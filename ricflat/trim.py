@@ -10,8 +10,9 @@ TARGET_HZ = 1.0e6
 READING_MIN_HZ = 0.82e6
 READING_MAX_HZ = 1.30e6
 
-# delay term b of T = a / I + b, from the steps bench's fit at typical with trigen extracted (62.6 ns); it holds the
-# window comparators' delays and the part of the period that does not scale with the trim current
+# delay term b of T = a / I + b, from the steps bench's fit at typical with trigen extracted (62.6 ns, and 60.6 ns
+# through all 32 codes after vtoi's R1 reached 229.6 um); it holds the window comparators' delays and the part of the
+# period that does not scale with the trim current
 DELAY_TERM_S = 63e-9
 
 

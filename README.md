@@ -17,39 +17,47 @@ Ricflat is a 1 MHz triangle carrier and PWM comparator for the on-chip buck conv
 
 ## Results
 
-The figures below are from `signoff run signoff/ricflat.toml`, run by .ci/run in a clean clone on 2026-12-25 (SIGNOFF OPEN, 13 minutes on 8 cores). Every figure is from the schematic netlists with estimated wire loads; no block is laid out yet. Rows not measured stand in signoff/pending. The last six rows are the project's own.
+The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a copy of the shared folder and with an empty HOME (the commit before this table was written). `signoff run signoff/ricflat.toml` ended SIGNOFF OPEN and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,387 s on 8 cores while other simulations shared the machine, and the run printed 142.9 CPU minutes. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The rows from bandgap_loop to pwmcomp_duty_error_mismatch below the model's are the project's own.
 
-| Row | Limit | Worst | Where | Range | Status |
-|---|---|---|---|---|---|
-| function_typical | at least 45, at most 55 % | 48.919 % | tt | 48.919 to 48.919 | met on the schematic |
-| function | at least 45, at most 55 % | 46.219 % | slow temp=-40 | 46.219 to 49.791 | met on the schematic |
-| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.84017 MHz | slow temp=125 | 0.84017 to 1.2669 | met on the schematic |
-| untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.93097 MHz | tt temp=125 sample 5 | 0.93097 to 1.1102 | met on the schematic |
-| trimmed_frequency | at least -3, at most 3 % |  |  |  | not measured |
-| trimmed_frequency_mismatch | at least -3, at most 3 % |  |  |  | not measured |
-| trimmed_frequency_stretch | at least -2, at most 2 % |  |  |  | not measured (stretch) |
-| trim_span_down | at least 24 % | 25.688 % | fast temp=125 | 25.688 to 25.702 | met on the schematic |
-| trim_span_up | at least 24 % | 24.079 % | fast temp=125 | 24.079 to 24.096 | met on the schematic |
-| trim_span_down_mismatch | at least 24 % | 25.676 % | tt sample 4 | 25.676 to 25.743 | met on the schematic |
-| trim_span_up_mismatch | at least 24 % | 24.066 % | tt sample 5 | 24.066 to 24.129 | met on the schematic |
-| trim_step | at least 0, at most 2.2 % | 2.1299 % | slow | 2.004 to 2.1299 | met on the schematic |
-| trim_step_mismatch | at least 0, at most 2.2 % | 2.1091 % | tt sample 4 | 2.0653 to 2.1091 | met on the schematic |
-| duty_drift | at least -1.5, at most 1.5 % | -0.3764 % | slow temp=-40 | -0.3764 to 0.2532 | met on the schematic |
-| supply_current | at least 0, at most 180 uA | 127.56 uA | tt | 127.56 to 127.56 | met on the schematic |
-| settling | at least 0, at most 20 us | 3.3863 us | fast | 3.3863 to 7.635 | met on the schematic |
-| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 0.30405 | met on the schematic |
-| vtoi_phase_margin | at least 55 deg | 68.627 deg | fast temp=-40 | 68.627 to 78.489 | met on the schematic |
-| bandgap_phase_margin | at least 45 deg | 66.184 deg | fast temp=-40 | 66.184 to 80.819 | met on the schematic |
-| duty_linearity | at least 0, at most 2 % |  |  |  | not measured |
-| model_agreement | at least -1, at most 1 % |  |  |  | not measured |
-| bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=27 | 0 to 0.108 | met on the schematic |
-| bandgap_startup_mismatch | at least 0, at most 10 us | 0 us | tt tramp=10u sample 1 | 0 to 0 | met on the schematic |
-| charge_source_span | at least 0, at most 1 % | 0.015547 % | tt temp=27 | 0.015547 to 0.11945 | met on the schematic |
-| discharge_source_span | at least 0, at most 1 % | 0.16498 % | slow temp=-40 | 0.16498 to 0.57849 | met on the schematic |
-| charge_source_supply | at least 0, at most 1 % | 0.2067 % | fast temp=-40 | 0.2067 to 0.44332 | met on the schematic |
-| discharge_source_supply | at least 0, at most 1 % | 0.035654 % | fast temp=-40 | 0.035654 to 0.22377 | met on the schematic |
+| Row | Limit | Worst | Where | Range | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical | at least 45, at most 55 % | 48.935 % | tt | 48.935 to 48.935 | trigen extracted, other blocks schematic | met |
+| function | at least 45, at most 55 % | 48.008 % | fast temp=125 | 48.008 to 49.526 | trigen extracted, other blocks schematic | met |
+| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.85335 MHz | slow temp=-40 | 0.85335 to 1.2533 | trigen extracted, other blocks schematic | met |
+| untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.83976 MHz | slow temp=-40 sample 2 | 0.83976 to 1.2662 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency | at least -3, at most 3 % | 1.4735 % | slow temp=125 | 0.5543 to 1.4735 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency_mismatch | at least -3, at most 3 % | 1.5441 % | fast temp=125 sample 2 | -0.8014 to 1.5441 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency_stretch | at least -2, at most 2 % | 1.4735 % | slow temp=125 | 0.5543 to 1.4735 | trigen extracted, other blocks schematic | met (stretch) |
+| trim_span_down | at least 24 % | 25.792 % | fast temp=125 | 25.792 to 25.807 | trigen extracted, other blocks schematic | met |
+| trim_span_up | at least 24 % | 24.178 % | fast temp=125 | 24.178 to 24.193 | trigen extracted, other blocks schematic | met |
+| trim_span_down_mismatch | at least 24 % | 25.779 % | tt sample 6 | 25.779 to 25.838 | trigen extracted, other blocks schematic | met |
+| trim_span_up_mismatch | at least 24 % | 24.151 % | tt sample 1 | 24.151 to 24.244 | trigen extracted, other blocks schematic | met |
+| trim_step | at least 0, at most 2.2 % | 2.1029 % | slow | 1.9675 to 2.1029 | trigen extracted, other blocks schematic | met |
+| trim_step_mismatch | at least 0, at most 2.2 % | 2.0801 % | tt sample 3 | 2.0293 to 2.0801 | trigen extracted, other blocks schematic | met |
+| duty_drift | at least -1.5, at most 1.5 % | 0.364 % | slow temp=125 | -0.0661 to 0.364 | trigen extracted, other blocks schematic | met |
+| supply_current | at least 0, at most 180 uA | 126.91 uA | tt | 126.91 to 126.91 | trigen extracted, other blocks schematic | met |
+| settling | at least 0, at most 20 us | 1.5956 us | fast | 1.5956 to 3.4532 | trigen extracted, other blocks schematic | met |
+| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 4.0713 | schematic | met |
+| vtoi_phase_margin | at least 55 deg | 69.544 deg | fast temp=-40 | 69.544 to 80.402 | schematic | met |
+| bandgap_phase_margin | at least 45 deg | 78.252 deg | fast temp=-40 | 78.252 to 85.192 | schematic | met |
+| duty_linearity | at least 0, at most 2 % |  |  |  | the model, not built | not measured, pending |
+| model_agreement | at least -1, at most 1 % |  |  |  | the model, not built | not measured, pending |
+| bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=-40 | 0 to 0 | schematic | met |
+| bandgap_startup_mismatch | at least 0, at most 10 us | 0 us | tt tramp=10u sample 1 | 0 to 0 | schematic | met |
+| vtoi_loop_gain | at least 60 dB | 61.928 dB | fast temp=125 | 61.928 to 77.704 | schematic | met |
+| vtoi_error | at least -0.1, at most 0.1 % | 0.038811 % | fast temp=125 | -0.0029545 to 0.038811 | schematic | met |
+| charge_source_span | at least 0, at most 1 % | 0.012446 % | tt temp=-40 | 0.012446 to 0.15503 | trigen extracted | met |
+| discharge_source_span | at least 0, at most 1 % | 0.12038 % | slow temp=-40 | 0.12038 to 0.40956 | trigen extracted | met |
+| charge_source_supply | at least 0, at most 1 % | 0.18477 % | slow temp=-40 | 0.18477 to 0.42869 | trigen extracted | met |
+| discharge_source_supply | at least 0, at most 1 % | 0.081373 % | slow temp=-40 | 0.081373 to 0.27617 | trigen extracted | met |
+| pwmcomp_duty_error_10 | at least -0.5, at most 0.5 % | -0.28514 % | slow temp=27 | -0.28514 to -0.016566 | schematic | met |
+| pwmcomp_duty_error_50 | at least -0.5, at most 0.5 % | -0.1957 % | tt temp=-40 | -0.1957 to -0.011295 | schematic | met |
+| pwmcomp_duty_error_90 | at least -0.5, at most 0.5 % | -0.21295 % | tt temp=-40 | -0.21295 to -0.041271 | schematic | met |
+| pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -1.3093 % | tt sample 1 | -1.3093 to 0.2448 | schematic | met |
 
-The trimmed-frequency rows need the extracted trigen netlist and are not measured. On the schematic, the carrier bench's trimmed_error_schematic_pct was -0.19 to +1.90% over the corners and -1.81 to +1.81% over the six mismatch samples in the same run. Before trim, the six mismatch samples spread the carrier by about 5% (one sigma), and the bandgap outputs alone by about 3% in the bandgap_startup_mismatch samples. Over temperature the trimmed error of one sample moves by 2.7 points, so mismatch drift is the largest term left for the corners to close.
+Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span and pwmcomp rows at typical). The model's rows stand in signoff/pending until the real-number carrier model is built.
+
+trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches, the block is 53,240 um2 with 1,172 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.916 to 1.127 MHz over the three corners at -40, 27 and 125 C, from `signoff run signoff/trigen.toml` after its bench was given the code-16 current of the last 32-code record (4.51 uA), on 2026-12-25.
 
 ## Running it
 
@@ -62,7 +70,7 @@ On a fresh machine with the tools below, from the project's root:
 
 There are two configurations. signoff/ricflat.toml (kind models) holds every row of the specification and the project's own rows, and simulates trigen from its extracted layout and the other blocks from their schematics. signoff/trigen.toml (kind analog) holds the drawn trigen to DRC, LVS and capacitance extraction, and to its own row on trigen alone.
 
-Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record). The crossing corners are run from a scratch copy of the configuration, and their results are in the crossings record.
+Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record). `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record.
 
 ## Tools
 

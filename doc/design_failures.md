@@ -111,3 +111,19 @@ With the npn units, vh fell by 1.5% from 27 to 125 C, where it had been flat wit
 ## Thresholds placed for the ramp's turning points
 
 With vh at 0.75 V and vl at 0.35 V the ramp turned about 7 mV above vh and 13 mV below vl, so the triangle spanned 0.42 V, and the top bench's 0.2 V control step gave a duty step of 46.6 points at typical, close to the 45 of the function row. vh is now 0.743 V and vl 0.363 V (R3A 572 um, R3B 546 um), so the ramp turns near 0.75 and 0.35 V, and the duty step is 48.4 to 49.4 at the three corners at 27 C (top bench, signoff sim). vtoi's R1 was lengthened by the same 4.9% to keep the carrier's centre.
+
+## First against second order at start-up
+
+startup and bandgap_startup were run once at each corner with first-order integration (a copy of the configuration with maxord=1, 2026-12-25) and compared with the clean-clone CI run of the same day, which runs second order.
+
+| Bench | Corner | Second order (CI) | First order |
+|---|---|---|---|
+| startup, settle_us | tt | 1.8439 | 1.8425 |
+| startup, settle_us | slow | 3.4532 | 3.4516 |
+| startup, settle_us | fast | 1.5956 (fell back to first order) | 1.5956 |
+| bandgap_startup 1 us ramp, settle_us | tt | 3.967 | 3.987 |
+| bandgap_startup 1 us ramp, settle_us | slow | 4.071 | 4.161 |
+| bandgap_startup 10 us ramp, settle_us | slow | 1.456 | 1.749 |
+| bandgap_startup 1 us ramp, settle_us | fast | 3.393 | 3.422 |
+
+The other ramps settle within the ramp (0 us) with both orders. The two orders agree on the carrier's start-up within 2 ns, and first order reads the bandgap's settling up to 0.29 us later, so neither row was near its limit because of the integration.

@@ -40,3 +40,15 @@ The target was lowered to 186 - 60 = 126 ppm/K, which is x = 0.038. M15 was narr
 | fast (ff, 1.32 V) | -0.41% | +0.45% |
 
 The remaining spread between corners is the curvature and the corner dependence of the delay term, which a single linear slope cannot remove. It leaves the after-trim budget for temperature (0.7%) with margin.
+
+## After the matching changes
+
+The matching work changed the window comparators (slower, with more gate area on the ramp), the bandgap's mirrors, npn units and resistor lengths, and vtoi's amplifier, and trigen is now simulated from its extracted layout. M15 and M14 keep their ratio (now 1.68/8 um and 16.32/8 um), and the ratio of vslope to the window, which sets the carrier, rises by 141 to 145 ppm/K over -40 to 125 C in a bandgap-only operating-point bench, against 131 ppm/K before the npn units. The slope was not retuned, because the carrier's drift stayed small. The clean-clone CI run of 2026-12-25 gives this drift of the untrimmed carrier (code 16) from its 27 C value.
+
+| Corner | -40 C | 125 C |
+|---|---|---|
+| typical (tt, 1.2 V) | -0.06% | +0.14% |
+| slow (ss, 1.08 V) | -0.13% | +0.56% |
+| fast (ff, 1.32 V) | +0.06% | +0.06% |
+
+The same run's trimmed error is +0.55 to +1.47% over the three corners and temperatures. Most of it is the trim's rounding to a whole code and the difference of each corner's delay term from the 63 ns that the trim procedure assumes, and the drift above adds at most 0.56 point.
