@@ -17,7 +17,7 @@ Ricflat is a 1 MHz triangle carrier and PWM comparator for the on-chip buck conv
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a copy of the shared folder and with an empty HOME (the commit before this table was written). `signoff run signoff/ricflat.toml` ended SIGNOFF OPEN and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,387 s on 8 cores while other simulations shared the machine, and the run printed 142.9 CPU minutes. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The rows from bandgap_loop to pwmcomp_duty_error_mismatch below the model's are the project's own.
+The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a copy of the shared folder and with an empty HOME (the last commit before this table was written). `signoff run signoff/ricflat.toml` ended SIGNOFF OPEN and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,340 s on 8 cores, and the run printed 134.8 CPU minutes. An earlier clean-clone run of the same day, before the records were added, gave every figure of ricflat.toml identically. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The rows from bandgap_loop to pwmcomp_duty_error_mismatch below the model's are the project's own.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a co
 
 Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span and pwmcomp rows at typical). The model's rows stand in signoff/pending until the real-number carrier model is built.
 
-trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches, the block is 53,240 um2 with 1,172 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.916 to 1.127 MHz over the three corners at -40, 27 and 125 C, from `signoff run signoff/trigen.toml` after its bench was given the code-16 current of the last 32-code record (4.51 uA), on 2026-12-25.
+trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches, the block is 53,240 um2 with 1,172 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.916 to 1.127 MHz over the three corners at -40, 27 and 125 C, fed the code-16 current of the 32-code record (4.51 uA), in the same run.
 
 ## Running it
 
