@@ -127,3 +127,7 @@ startup and bandgap_startup were run once at each corner with first-order integr
 | bandgap_startup 1 us ramp, settle_us | fast | 3.393 | 3.422 |
 
 The other ramps settle within the ramp (0 us) with both orders. The two orders agree on the carrier's start-up within 2 ns, and first order reads the bandgap's settling up to 0.29 us later, so neither row was near its limit because of the integration.
+
+## Decks cannot fall back
+
+The first-order fallback lives in the command benches' runner, so a plain deck that stalls still fails. The top bench stalled at typical in one sign-off run and at slow and 125 C in another, so it is now a command bench through the same runner, with the same stimulus and measurements. The dac deck's operating point failed at typical and 125 C, then at slow and -40 C, under the configuration's looser tolerances, and for mismatch sample 6 at typical through gmin and source stepping. The deck now sets the default abstol, vntol and gmin for itself and gives the vtoi loop's gate line, vr and itrim a nodeset; all 15 of its points then ran (signoff sim, dac, 2026-12-25) and ran again in the final clean-clone CI.
