@@ -70,7 +70,7 @@ The plan was read against the specification before design work, and again later 
    * - 12
      - At slow and fast with six fixed-seed samples, 4 of 12 parts read outside 0.82 to 1.30 MHz at 27 C and could not be trimmed (0.772, 1.319, 1.359 and 1.308 MHz). Mismatch spread the untrimmed frequency by about 5.4% (one sigma), mostly through the window comparators' 0.5/0.13 um loads.
      - binding row fails
-     - Three attempts, each in the mismatch record. The third split the spread in the whole circuit by switching the kit's mismatch off in all but one group of devices, then sized each group for it: trigen's input pairs 32 um2 (vh's pair 16/2 um, so that its gate-drain capacitance kicks vh little), loads 36 um2, bias mirrors at 2 um length, mirrors 1,792 and 1,152 um2; the bandgap's window and slope devices M13 and M14 at 512 um2 and four times the current from a quarter the divider impedance, vh and vl held by 9.6 pF against the larger pairs' kickback, the npn devices as 16 unit instances a side (the kit draws npn mismatch per instance), resistors 1 and 2 um wide (the kit spreads rppd by its width); vtoi's R1 1 um wide and its input pair 160 um2. Code 16 is re-centred on the extracted trigen (vtoi's R1 432.8 um). Sigma of the untrimmed carrier: 4.86% (first cut), 1.02%, then 0.54% (30 samples at typical, against 0.65%).
+     - Comparator loads of 16 um2, trigen's mirrors at 448 and 512 um2 in strong inversion, every bandgap mirror device at 8 um length, and the bandgap's npn devices as separate unit instances (the kit draws npn mismatch per instance). Input pairs stay at 8 and 16 um2 and vh and vl get 2.4 pF each, because larger gates kicked the thresholds back. Code 16 is re-centred on the extracted trigen (vtoi's R1 229.6 um). The spread before and after is in the mismatch record: 4.86%, then 1.02% (30 samples at typical, against 0.65%). A third attempt, sized from the spread split in the whole circuit, reached 0.54% but is kept on a branch, because its clean-clone sign-off lost the operating point at slow and -40 C and took more than the CI's CPU budget; the row mismatch_sigma stays in signoff/pending.
      - untrimmed_frequency_mismatch and trimmed_frequency_mismatch at tt, slow and fast with six samples each; ``make mismatch`` (30 samples at typical, kept in the mismatch record)
    * - 13
      - At ss, 1.08 V and 125 C vtoi's input device kept 0.115 V, the loop gain fell to 34.6 dB and vr missed vslope by 0.67% (0.27% at -40 C), a drift that the trim does not remove.
@@ -80,7 +80,7 @@ The plan was read against the specification before design work, and again later 
    * - 14
      - vtoi had no Miller capacitor, against the specification's description.
      - specification not followed
-     - 12 pF of cap_cmim from the gate line with about 51 kohm of rppd in series to vr (8 pF and 110 kohm until the wider resistors of the third mismatch attempt cost margin). The resistor moves the right-half-plane zero that a plain capacitor adds.
+     - 8 pF of cap_cmim from the gate line with about 110 kohm of rppd in series to vr. The resistor moves the right-half-plane zero that a plain capacitor adds.
      - vtoi_phase_margin at every corner and temperature; vtoi_loop at the crossings
    * - 15
      - The supply-step ringing row read 0.000% whatever the loop did, because C1 ties vamp to vdd and vg follows a supply step exactly.

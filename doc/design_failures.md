@@ -132,26 +132,28 @@ The other ramps settle within the ramp (0 us) with both orders. The two orders a
 
 The first-order fallback lives in the command benches' runner, so a plain deck that stalls still fails. The top bench stalled at typical in one sign-off run and at slow and 125 C in another, so it is now a command bench through the same runner, with the same stimulus and measurements. The dac deck's operating point failed at typical and 125 C, then at slow and -40 C, under the configuration's looser tolerances, and for mismatch sample 6 at typical through gmin and source stepping. The deck now sets the default abstol, vntol and gmin for itself and gives the vtoi loop's gate line, vr and itrim a nodeset; all 15 of its points then ran (signoff sim, dac, 2026-12-25) and ran again in the final clean-clone CI.
 
-## The mismatch spread split by block in the whole circuit
+The notes headed 'Third attempt' come from the third mismatch attempt, kept on the branch third-mismatch-attempt and not landed (the mismatch record says why).
+
+## Third attempt: the mismatch spread split by block in the whole circuit
 
 After the second attempt the untrimmed carrier still spread 1.02%, while the blocks measured alone added to 0.57%. Scratch runs of the 27 C reading at code 16, on the 30 sample netlists of `make mismatch` with the kit's mismatch switched off (mm_ok=0) in all devices but one group, split it (20 samples a group, tt, 27 C): trigen 0.58% extracted and 0.79% on the schematic, of which the input pairs 0.47%, the mirrors 0.36%, the comparators' bias mirrors 0.36% (their delays) and the loads 0.27%; the bandgap 0.47%, of which M13 against M14 0.23%, the npn units 0.28%, the amplifier 0.18% and the resistors 0.12%; vtoi 0.32%, of which R1 0.15%, the amplifier 0.15% and the DAC legs 0.06%. The trigen-alone bench had fed an ideal current and seen a 0.39% share by chance of its 20 draws. Each group of 20 draws gives its sigma within about 16%.
 
-## A wide single finger is outside the model
+## Third attempt: a wide single finger is outside the model
 
 M13 at W = 64 um in one finger carried less current than the 16 um M1 at the same gate voltage, and vh fell from 0.75 to 0.14 V. A sweep of one-finger PMOS devices at 8 um length gave the same current per micron up to 16 um and 37% less at 32 um. Wide devices now take fingers of 16 um or less (M13 and M14 four fingers, vtoi's input pair four).
 
-## Larger input pairs slowed the window comparators
+## Third attempt: larger input pairs slowed the window comparators
 
 32 um2 input pairs at 2 um length moved the carrier down by 7.4% at code 16 and raised the ramp's top by 15 mV, because their gate charge kicked vh and the comparator's internal nodes. At the same area, 1 um length and W/L 32 cost less than 2 um, and 4 um cost more (the 16/2 um pair kept in the end is explained in the note on vh's kickback below). With vh and vl held by 9.6 pF (C2 and C3) from a divider of a quarter the former impedance, the loss at code 16 fell to about 3%, which the vtoi resistor and the trim procedure's delay term (68 ns from the steps fit) take up.
 
-## vtoi margin with the wider resistor
+## Third attempt: vtoi margin with the wider resistor
 
 R1 at 1 um width (four times the area, so four times its capacitance to the substrate) and an input pair of 320 um2 took vtoi's phase margin at fast and -40 C from 69.5 to 57.0 degrees. The nulling resistor R2 shares R1's width, so it fell from about 110 to 51 kohm at the same time. A 160 um2 pair and a 12 pF Miller capacitor (90 um square) restore 67 degrees at fast and 75 at slow. A 150 um long nulling resistor (about 39 kohm) with the 12 pF capacitor was worse (60.9 degrees).
 
-## Operating point lost at typical and cold
+## Third attempt: operating point lost at typical and cold
 
-After the third mismatch attempt, the whole-circuit operating point at -40 C failed in 4 of 7 carrier points at typical and 5 of 7 at slow (gmin and source stepping both gave up on Q1A), with the old nodesets and with nodesets at the new core voltages alike. Which change brought it was not separated. A transient operating point at reltol 1e-3, with the deck's .ic on the ramp, converged (a plain operating point of the oscillator did not). The command benches now run such a deck again from its node voltages 2 ns into that transient as nodesets, at the configured tolerances, and print a note; a deck whose looser operating point also fails still fails. A shunt of 1 Tohm on every node (rshunt) mended 3 of the 4 and was not kept.
+After the third mismatch attempt, the whole-circuit operating point at -40 C failed in 4 of 7 carrier points at typical and 5 of 7 at slow (gmin and source stepping both gave up on Q1A), with the old nodesets and with nodesets at the new core voltages alike. Which change brought it was not separated. A transient operating point at reltol 1e-3, with the deck's .ic on the ramp, converged (a plain operating point of the oscillator did not). On the branch the command benches run such a deck again from its node voltages 2 ns into that transient as nodesets, at the configured tolerances, and print a note; a deck whose looser operating point also fails still fails. A shunt of 1 Tohm on every node (rshunt) mended 3 of the 4 and was not kept. In the branch's clean-clone CI the reltol 1e-3 start still failed in 13 points at slow and -40 C; a start at reltol 1e-2 (abstol 1 nA, vntol 100 uV) converged on those decks and the strict run followed from it (commit fbd0194), but it has not been through CI.
 
-## vh kicked by the comparator's output swing
+## Third attempt: vh kicked by the comparator's output swing
 
 At ff, 1.08 V and 125 C (a crossing) the carrier after trim read +3.05%, over the 3% limit, where the second attempt read +2.35%. trigen alone at ff and 125 C ran 2.5% faster at 1.08 V than at 1.32 V (schematic; 0.55% for the second attempt's trigen). vh's input device M32 has its drain on the first stage's output, so its gate-drain capacitance, four times larger with a 32/1 um device than with the 8/1 um one, couples a swing that scales with the supply into vh. Moving vh to the diode side of the pair (as vl is in the other comparator, with one inverter in place of two) brought the change to 0.56%, but trigen alone at ss and 1.08 V then fell 3% from 27 to 125 C, and the carrier after trim read -4.65% at ss, 1.08 V, 125 C, so it was undone. The pair is now 16/2 um: the same 32 um2 for matching at half the width, and the change from 1.32 to 1.08 V at ff and 125 C is 1.6% (trigen alone, schematic), while at ss and 1.08 V trigen alone stays within 0.7% from -40 to 125 C.

@@ -1,32 +1,34 @@
 # Mismatch of the untrimmed carrier
 
-The untrimmed carrier must stay inside 0.82 to 1.30 MHz at every corner under fixed-seed mismatch, and the trim reading at 27 C must land inside the same window, or the part is refused. The corners alone left about 3.7% at each end with the second attempt (slow read 0.850 MHz and fast 1.254 MHz at trim), so three sigma of mismatch must fit in that margin, which needs a sigma of 0.65% or less at each corner. With the third attempt slow reads 0.850 MHz and fast 1.235 MHz (3.6% and 5.2% inside the window; the trim readings of `make crossings`, 2026-12-25). `make mismatch` runs the carrier bench at typical, 1.2 V and 27 C over 30 fixed-seed samples and prints the spread.
+The untrimmed carrier must stay inside 0.82 to 1.30 MHz at every corner under fixed-seed mismatch, and the trim reading at 27 C must land inside the same window, or the part is refused. The corners alone leave about 3.7% at each end (slow reads 0.850 MHz and fast 1.254 MHz at trim), so three sigma of mismatch must fit in that margin, which needs a sigma of 0.65% or less at each corner. `make mismatch` runs the carrier bench at typical, 1.2 V and 27 C over 30 fixed-seed samples and prints the spread.
 
 ## Results
 
 | Design | Run | Samples | Mean (MHz) | Sigma | Range (MHz) |
 |---|---|---|---|---|---|
 | first cut (commit 8a854ba) | the same `signoff sim` command on a checkout of that commit, 2026-12-25 | 30 at tt, 27 C | 1.0177 | 4.864% | 0.920 to 1.120 |
-| second attempt (commit 7df1637) | `make mismatch`, 2026-12-25 | 30 at tt, 27 C | 1.0231 | 1.020% | 1.004 to 1.047 |
-| present (third attempt) | `make mismatch`, 2026-12-25 | 30 at tt, 27 C | 1.0146 | 0.541% | 1.006 to 1.026 |
+| present (second attempt) | `make mismatch`, 2026-12-25 | 30 at tt, 27 C | 1.0231 | 1.020% | 1.004 to 1.047 |
+| third attempt, not landed (branch third-mismatch-attempt, commit c1704cd) | `make mismatch` on that commit, 2026-12-25 | 30 at tt, 27 C | 1.0146 | 0.541% | 1.006 to 1.026 |
 
-The 0.65% target is met by the third attempt. The sign-off's own samples at each corner and temperature are in the final .ci/run's report (README).
+The sign-off's own samples, six at each corner and temperature in the clean-clone .ci/run of 2026-12-25, give a sigma of 0.92 and 0.87% at tt (-40 and 125 C), 0.87 and 0.99% at slow and 1.05 and 0.82% at fast. Their lowest reading is 0.840 MHz (slow, -40 C, sample 2) and their highest 1.266 MHz (fast, -40 C), both inside the window.
+
+The 0.65% target is not reached by the present design. It stands in signoff/pending with this figure. The third attempt below reaches it, but its clean-clone sign-off did not pass, so it is kept on a branch and not landed.
 
 ## Where the spread comes from
 
-First and second attempts: each block was run alone with 20 fixed-seed samples at typical in scratch benches, before and after each change.
+Each block was run alone with 20 fixed-seed samples at typical in scratch benches, before and after each change.
 
-| Term | First cut | Second attempt | What changed |
+| Term | First cut | Now | What changed |
 |---|---|---|---|
 | trigen alone (ideal 4.86 uA, window through 150 kohm and 2.4 pF) | 4.64% | 0.39% | comparator loads 16 um2, mirrors 448 and 512 um2 in strong inversion, input pairs 8 and 16 um2 |
 | bandgap, vslope over (vh - vl) | 1.24% | 0.38% | every mirror PMOS at 8 um length, M13 and M14 at 128 um2, npn devices as unit instances |
 | vtoi, vr against vslope (vtoi_loop, 6 samples) | not measured | 0.16% | the folded-cascode input pair of 80 um2 |
 
-These terms add to about 0.57% in quadrature, while the whole circuit gave 1.02%; the third attempt below found the rest in the whole circuit.
+These terms add to about 0.57% in quadrature, while the whole circuit gives 1.02%. The rest has not been separated by simulation. The terms not yet measured alone are vtoi's R1 (0.5 um wide rppd, about 0.17% alone), the match of the DAC legs to the output device M7, the comparators' bias from the bandgap (their delays move the period), and the sample-to-sample change of the 11 mV ripple that comparator kickback leaves on vh.
 
-## Third attempt: the spread split in the whole circuit
+## Third attempt (branch third-mismatch-attempt, not landed)
 
-The blocks alone did not add up to the whole circuit's spread, so the third attempt split it in the whole circuit itself. Scratch runs repeated the 27 C reading at code 16 on the sample netlists of `make mismatch`, with the kit's mismatch switched off (mm_ok=0) in every device but one group, 20 samples a group at tt (each sigma within about 16%). The first table is the second attempt's design, trigen extracted unless marked schematic.
+The blocks alone did not add up to the whole circuit's spread, so the third attempt split it in the whole circuit itself. Scratch runs repeated the 27 C reading at code 16 on the 30 sample netlists of `make mismatch`, with the kit's mismatch switched off (mm_ok=0) in every device but one group, 20 samples a group at tt (each sigma within about 16%). On the present design, trigen extracted unless marked schematic:
 
 | Group | Sigma |
 |---|---|
@@ -44,10 +46,8 @@ The blocks alone did not add up to the whole circuit's spread, so the third atte
 | bandgap bias outputs, sense mirror, core mirror | 0.02%, 0.03%, 0.06% |
 | vtoi | 0.32% (R1 0.15%, amplifier 0.15%, DAC legs 0.06%) |
 
-What changed, each group against its term:
+The changes, each against its group: trigen's input pairs 32 um2 (vh's 16/2 um, vl's 32/1 um), loads 36 um2, every comparator bias mirror at 2 um length with twice the width, mirrors 1,792 um2 (NMOS, 56/32 um) and 1,152 um2 (PMOS, 96/12 um); the bandgap's M13 and M14 at 512 um2 (four 16 um fingers, four times the current from a quarter the divider impedance, R3A, R3B and R4 2 um wide), vh and vl held by 9.6 pF against the larger pairs' kickback, 16 npn unit instances a side (Q2 as 16 of Nx = 8), R2 retuned for a flat window at 1 um width and M15 for the same slope of vslope over the window (within 0.03 points of the present design's at each corner, bandgap-only operating points), R1, R2A and R2B 1 um wide, amplifier pair 64 um2; vtoi's R1 1 um wide (432.8 um, code 16 re-centred), input pair 160 um2 and a 12 pF Miller capacitor. The drawn trigen grew from 53,240 to about 118,000 um2 (its NMOS mirror rows with 32 um gates are laid out long and not compacted).
 
-- trigen: vh comparator input pair 8 to 32 um2 (16/2 um: at 32/1 um the wider device's gate-drain capacitance made the carrier 2.5% supply-dependent at fast and hot), vl pair 16 to 32 um2 (32/1 um); loads 16 to 36 um2 at the same W/L; every bias mirror at 2 um length with twice the width (M20 from 1 to 4 um2); NMOS mirror 448 to 1,792 um2 (56/32 um), PMOS mirror 512 to 1,152 um2 (96/12 um). The drawn block grew from 53,240 to about 119,000 um2.
-- bandgap: M13 and M14 at four times the width (four 16 um fingers, 512 um2), so the window and vslope run at four times the current from a quarter the divider impedance (R3A, R3B, R4 2 um wide); vh and vl hold 9.6 pF against the larger pairs' kickback; Q1 and Q3 16 unit instances each and Q2 16 instances of Nx = 8, with R2 retuned (1,735 um at 1 um width) so the window stays flat and M15 (6.48 um) so the ratio's slope over temperature stays within 0.03 points of the second attempt's at each corner; R1, R2A and R2B 1 um wide; amplifier pair 64 um2.
-- vtoi: R1 1 um wide (428.1 um, code 16 re-centred), input pair 160 um2, Miller capacitor 12 pF for the margin the wider R1 cost.
+Runs on that design (2026-12-25): `make mismatch` 0.541% (table above); the same split, with vh's pair then at 32/1 um, gave trigen 0.29%, bandgap 0.29% and vtoi 0.21%; `make crossings` met every binding, stretch and own row at the seven crossings (carrier after trim -0.22 to +1.32%); `make steps-full` largest step 2.029%, delay term 70.1 ns.
 
-After the changes (vh's pair then 32/1 um) the same split, schematic trigen, 20 samples, gave trigen 0.29%, bandgap 0.29% (npn units 0.17%) and vtoi 0.21%; the whole circuit with the extracted trigen gives 0.541% in `make mismatch` (with the final 16/2 um vh pair; 0.567% with a 32/1 um pair). Bandgap supply current rose from about 20 to 33 uA.
+Why it is not landed: its clean-clone .ci/run (commit c1704cd, 2026-12-25) ended SIGNOFF FAIL. At the slow corner and -40 C the whole circuit found no operating point in 13 bench points, also when the command benches restarted from an operating point at reltol 1e-3, and the run took 205.8 CPU minutes before the trigen configuration had run, against the 200 allowed (carrier points 157 s each on average against 73 s, and one point at ff, 125 C spent about 20 minutes in the first-order fallback). A restart from a transient operating point at reltol 1e-2 converged on those decks (commit fbd0194 on the same branch) but has not been through CI, and the CPU time has not been brought down.

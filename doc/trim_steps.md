@@ -1,40 +1,40 @@
 # Trim steps at all 32 codes
 
-`make steps-full` runs the steps bench at the typical corner (tt, 1.2 V, 27 C) with a transient at every code, in place of the five transients that the sign-off fits. Each code starts from the operating point at code 16 and is stepped to its value, and the period is the mean of two whole periods after 2 us. The table below was copied from the run of 2026-12-25 (build/signoff/steps-full/spec/steps/tt/command.log), with trigen extracted and the other blocks from their schematics, on the design of the third mismatch attempt, which the final clean-clone CI run of the same day signs off.
+`make steps-full` runs the steps bench at the typical corner (tt, 1.2 V, 27 C) with a transient at every code, in place of the five transients that the sign-off fits. Each code starts from the operating point at code 16 and is stepped to its value, and the period is the mean of two whole periods after 2 us. The table below was copied from the run of 2026-12-25 (build/signoff/steps-full/spec/steps/tt/command.log), with trigen extracted and the other blocks from their schematics, on the design of the clean-clone CI run of the same day.
 
-The largest step between adjacent codes is 2.029% in frequency, between codes 0 and 1, against the limit of 2.2%. The fixed leg is 46 units, so the bottom step is 1/46 = 2.17% in current, and the delay term shortens it in frequency. Fitted through all 32 codes in this run, T = a / I + b gives b = 70.1263 ns and lies within 0.12% of every simulated period.
+The largest step between adjacent codes is 2.045% in frequency, between codes 0 and 1, against the limit of 2.2%. The fixed leg is 46 units, so the bottom step is 1/46 = 2.17% in current, and the delay term shortens it in frequency. Fitted through all 32 codes in this run, T = a / I + b gives b = 60.5808 ns and lies within 0.13% of every simulated period.
 
 | Code | itrim (uA) | Period (ns) | Fit (ns) | Step to next code (%) |
 |---|---|---|---|---|
-| 0 | 3.52536 | 1299.963 | 1301.235 | 2.029 |
-| 1 | 3.60189 | 1274.112 | 1275.077 | 1.986 |
-| 2 | 3.67854 | 1249.302 | 1249.970 | 1.944 |
-| 3 | 3.75517 | 1225.481 | 1225.893 | 1.903 |
-| 4 | 3.83181 | 1202.590 | 1202.777 | 1.866 |
-| 5 | 3.90843 | 1180.566 | 1180.572 | 1.827 |
-| 6 | 3.98507 | 1159.384 | 1159.217 | 1.792 |
-| 7 | 4.06170 | 1138.974 | 1138.669 | 1.761 |
-| 8 | 4.13835 | 1119.264 | 1118.878 | 1.723 |
-| 9 | 4.21497 | 1100.304 | 1099.814 | 1.691 |
-| 10 | 4.29161 | 1082.003 | 1081.425 | 1.664 |
-| 11 | 4.36824 | 1064.297 | 1063.685 | 1.632 |
-| 12 | 4.44488 | 1047.206 | 1046.553 | 1.603 |
-| 13 | 4.52151 | 1030.689 | 1030.005 | 1.580 |
-| 14 | 4.59815 | 1014.662 | 1014.006 | 1.544 |
-| 15 | 4.67478 | 999.235 | 998.534 | 1.529 |
-| 16 | 4.75143 | 984.185 | 983.557 | 1.501 |
-| 17 | 4.82803 | 969.629 | 969.065 | 1.477 |
-| 18 | 4.90469 | 955.519 | 955.014 | 1.454 |
-| 19 | 4.98132 | 941.824 | 941.402 | 1.435 |
-| 20 | 5.05796 | 928.504 | 928.200 | 1.408 |
-| 21 | 5.13459 | 915.612 | 915.394 | 1.390 |
-| 22 | 5.21123 | 903.056 | 902.962 | 1.365 |
-| 23 | 5.28786 | 890.894 | 890.893 | 1.347 |
-| 24 | 5.36450 | 879.053 | 879.167 | 1.327 |
-| 25 | 5.44112 | 867.542 | 867.775 | 1.308 |
-| 26 | 5.51776 | 856.341 | 856.696 | 1.290 |
-| 27 | 5.59439 | 845.439 | 845.922 | 1.273 |
-| 28 | 5.67103 | 834.811 | 835.437 | 1.255 |
-| 29 | 5.74766 | 824.462 | 825.234 | 1.233 |
-| 30 | 5.82430 | 814.424 | 815.298 | 1.218 |
-| 31 | 5.90093 | 804.620 | 805.621 |  |
+| 0 | 3.34890 | 1294.428 | 1295.803 | 2.045 |
+| 1 | 3.42172 | 1268.485 | 1269.515 | 1.995 |
+| 2 | 3.49452 | 1243.679 | 1244.330 | 1.959 |
+| 3 | 3.56732 | 1219.780 | 1220.173 | 1.919 |
+| 4 | 3.64011 | 1196.808 | 1196.985 | 1.880 |
+| 5 | 3.71292 | 1174.728 | 1174.700 | 1.844 |
+| 6 | 3.78572 | 1153.460 | 1153.275 | 1.807 |
+| 7 | 3.85852 | 1132.989 | 1132.659 | 1.772 |
+| 8 | 3.93130 | 1113.258 | 1112.812 | 1.739 |
+| 9 | 4.00412 | 1094.232 | 1093.676 | 1.709 |
+| 10 | 4.07692 | 1075.843 | 1075.228 | 1.681 |
+| 11 | 4.14973 | 1058.060 | 1057.425 | 1.647 |
+| 12 | 4.22251 | 1040.911 | 1040.244 | 1.620 |
+| 13 | 4.29533 | 1024.318 | 1023.635 | 1.592 |
+| 14 | 4.36812 | 1008.270 | 1007.587 | 1.568 |
+| 15 | 4.44092 | 992.702 | 992.063 | 1.543 |
+| 16 | 4.51366 | 977.616 | 977.051 | 1.517 |
+| 17 | 4.58652 | 963.007 | 962.492 | 1.487 |
+| 18 | 4.65933 | 948.898 | 948.399 | 1.470 |
+| 19 | 4.73213 | 935.149 | 934.740 | 1.451 |
+| 20 | 4.80492 | 921.777 | 921.498 | 1.417 |
+| 21 | 4.87773 | 908.901 | 908.647 | 1.408 |
+| 22 | 4.95053 | 896.277 | 896.175 | 1.376 |
+| 23 | 5.02333 | 884.110 | 884.066 | 1.369 |
+| 24 | 5.09610 | 872.166 | 872.307 | 1.336 |
+| 25 | 5.16893 | 860.671 | 860.869 | 1.332 |
+| 26 | 5.24173 | 849.354 | 849.755 | 1.295 |
+| 27 | 5.31453 | 838.493 | 838.944 | 1.287 |
+| 28 | 5.38732 | 827.837 | 828.428 | 1.274 |
+| 29 | 5.46013 | 817.422 | 818.188 | 1.254 |
+| 30 | 5.53293 | 807.296 | 808.220 | 1.232 |
+| 31 | 5.60573 | 797.474 | 798.511 |  |
