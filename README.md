@@ -17,7 +17,7 @@ Ricflat is a 1 MHz triangle carrier and PWM comparator for the on-chip buck conv
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a copy of the shared folder and with an empty HOME (the last commit before this table was written). `signoff run signoff/ricflat.toml` ended SIGNOFF OPEN and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,340 s on 8 cores, and the run printed 134.8 CPU minutes. An earlier clean-clone run of the same day, before the records were added, gave every figure of ricflat.toml identically. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The rows from bandgap_loop to pwmcomp_duty_error_mismatch below the model's are the project's own.
+The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a copy of the shared folder and with an empty HOME (the last commit before this table was written). `signoff run signoff/ricflat.toml` ended SIGNOFF OPEN and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,340 s on 8 cores, and the run printed 134.8 CPU minutes. An earlier clean-clone run of the same day, before the records were added, gave every figure of ricflat.toml identically, and so did the last one (commit acc21f2, after the third mismatch attempt was moved to a branch), which took 1,615 s for `make check` and printed 165.0 CPU minutes. The design on the branch third-mismatch-attempt and why it is not landed are in the mismatch record. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The rows from bandgap_loop to pwmcomp_duty_error_mismatch below the model's are the project's own.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
