@@ -136,7 +136,7 @@ The notes headed 'Third attempt' come from the third mismatch attempt, kept on t
 
 ## Third attempt: the mismatch spread split by block in the whole circuit
 
-After the second attempt the untrimmed carrier still spread 1.02%, while the blocks measured alone added to 0.57%. Scratch runs of the 27 C reading at code 16, on the 30 sample netlists of `make mismatch` with the kit's mismatch switched off (mm_ok=0) in all devices but one group, split it (20 samples a group, tt, 27 C): trigen 0.58% extracted and 0.79% on the schematic, of which the input pairs 0.47%, the mirrors 0.36%, the comparators' bias mirrors 0.36% (their delays) and the loads 0.27%; the bandgap 0.47%, of which M13 against M14 0.23%, the npn units 0.28%, the amplifier 0.18% and the resistors 0.12%; vtoi 0.32%, of which R1 0.15%, the amplifier 0.15% and the DAC legs 0.06%. The trigen-alone bench had fed an ideal current and seen a 0.39% share by chance of its 20 draws. Each group of 20 draws gives its sigma within about 16%.
+After the second attempt the untrimmed carrier still spread 1.02%, while the blocks measured alone added to 0.57%. Scratch runs of the 27 C reading at code 16, on the 30 sample netlists of `make mismatch` with the kit's mismatch switched off (mm_ok=0) in all devices but one group, split it (20 samples a group, tt, 27 C, of which 12 to 20 ran to the end; the others stopped on 'timestep too small'): trigen 0.58% extracted and 0.79% on the schematic, of which the input pairs 0.47%, the mirrors 0.36%, the comparators' bias mirrors 0.36% (their delays) and the loads 0.27%; the bandgap 0.47%, of which M13 against M14 0.23%, the npn units 0.28%, the amplifier 0.18% and the resistors 0.12%; vtoi 0.32%, of which R1 0.15%, the amplifier 0.15% and the DAC legs 0.06%. The trigen-alone bench had fed an ideal current and seen a 0.39% share by chance of its 20 draws. Each group's sigma is known within about 16 to 20%.
 
 ## Third attempt: a wide single finger is outside the model
 

@@ -24,11 +24,11 @@ Each block was run alone with 20 fixed-seed samples at typical in scratch benche
 | bandgap, vslope over (vh - vl) | 1.24% | 0.38% | every mirror PMOS at 8 um length, M13 and M14 at 128 um2, npn devices as unit instances |
 | vtoi, vr against vslope (vtoi_loop, 6 samples) | not measured | 0.16% | the folded-cascode input pair of 80 um2 |
 
-These terms add to about 0.57% in quadrature, while the whole circuit gives 1.02%. The rest has not been separated by simulation. The terms not yet measured alone are vtoi's R1 (0.5 um wide rppd, about 0.17% alone), the match of the DAC legs to the output device M7, the comparators' bias from the bandgap (their delays move the period), and the sample-to-sample change of the 11 mV ripple that comparator kickback leaves on vh.
+These terms add to about 0.57% in quadrature, while the whole circuit gives 1.02%. The rest was not separated by these block benches; the third attempt below separated it in the whole circuit. The terms not yet measured alone are vtoi's R1 (0.5 um wide rppd, about 0.17% alone), the match of the DAC legs to the output device M7, the comparators' bias from the bandgap (their delays move the period), and the sample-to-sample change of the 11 mV ripple that comparator kickback leaves on vh.
 
 ## Third attempt (branch third-mismatch-attempt, not landed)
 
-The blocks alone did not add up to the whole circuit's spread, so the third attempt split it in the whole circuit itself. Scratch runs repeated the 27 C reading at code 16 on the 30 sample netlists of `make mismatch`, with the kit's mismatch switched off (mm_ok=0) in every device but one group, 20 samples a group at tt (each sigma within about 16%). On the present design, trigen extracted unless marked schematic:
+The blocks alone did not add up to the whole circuit's spread, so the third attempt split it in the whole circuit itself. Scratch runs repeated the 27 C reading at code 16 on the 30 sample netlists of `make mismatch`, with the kit's mismatch switched off (mm_ok=0) in every device but one group, 20 samples a group at tt, of which 12 to 20 ran to the end (the others stopped on 'timestep too small', since these scratch runs had no fallback), so each sigma is known within about 16 to 20%. On the present design, trigen extracted unless marked schematic:
 
 | Group | Sigma |
 |---|---|
