@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bandgap startup vtoi trigen pwmcomp
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists views symbols schematics sim check test signoff steps-full mismatch crossings clean
+.PHONY: all netlists views symbols schematics sim check test signoff steps-full mismatch crossings clean model-test model-parameters model-records plots
 
 all: netlists
 
@@ -44,7 +44,7 @@ signoff: netlists views layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; signoff run $$config; done
 
-check: test rules signoff
+check: test model-test rules signoff
 
 # every code by transient at typical, outside ci; the result is kept in doc/trim_steps.md
 steps-full: netlists
@@ -74,3 +74,34 @@ mismatch: netlists layout
 # each block's shortest bench and the carrier at the crossing corners, outside ci; writes doc/crossings.md
 crossings: netlists layout
 	python3 benches/crossings.py
+
+# the carrier model's self-checking testbench in icarus, on parameters that the model bench wrote at tt and 27 c
+MODEL_PARAMETERS := tests/cases/model/parameters_tt_27.txt
+
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -s tb_ricflat -o build/model/tb_ricflat.vvp model/ricflat.sv model/tb_ricflat.sv
+	vvp -n build/model/tb_ricflat.vvp +ricflat_parameters=$(MODEL_PARAMETERS)
+
+# model parameters at every corner from -40 to 125 c in 5 c steps, and at the trim point, outside ci
+MODEL_TEMPS := $(shell seq -s, -40 5 125),27
+MODEL_RUNS := build/signoff/model-records
+
+# signoff sim exits non-zero because the model rows get no figure in this mode; records.py refuses any point whose
+# parameter file is missing
+model-parameters: netlists layout
+	-RICFLAT_MODEL=parameters signoff sim signoff/ricflat.toml model --corner tt,slow,fast --at temp=$(MODEL_TEMPS) \
+		--out $(MODEL_RUNS)/corners
+	-RICFLAT_MODEL=parameters signoff sim signoff/ricflat.toml model --corner slow,fast --at vdd=1.2 --at temp=27 \
+		--out $(MODEL_RUNS)/reading
+
+# duty against vctrl, trimmed frequency against temperature and the trim yield on the model, outside ci; the results
+# are kept in doc/model_records.md and its tables; 1.020% is the untrimmed sigma of make mismatch
+model-records: model-parameters
+	python3 -m ricflat.records $(MODEL_RUNS) doc --sigma-pct 1.020 --seed 1 \
+		--source "make model-records of $$(date -u +%F) on commit $$(git rev-parse --short HEAD)"
+
+# datasheet plots, outside ci, from the model records, the 32-code record and the last sign-off run of ricflat.toml
+plots: layout-picture
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots.py build/signoff/ricflat

@@ -15,6 +15,8 @@ Ricflat is a 1 MHz triangle carrier and PWM comparator for the on-chip buck conv
   +---------+
 ```
 
+The datasheet is doc/datasheet.md: pins, electrical characteristics with their sources, the trim procedure, the carrier model and the layout. The real-number carrier model is model/ricflat.sv, with its testbenches beside it, and benches/model.py writes its parameters from block simulations.
+
 ## Results
 
 The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a copy of the shared folder and with an empty HOME (the last commit before this table was written). `signoff run signoff/ricflat.toml` ended SIGNOFF OPEN and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,340 s on 8 cores, and the run printed 134.8 CPU minutes. An earlier clean-clone run of the same day, before the records were added, gave every figure of ricflat.toml identically, and so did the last one (commit acc21f2, after the third mismatch attempt was moved to a branch), which took 1,615 s for `make check` and printed 165.0 CPU minutes. The design on the branch third-mismatch-attempt and why it is not landed are in the mismatch record. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The rows from bandgap_loop to pwmcomp_duty_error_mismatch below the model's are the project's own.
@@ -64,13 +66,13 @@ trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's dec
 On a fresh machine with the tools below, from the project's root:
 
     make sim      # the whole circuit at typical: duty, supply current and carrier frequency
-    make check    # pytest, the layout rule script, then signoff run on every configuration in signoff/
+    make check    # pytest, the model's testbench, the layout rule script, then signoff run on every configuration in signoff/
 
-`make check` is the test command. `.ci/run` installs pytest and the klayout module, runs `make check`, prints the CPU minutes of the run and prints signoff/pending. `signoff` is a required tool, and only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
+`make check` is the test command. `.ci/run` installs pytest and the klayout module, checks that every tool below is on the path, runs `make check`, prints the CPU minutes of the run and prints signoff/pending. `signoff` is a required tool, and only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
 There are two configurations. signoff/ricflat.toml (kind models) holds every row of the specification and the project's own rows, and simulates trigen from its extracted layout and the other blocks from their schematics. signoff/trigen.toml (kind analog) holds the drawn trigen to DRC, LVS and capacitance extraction, and to its own row on trigen alone.
 
-Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record). `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record.
+Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record), `make model-records` (the model bench's block simulations at every corner from -40 to 125 C in 5 C steps, then duty against vctrl, trimmed frequency against temperature and the trim yield over 1,000 model parts, model record). `make model-test` runs the model's self-checking testbench in Icarus, and `make plots` installs matplotlib and writes the datasheet's curves from the records and the last `signoff run` of ricflat.toml. `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record.
 
 ## Tools
 
@@ -83,6 +85,8 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | Magic and Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 kit under $PDK_ROOT | models, PCells, DRC deck, xschem symbols and the sg13g2_inv_1 load cell |
 | Python 3 with pytest | trim procedure, measurements, command benches and their tests |
+| Icarus Verilog 13 | the carrier model and its testbenches (`iverilog -g2012`, `vvp`) |
+| matplotlib | the datasheet's curves, installed by `make plots` only |
 | GNU make | builds and runs everything |
 
 ## Files
@@ -92,10 +96,11 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | circuit/ | leaf schematics and symbols (bandgap, startup, vtoi, trigen, pwmcomp) and the hand-written top level ricflat.spice |
 | circuit/generators/ | the scripts that write vtoi.sch, trigen.sch and pwmcomp.sch, which are regular arrays of devices |
 | layout/ | the trigen layout script, the rule script and the layout picture script |
-| benches/ | ngspice decks and the command benches |
+| benches/ | ngspice decks and the command benches, among them the model bench |
+| model/ | the real-number carrier model and its testbenches |
 | ricflat/ | the trim procedure, waveform measurements, the spread of sampled figures and the command benches' helpers |
 | signoff/ | the two configurations, the copies of the locked limits and the pending list |
-| tests/ | pytest cases, the rule script's test shapes (tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | design review, design failures, crossings, mismatch, slope, trim step records and the layout picture |
+| tests/ | pytest cases, the rule script's test shapes and the model's parameter file (tests/cases/), and the planted faults (tests/faults/) |
+| doc/ | datasheet and its plot script, design review, design failures, crossings, mismatch, slope, trim step and model records, and the pictures |
 
 bandgap.sch and startup.sch are hand-written. vtoi.sch, trigen.sch and pwmcomp.sch are written by the scripts in circuit/generators/, and each says so in a text line. The symbols are written by xschem from the schematics. layout/trigen.py takes every device, size and net of trigen from its generator, so a change of size needs no edit of the layout script.

@@ -157,3 +157,15 @@ After the third mismatch attempt, the whole-circuit operating point at -40 C fai
 ## Third attempt: vh kicked by the comparator's output swing
 
 At ff, 1.08 V and 125 C (a crossing) the carrier after trim read +3.05%, over the 3% limit, where the second attempt read +2.35%. trigen alone at ff and 125 C ran 2.5% faster at 1.08 V than at 1.32 V (schematic; 0.55% for the second attempt's trigen). vh's input device M32 has its drain on the first stage's output, so its gate-drain capacitance, four times larger with a 32/1 um device than with the 8/1 um one, couples a swing that scales with the supply into vh. Moving vh to the diode side of the pair (as vl is in the other comparator, with one inverter in place of two) brought the change to 0.56%, but trigen alone at ss and 1.08 V then fell 3% from 27 to 125 C, and the carrier after trim read -4.65% at ss, 1.08 V, 125 C, so it was undone. The pair is now 16/2 um: the same 32 um2 for matching at half the width, and the change from 1.32 to 1.08 V at ff and 125 C is 1.6% (trigen alone, schematic), while at ss and 1.08 V trigen alone stays within 0.7% from -40 to 125 C.
+
+## Model: a stiff window made the triangle too narrow
+
+The model bench first ran its short trigen transient with vh and vl from ideal sources through 5 kohm. The model then ran 1.9% faster than the whole circuit at typical and 27 C (1.0423 against 1.0229 MHz), because in the whole circuit the window comparators kick the bandgap's divider at each turn and the triangle spans 0.349 to 0.756 V, against 0.351 to 0.751 V from the stiff window. The transient now takes its window and its bias from the bandgap itself (with the start-up cell), and only itrim comes from a kit PMOS mirror, whose current is measured and scaled back to the DC sweep's. The model then agrees within 0.10% at that point.
+
+## Model: the trigen transient stopped in the bandgap npn
+
+With the bandgap in the trigen transient, second-order gear at the configuration's tolerances stopped with 'timestep too small' on Q1A at 2.1 us at typical and 27 C, and the first-order run that followed took 59 s in place of about 20. The deck now carries the dac bench's tighter abstol, vntol and gmin, with which it ran through at second order.
+
+## Model: pwmcomp's offset read in 0.5 mV steps
+
+pwm turns over within one step of the 0.5 mV dc sweep, so the interpolated trip points came out on a 0.5 mV grid (at typical and 27 C every offset read between -0.7530 and -0.7498 mV, where the finer sweep gives -0.859 to -0.719 mV). Each level is now swept again over 2 mV around the coarse trip point in 20 uV steps.

@@ -1,0 +1,152 @@
+# Ricflat: 1 MHz triangle carrier and PWM comparator
+
+Ricflat generates the 1 MHz triangle carrier of an on-chip buck converter and compares it with the converter's control voltage to give the PWM signal. It is built on IHP SG13G2 with sg13_lv devices, npn13G2, rppd resistors and one cap_cmim capacitor, for a supply of 1.08 to 1.32 V and a junction temperature of -40 to 125 C. One trim at 27 C and 1.2 V sets the frequency. The charge current is set by a bandgap output with a designed temperature slope, which cancels the drift of the rppd resistor and of the comparator delays, so the frequency stays within 3% of 1 MHz over temperature without a second trim.
+
+```
+                  vslope               itrim                  vtri
+  +-----------+ ---------> +------+ ---------> +--------+ ---------> +---------+
+  |  bandgap  |            | vtoi |            | trigen |            | pwmcomp | --> pwm
+  +-----------+            +------+            +--------+            +---------+
+     ^    |  vh, vl                                ^  |                   ^
+     |    +----------------------------------------+  +--> clk            +---- vctrl
+     |    |  bias currents to vtoi, trigen and pwmcomp
+  +---------+              trim[4:0] --> vtoi
+  | startup |
+  +---------+
+```
+
+| Block | Function |
+|---|---|
+| bandgap | current-mode bandgap on npn13G2 (1:8). Gives the flat window thresholds vh and vl through an rppd string, the sloped voltage vslope and the bias currents |
+| startup | injects current into the bandgap core until its replica transistor conducts, and draws nothing afterwards |
+| vtoi | two-stage Miller op-amp that forces vslope across an rppd resistor; PMOS legs on its gate line form the 5-bit trim DAC, which sources itrim |
+| trigen | ramp capacitor (one cap_cmim), matched charge and discharge sources mirrored from itrim, window comparators at vh (NMOS input) and vl (PMOS input), SR latch and clk buffer |
+| pwmcomp | continuous-time comparator with complementary input pairs, gain stage and output buffer |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vctrl | analog input | control voltage from the error amplifier; the useful range is the triangle's span, about 0.35 to 0.75 V |
+| trim4 to trim0 | digital input | static trim code, CMOS levels, trim4 the most significant bit; 16 (10000b) is the code before trim |
+| pwm | digital output | high while vctrl is above vtri; rated for a kit inverter (sg13g2_inv_1) and 20 fF of wire |
+| clk | digital output | carrier clock, high while the ramp capacitor charges; rated for a kit inverter and 20 fF of wire |
+
+The top level is circuit/ricflat.spice (subcircuit ricflat, pins in the order vdd, vss, vctrl, trim4 to trim0, pwm, clk).
+
+## Operation
+
+The charge current I charges the ramp capacitor C from vl to vh, and an equal current discharges it again. Each window comparator reacts after its delay, so the ramp runs on past both thresholds, and the period is
+
+    T = C (vh - vl) (1 / I_charge + 1 / I_discharge) + td_h (1 + I_charge / I_discharge) + td_l (1 + I_discharge / I_charge)
+
+which is 2 C (vh - vl) / I + 2 (td_h + td_l) for equal currents. vh and vl are a resistor ratio times the bandgap's flat voltage. I = vslope / R, with R of rppd, and vslope rises with temperature by about as much as R, so the first term stays flat. The trim code scales I through itrim = I_unit (46 + code).
+
+pwm is high while vctrl is above vtri, so the duty cycle is (vctrl - vmin) / (vmax - vmin) to first order, where vmin and vmax are the triangle's peaks. pwmcomp's offset and its rise and fall delays move the duty by a few tenths of a point.
+
+## Electrical characteristics
+
+The figures hold over vdd 1.08 to 1.32 V and -40 to 125 C at the corners named, with pwm and clk each loaded by a kit inverter and 20 fF, vctrl through 10 kohm, and the trim inputs through 1 kohm. The corners are tt (1.2 V), slow (ss transistors, worst-case resistor and capacitor, 1.08 V) and fast (ff transistors, best-case passives, 1.32 V), each at -40, 27 and 125 C. Samples are six fixed-seed mismatch draws at each of the three corners unless the table says otherwise.
+
+The source column says what was simulated. E: the whole circuit with trigen from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. S: schematic only. M: the real-number model (model/ricflat.sv) with its parameters from block simulations at the same corner and temperature. The run column names the run. CI: the clean-clone `.ci/run` named in the README's results. MR: `make model-records` (doc/model_records.md). MM: `make mismatch` (doc/mismatch.md). SF: `make steps-full` (doc/trim_steps.md). CR: `make crossings` (doc/crossings.md).
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Supply current | code 16, vctrl 0.55 V; typical at tt, 1.2 V, 27 C | 107.8 | 126.9 | 149.3 | uA | E | CI |
+| Carrier frequency before trim | code 16; typical at tt, 27 C | 0.853 | 1.023 | 1.253 | MHz | E | CI |
+| Carrier frequency before trim, samples | code 16, six samples at each corner | 0.840 | | 1.266 | MHz | E | CI |
+| Mismatch spread before trim | code 16, tt, 27 C, 30 samples, one sigma | | 1.020 | | % | E | MM |
+| Frequency error after trim | one trim at 27 C and 1.2 V, against 1 MHz | +0.55 | | +1.47 | % | E | CI |
+| Frequency error after trim, samples | six samples at each corner | -0.80 | | +1.54 | % | E | CI |
+| Frequency error after trim, model | every 5 C from -40 to 125 C, three corners | -0.79 | | +1.66 | % | M | MR |
+| Trim span down | code 0 against code 16 | 25.79 | | | % | E | CI |
+| Trim span up | code 31 against code 16 | 24.15 | | | % | E | CI |
+| Largest step between adjacent codes | fit of five codes at each corner | | | 2.103 | % | E | CI |
+| Largest step between adjacent codes | all 32 codes by transient, tt, 27 C | | | 2.045 | % | E | SF |
+| Duty span | vctrl 0.45 to 0.65 V | 48.0 | 48.9 | 49.5 | points | E | CI |
+| Duty at mid-scale, drift | against 27 C, vctrl at the middle of the peaks | -0.07 | | +0.36 | points | E | CI |
+| Duty departure from a straight line | vctrl 10 to 90% of the span, 17 levels | | 0.008 | 0.071 | points | M | CI |
+| Model frequency against the transistors | code 16, each corner and temperature | +0.08 | | +0.22 | % | M and E | CI |
+| pwmcomp duty error | 1 MHz triangle, vctrl at 10, 50 and 90% | -0.29 | | -0.01 | points | S | CI |
+| pwmcomp duty error, samples | vctrl at 50%, six samples at tt | -1.31 | | +0.24 | points | S | CI |
+| Triangle peaks | tt, 27 C (model of the block runs) | | 0.348 to 0.756 | | V | M | MR |
+| Window comparator delays td_h, td_l | tt, 27 C, from the trigen transient | | 15.1, 17.7 | | ns | E | CI |
+| Settling after a 10 us supply ramp | to within 3% of the final frequency, from the end of the ramp | 1.60 | | 3.45 | us | E | CI |
+| Bandgap start-up | 1 us, 10 us and 1 ms supply ramps | | | 4.07 | us | S | CI |
+| vtoi loop phase margin | fb/vr loop, Tian's method | 69.5 | | | deg | S | CI |
+| vtoi loop gain at dc | | 61.9 | | | dB | S | CI |
+| Bandgap loop phase margin | vamp/vg loop | 78.3 | | | deg | S | CI |
+| Charge and discharge sources, change over 0.35 to 0.75 V | | | | 0.16, 0.41 | % | E | CI |
+| Charge and discharge sources, change over 1.08 to 1.32 V | vtri at 0.55 V | | | 0.43, 0.28 | % | E | CI |
+
+The mismatch spread before trim is 1.020% against the 0.65% that three sigma inside the untrimmed window needs at slow and fast. It stands as unmet in the project's pending list, with its records. The six samples at each corner still fall inside 0.82 to 1.30 MHz and meet the trimmed limit.
+
+At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -1.25 to +2.35% (CR).
+
+## Trim procedure
+
+The part is read once, at code 16, 27 C and 1.2 V. ricflat/trim.py maps the measured frequency f_m to the code:
+
+    a = (46 + 16) (1 / f_m - b)
+    code = round(a / (1 / 1 MHz - b) - 46)
+
+where b = 63 ns is the part of the period that does not scale with itrim (the delay term of T = a / I + b, from the fit of the steps bench). `python3 -m ricflat.trim 1.0229e6` prints the code (15 for that reading). A reading outside 0.82 to 1.30 MHz, a reading that is missing, not a number or not positive, and a result outside 0 to 31 are refused with an error and a non-zero exit, never clamped. The code is written once per part and held over supply and temperature.
+
+## Carrier model
+
+model/ricflat.sv is a real-number SystemVerilog model of the carrier and modulator for Icarus Verilog (`iverilog -g2012`). It integrates dv/dt = I(v) / C on each ramp, with the charge and discharge currents tabulated against vtri, turns the ramp td_h after vtri crosses vh and td_l after it crosses vl, and switches pwm after pwmcomp's rise or fall delay once vtri crosses vctrl plus pwmcomp's offset, both tabulated against vctrl. The trim code scales both currents by (46 + code) / (46 + 16).
+
+| Port | Type | Description |
+|---|---|---|
+| trim[4:0] | input logic | trim code |
+| vctrl | input real | control voltage, V |
+| pwm | output logic | PWM output |
+| clk | output logic | high while the ramp charges |
+| vtri | output real | ramp voltage, V |
+
+The model reads its parameters at time 0 from the file given by `+ricflat_parameters=PATH`. A missing file, key, table row or number stops the simulation with an error. The file is written by the model bench (benches/model.py), never by hand:
+
+| Key | Content | From |
+|---|---|---|
+| sources | vtri, charge current, discharge current at code 16, 0.30 to 0.80 V in 10 mV steps | dc sweep of trigen's sources fed by bandgap and vtoi |
+| capacitance_f | ramp capacitance, including the wiring and the comparators' inputs | the same currents against the ramp's rise and fall times between 10 and 90% of the window in a short trigen transient |
+| threshold_high_v, threshold_low_v | vh and vl | operating point of the bandgap |
+| delay_high_s, delay_low_s | delay from crossing a threshold to the ramp's turn | the time the ramp spends beyond each threshold in the trigen transient |
+| comparator | vctrl, offset, rise delay, fall delay at 17 levels over the triangle's span | dc sweeps of pwmcomp (offset) and a transient at the carrier's slopes (delays) |
+| fixed_units, untrimmed_code, trim_code | 46, 16, and the code that the trim procedure gives | the trim procedure |
+
+The model bench runs these block simulations at each corner and temperature of the sign-off, writes the file, runs the self-checking testbench model/tb_ricflat.sv on it, and runs the whole circuit at code 16 for the frequency that the model is compared with. At tt and 27 C the model runs at 1.0239 MHz against 1.0229 MHz on the transistors (+0.10%). The testbench checks the model's frequency at code 16 and at the trimmed code against the period that it integrates from the file's tables, the duty at 25, 50 and 75% of the span against the duty integrated from the tables, and that pwm and clk are never unknown. `make model-test` runs it on tests/cases/model/parameters_tt_27.txt, a file that the model bench wrote at tt and 27 C. model/tb_yield.sv runs a list of model parts (current factor and trim code) in one simulation, for the yield record.
+
+## Layout
+
+trigen is drawn by layout/trigen.py from the kit's PCells and is 53,240 um2. The charge and discharge mirrors and each comparator's input pair are placed in common-centroid groups with dummies, the ramp capacitor is one cap_cmim, and substrate ties meet LU.b. It has no DRC error in the kit's deck, matches its schematic in LVS, and carries 1,172 fF of wiring after capacitance extraction (signoff/trigen.toml, CI). Fed the code-16 current alone, it runs at 0.916 to 1.127 MHz over the three corners.
+
+![trigen layout](trigen_layout.png)
+
+## Typical curves
+
+![trimmed frequency error against temperature](plot_temperature.png)
+
+Frequency error after the one trim, against temperature, on the model at every 5 C (lines, MR) and on the transistors with trigen extracted (points, CI). Each is trimmed from its own reading. At tt the model reads 0.1% higher than the transistors (1.0239 against 1.0229 MHz), which lies on the other side of a rounding point of the trim, so the model takes code 14 and the transistors code 15.
+
+![frequency against trim code](plot_trim_codes.png)
+
+Carrier frequency at each trim code, tt, 1.2 V, 27 C (SF).
+
+![duty against vctrl](plot_duty.png)
+
+Duty cycle against vctrl at 27 C on the model (lines, MR) and on the transistors at 0.45, 0.55 and 0.65 V (points, the top bench of CI).
+
+![start-up](plot_startup.png)
+
+Carrier frequency period by period after a 10 us supply ramp from 0 V, at each corner (the startup bench of CI).
+
+## Records
+
+| Record | Make target | Document |
+|---|---|---|
+| duty against vctrl in 1% steps, trimmed frequency against temperature in 5 C steps, trim yield over 1,000 model parts | `make model-records` | model_records.md |
+| all 32 trim codes by transient | `make steps-full` | trim_steps.md |
+| untrimmed frequency over 30 samples | `make mismatch` | mismatch.md |
+| crossing corners | `make crossings` | crossings.md |
