@@ -1,14 +1,16 @@
 # Carrier model records
 
 These records run the real-number carrier model (model/ricflat.sv) in Icarus on parameter files that the model bench
-wrote from block simulations at each corner and temperature. They are written by ricflat/records.py from make model-records of 2026-12-25 on commit 3074cd7.
+wrote from block simulations at each corner and temperature. They are written by ricflat/records.py from make model-records of 2026-12-25 on commit 7f7d310.
 The tables beside this file (model_duty.csv, model_temperature.csv, model_yield.csv) come from the same run.
 
 ## Duty against vctrl
 
 vctrl is set at each whole percent of the model's own triangle span, from its minimum to its maximum. The departure is
 the largest distance of the duty from the straight line through its values at the two ends of the range, in points of
-duty.
+duty. At the very ends of the span the duty steps to 0 or 100%, because the model swallows a pwm pulse that is shorter
+than pwmcomp's delay (at 1% of the span the pulse lasts about 10 ns, against 7 to 12 ns of delay), so the departure over
+0 to 100% is set by those two ends.
 
 | Corner | Temperature | Triangle | Departure, 10 to 90% | Departure, 0 to 100% | Duty at 50% |
 |---|---|---|---|---|---|
