@@ -83,21 +83,31 @@ def trim_codes():
 
 def duty(run):
     rows = table(HERE / "model_duty.csv")
-    figure, axes = plt.subplots(figsize=SIZE)
+    figure, (axes, departure) = plt.subplots(2, 1, figsize=(5.5, 5.4), sharex=True,
+                                             gridspec_kw={"height_ratios": [2, 1]})
     for corner, colour in COLOURS.items():
         vctrl = [float(row[f"{corner}_27C_vctrl_v"]) for row in rows]
         share = [float(row[f"{corner}_27C_duty_pct"]) for row in rows]
         axes.plot(vctrl, share, color=colour, label=f"{corner}, 27 C, model")
-        folder = run / "spec" / "top" / f"{corner}_temp_27"
-        figures = printed(folder / "command.log")
+        figures = printed(run / "spec" / "top" / f"{corner}_temp_27" / "command.log")
         points = [(0.45, figures["duty_quarter_pct"]), (0.55, figures["duty_mid_pct"]),
                   (0.65, figures["duty_three_quarter_pct"])]
         axes.plot(*zip(*points), "o", color=colour)
+
+        # departure from the line through 10 and 90% of the span
+        first, last = 10, 90
+        slope = (share[last] - share[first]) / (last - first)
+        departure.plot(vctrl[first:last + 1],
+                       [share[index] - share[first] - slope * (index - first) for index in range(first, last + 1)],
+                       color=colour)
     axes.plot([], [], "o", color="grey", label="transistors, top bench")
-    axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("Duty cycle (%)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left")
+    departure.set_xlabel("vctrl (V)")
+    departure.set_ylabel("From a line (points)")
+    departure.set_ylim(-0.1, 0.1)
+    departure.grid(True, linewidth=0.3)
     save(figure, "plot_duty.png")
 
 

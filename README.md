@@ -19,7 +19,7 @@ The datasheet is doc/datasheet.md: pins, electrical characteristics with their s
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a copy of the shared folder and with an empty HOME (the last commit before this table was written). `signoff run signoff/ricflat.toml` ended SIGNOFF OPEN and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,340 s on 8 cores, and the run printed 134.8 CPU minutes. An earlier clean-clone run of the same day, before the records were added, gave every figure of ricflat.toml identically, and so did the last one (commit acc21f2, after the third mismatch attempt was moved to a branch), which took 1,615 s for `make check` and printed 165.0 CPU minutes. The design on the branch third-mismatch-attempt and why it is not landed are in the mismatch record. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The rows from bandgap_loop to pwmcomp_duty_error_mismatch below the model's are the project's own.
+The figures below are from `.ci/run` on a clean clone of commit 798a69c on 2026-12-25, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 32 of 32 rows met, both planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,570 s on 8 cores, and the run printed 165.4 CPU minutes. Every row other than the model's gave the same figure as the earlier clean-clone runs of the same design. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
@@ -42,8 +42,8 @@ The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a co
 | bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 4.0713 | schematic | met |
 | vtoi_phase_margin | at least 55 deg | 69.544 deg | fast temp=-40 | 69.544 to 80.402 | schematic | met |
 | bandgap_phase_margin | at least 45 deg | 78.252 deg | fast temp=-40 | 78.252 to 85.192 | schematic | met |
-| duty_linearity | at least 0, at most 2 % |  |  |  | the model, not built | not measured, pending |
-| model_agreement | at least -1, at most 1 % |  |  |  | the model, not built | not measured, pending |
+| duty_linearity | at least 0, at most 2 % | 0.0074 % | tt temp=-40 | 0.0074 to 0.0705 | model, parameters from block runs with trigen extracted | met |
+| model_agreement | at least -1, at most 1 % | 0.2187 % | fast temp=125 | 0.0801 to 0.2187 | model against the whole circuit, trigen extracted | met |
 | bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=-40 | 0 to 0 | schematic | met |
 | bandgap_startup_mismatch | at least 0, at most 10 us | 0 us | tt tramp=10u sample 1 | 0 to 0 | schematic | met |
 | vtoi_loop_gain | at least 60 dB | 61.928 dB | fast temp=125 | 61.928 to 77.704 | schematic | met |
@@ -57,7 +57,7 @@ The figures below are from `.ci/run` on a clean clone of 2026-12-25, beside a co
 | pwmcomp_duty_error_90 | at least -0.5, at most 0.5 % | -0.21295 % | tt temp=-40 | -0.21295 to -0.041271 | schematic | met |
 | pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -1.3093 % | tt sample 1 | -1.3093 to 0.2448 | schematic | met |
 
-Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span and pwmcomp rows at typical). The model's rows stand in signoff/pending until the real-number carrier model is built.
+Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span and pwmcomp rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us at tt), and pwmcomp's nmos tail gate on vss by duty_linearity (2.36% at slow and -40 C). signoff/pending still lists one item of the project's own, the mismatch spread of the untrimmed carrier (1.020% against 0.65%), which three recorded attempts have not landed (mismatch record).
 
 trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches, the block is 53,240 um2 with 1,172 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.916 to 1.127 MHz over the three corners at -40, 27 and 125 C, fed the code-16 current of the 32-code record (4.51 uA), in the same run.
 

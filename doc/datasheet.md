@@ -136,7 +136,7 @@ Carrier frequency at each trim code, tt, 1.2 V, 27 C (SF).
 
 ![duty against vctrl](plot_duty.png)
 
-Duty cycle against vctrl at 27 C on the model (lines, MR) and on the transistors at 0.45, 0.55 and 0.65 V (points, the top bench of CI).
+Duty cycle against vctrl at 27 C on the model (lines, MR) and on the transistors at 0.45, 0.55 and 0.65 V (points, the top bench of CI). Below, the model's departure from the straight line through its duty at 10 and 90% of the span.
 
 ![start-up](plot_startup.png)
 
