@@ -175,8 +175,8 @@ def temperature_record(found, folder, output, pool):
 
 
 def yield_record(found, folder, output, pool, count, sigma_pct, seed):
-    lines = ["| Corner | Parts refused at trim | Trimmed error, mean | Sigma | Worst | Within 3% | Within 2% |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Parts refused at trim | Trimmed error, mean | Sigma | 1st to 99th percentile | Worst | Within 3% "
+             "| Within 2% |", "|---|---|---|---|---|---|---|---|"]
     histogram = {}
     for corner in CORNERS:
         vdd = corner_vdd(found, corner)
@@ -206,9 +206,11 @@ def yield_record(found, folder, output, pool, count, sigma_pct, seed):
         refused = count - len(kept)
         within = lambda limit: sum(1 for error in worst if abs(error) <= limit) / count
         histogram[corner] = worst
+        ordered = sorted(worst)
+        low, high = ordered[len(ordered) // 100], ordered[len(ordered) - 1 - len(ordered) // 100]
         lines.append(f"| {corner} ({vdd:g} V) | {refused} | {statistics.mean(worst):+.3f}% | "
-                     f"{statistics.stdev(worst):.3f}% | {max(worst, key=abs):+.3f}% | {100 * within(3):.1f}% | "
-                     f"{100 * within(2):.1f}% |")
+                     f"{statistics.stdev(worst):.3f}% | {low:+.3f} to {high:+.3f}% | {max(worst, key=abs):+.3f}% | "
+                     f"{100 * within(3):.1f}% | {100 * within(2):.1f}% |")
     with open(output / "model_yield.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["part"] + [f"{corner}_worst_error_pct" for corner in CORNERS])
@@ -279,7 +281,7 @@ Each corner is read at code 16, 27 C and 1.2 V on the model, trimmed by the prod
 in the untrimmed frequency (the mismatch spread measured on transistors), with Python's random generator seeded from
 {seed} and the corner's name. The factor's sensitivity is taken from the model at the reading point. Each part is read
 at 27 C and 1.2 V, trimmed by ricflat/trim.py, and run at {temps} C at the corner's supply. A part's error is its
-largest over those temperatures. The factor is the same at every temperature, so the spread of the temperature drift
+largest over those temperatures, and a part refused at trim counts as outside both limits. The factor is the same at every temperature, so the spread of the temperature drift
 between parts is not modelled.
 
 {parts}

@@ -60,6 +60,7 @@ The source column says what was simulated. E: the whole circuit with trigen from
 | Frequency error after trim | one trim at 27 C and 1.2 V, against 1 MHz | +0.55 | | +1.47 | % | E | CI |
 | Frequency error after trim, samples | six samples at each corner | -0.80 | | +1.54 | % | E | CI |
 | Frequency error after trim, model | every 5 C from -40 to 125 C, three corners | -0.79 | | +1.66 | % | M | MR |
+| Parts within 3% after trim, model | 1,000 parts a corner, mismatch sigma 1.020%, worst over -40 to 125 C | 99.8 | | 100 | % | M | MR |
 | Trim span down | code 0 against code 16 | 25.79 | | | % | E | CI |
 | Trim span up | code 31 against code 16 | 24.15 | | | % | E | CI |
 | Largest step between adjacent codes | fit of five codes at each corner | | | 2.103 | % | E | CI |
@@ -80,7 +81,7 @@ The source column says what was simulated. E: the whole circuit with trigen from
 | Charge and discharge sources, change over 0.35 to 0.75 V | | | | 0.16, 0.41 | % | E | CI |
 | Charge and discharge sources, change over 1.08 to 1.32 V | vtri at 0.55 V | | | 0.43, 0.28 | % | E | CI |
 
-The mismatch spread before trim is 1.020% against the 0.65% that three sigma inside the untrimmed window needs at slow and fast. It stands as unmet in the project's pending list, with its records. The six samples at each corner still fall inside 0.82 to 1.30 MHz and meet the trimmed limit.
+The mismatch spread before trim is 1.020% against the 0.65% that three sigma inside the untrimmed window needs at slow and fast. It stands as unmet in the project's pending list, with its records. The six samples at each corner still fall inside 0.82 to 1.30 MHz and meet the trimmed limit. On the model, 2 of 1,000 parts at slow read below 0.82 MHz and are refused at trim (MR); every part trimmed at tt and fast, and every part accepted at slow, stays within 2%.
 
 At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -1.25 to +2.35% (CR).
 

@@ -51,3 +51,11 @@ The changes, each against its group: trigen's input pairs 32 um2 (vh's 16/2 um, 
 Runs on that design (2026-12-25): `make mismatch` 0.541% (table above); the same split, with vh's pair then at 32/1 um, gave trigen 0.29%, bandgap 0.29% and vtoi 0.21%; `make crossings` met every binding, stretch and own row at the seven crossings (carrier after trim -0.22 to +1.32%); `make steps-full` largest step 2.029%, delay term 70.1 ns.
 
 Why it is not landed: its clean-clone .ci/run (commit c1704cd, 2026-12-25) ended SIGNOFF FAIL. At the slow corner and -40 C the whole circuit found no operating point in 13 bench points, also when the command benches restarted from an operating point at reltol 1e-3, and the run took 205.8 CPU minutes before the trigen configuration had run, against the 200 allowed (carrier points 157 s each on average against 73 s, and one point at ff, 125 C spent about 20 minutes in the first-order fallback). A restart from a transient operating point at reltol 1e-2 converged on those decks (commit fbd0194 on the same branch) but has not been through CI, and the CPU time has not been brought down.
+
+## After the third attempt: what a fourth must solve
+
+The runs below were made after the model was added, to find what a fourth attempt must do differently. They changed no design.
+
+The branch's whole-circuit points are slower because the circuit is larger, not because the solver takes more steps. One carrier transient at tt and 27 C (the 27 C reading) with `rusage all`: the landed design takes 4,821 timepoints and 24.1 s of analysis (matrix load 20.6 s, factor 2.2 s); the branch takes 4,936 timepoints and 37.9 s (load 27.8 s, factor 7.7 s). A carrier point at tt and 27 C took 57 s on main and 87 s on the branch in the same minute. The kit's npn13G2 draws its mismatch as a 10% area factor on each instance (agauss in sg13g2_hbt_mod_mismatch.lib), whatever its Nx, so only repeated instances average it, and the branch's 48 npn instances, against the landed 16, add VBIC nodes to every whole-circuit point. The landed CI run with the model (commit 798a69c) took 165.4 CPU minutes, so a design 1.5 times slower per point would need about 250.
+
+The branch's trigen and vtoi with the landed bandgap (scratch worktree, `make mismatch`, 30 samples at tt and 27 C) spread 0.815% (mean 0.983 MHz, 0.969 to 0.999 MHz), against 0.541% with the branch's bandgap and 1.020% landed. The bandgap's share must therefore come down too, and the npn units are its largest term (0.28% of the landed 0.47%). A fourth attempt needs a bandgap whose npn spread falls without many more VBIC instances (a larger emitter ratio, or fewer instances carrying more of the matching), or the CPU time recovered elsewhere in CI, and the reltol 1e-2 operating-point restart put through CI at slow and -40 C.

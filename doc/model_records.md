@@ -1,7 +1,7 @@
 # Carrier model records
 
 These records run the real-number carrier model (model/ricflat.sv) in Icarus on parameter files that the model bench
-wrote from block simulations at each corner and temperature. They are written by ricflat/records.py from make model-records of 2026-12-25 on commit 7f7d310.
+wrote from block simulations at each corner and temperature. They are written by ricflat/records.py from make model-records of 2026-12-25 on commit 7f7d310 (the model bench and model of that commit).
 The tables beside this file (model_duty.csv, model_temperature.csv, model_yield.csv) come from the same run.
 
 ## Duty against vctrl
@@ -41,11 +41,11 @@ Each corner is read at code 16, 27 C and 1.2 V on the model, trimmed by the prod
 in the untrimmed frequency (the mismatch spread measured on transistors), with Python's random generator seeded from
 1 and the corner's name. The factor's sensitivity is taken from the model at the reading point. Each part is read
 at 27 C and 1.2 V, trimmed by ricflat/trim.py, and run at -40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110, 125 C at the corner's supply. A part's error is its
-largest over those temperatures. The factor is the same at every temperature, so the spread of the temperature drift
+largest over those temperatures, and a part refused at trim counts as outside both limits. The factor is the same at every temperature, so the spread of the temperature drift
 between parts is not modelled.
 
-| Corner | Parts refused at trim | Trimmed error, mean | Sigma | Worst | Within 3% | Within 2% |
-|---|---|---|---|---|---|---|
-| tt (1.2 V) | 0 | +0.043% | 0.567% | +0.949% | 100.0% | 100.0% |
-| slow (1.08 V) | 2 | +1.165% | 0.372% | +1.821% | 99.8% | 99.8% |
-| fast (1.32 V) | 0 | -0.052% | 0.690% | -1.181% | 100.0% | 100.0% |
+| Corner | Parts refused at trim | Trimmed error, mean | Sigma | 1st to 99th percentile | Worst | Within 3% | Within 2% |
+|---|---|---|---|---|---|---|---|
+| tt (1.2 V) | 0 | +0.043% | 0.567% | -0.828 to +0.925% | +0.949% | 100.0% | 100.0% |
+| slow (1.08 V) | 2 | +1.165% | 0.372% | +0.528 to +1.791% | +1.821% | 99.8% | 99.8% |
+| fast (1.32 V) | 0 | -0.052% | 0.690% | -1.155 to +1.053% | -1.181% | 100.0% | 100.0% |
