@@ -127,6 +127,8 @@ trigen is drawn by layout/trigen.py from the kit's PCells and is 53,240 um2. The
 
 ## Typical curves
 
+The curves are written by doc/plots.py (`make plots`) from the records named under each one and from the sign-off run of CI.
+
 ![trimmed frequency error against temperature](plot_temperature.png)
 
 Frequency error after the one trim, against temperature, on the model at every 5 C (lines, MR) and on the transistors with trigen extracted (points, CI). Each is trimmed from its own reading. At tt the model reads 0.1% higher than the transistors (1.0239 against 1.0229 MHz), which lies on the other side of a rounding point of the trim, so the model takes code 14 and the transistors code 15.
