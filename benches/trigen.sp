@@ -4,8 +4,8 @@ rsup nsup vdd 1
 
 xdut vdd 0 itrim ibias vh vl vtri clk trigen
 
-* input currents from kit pmos mirrors; 4.51 uA is itrim at code 16, typical, from the steps bench
-iref_trim ntrim 0 4.51u
+* input currents from kit pmos mirrors; 4.75 uA is itrim at code 16, typical, 27 C, from the 32-code record
+iref_trim ntrim 0 4.75u
 xmref_trim ntrim ntrim vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xmout_trim itrim ntrim vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 iref_bias nbias 0 1u

@@ -6,19 +6,19 @@ S {}
 E {}
 T {written by circuit/generators/trigen.py} -400 -520 0 0 0.3 0.3 {}
 T {sources} -40 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=16u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=32u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=source_n0}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=itrim}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 lab=vss}
-T {itrim diode, 448 um2 for 0.2% matching, w/l 1.75 keeps vgs above vds when hot} 60 -120 0 0 0.2 0.2 {}
+T {itrim diode, 1792 um2 for 0.1% matching, w/l 1.75 keeps vgs above vds when hot} 60 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=itrim}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=cascode_n}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=source_n0}
 C {lab_pin.sym} 20 100 0 1 {name=l8 lab=vss}
 T {diode cascode, copies source drain voltage} 60 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=16u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=32u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l9 lab=source_n1}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=itrim}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=vss}
@@ -30,7 +30,7 @@ C {lab_pin.sym} -20 500 0 0 {name=l14 lab=cascode_n}
 C {lab_pin.sym} 20 530 0 1 {name=l15 lab=source_n1}
 C {lab_pin.sym} 20 500 0 1 {name=l16 lab=vss}
 T {discharge cascode} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M5 l=16u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=M5 l=32u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l17 lab=source_n2}
 C {lab_pin.sym} -20 700 0 0 {name=l18 lab=itrim}
 C {lab_pin.sym} 20 730 0 1 {name=l19 lab=vss}
@@ -42,19 +42,19 @@ C {lab_pin.sym} -20 900 0 0 {name=l22 lab=cascode_n}
 C {lab_pin.sym} 20 930 0 1 {name=l23 lab=source_n2}
 C {lab_pin.sym} 20 900 0 1 {name=l24 lab=vss}
 T {feed cascode} 60 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M7 l=8u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M7 l=12u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l26 lab=mirror_p}
 C {lab_pin.sym} 20 1130 0 1 {name=l27 lab=source_p0}
 C {lab_pin.sym} 20 1100 0 1 {name=l28 lab=vdd}
-T {pmos diode, w/l 8 in strong inversion, 512 um2 for matching} 60 1080 0 0 0.2 0.2 {}
+T {pmos diode, w/l 8 in strong inversion, 1152 um2 for matching} 60 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M8 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l29 lab=source_p0}
 C {lab_pin.sym} -20 1300 0 0 {name=l30 lab=cascode_p}
 C {lab_pin.sym} 20 1330 0 1 {name=l31 lab=mirror_p}
 C {lab_pin.sym} 20 1300 0 1 {name=l32 lab=vdd}
 T {pmos diode cascode} 60 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M9 l=8u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M9 l=12u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=l34 lab=mirror_p}
 C {lab_pin.sym} 20 1530 0 1 {name=l35 lab=source_p1}
@@ -100,25 +100,25 @@ C {lab_pin.sym} 600 870 0 0 {name=l59 lab=vtri}
 C {lab_pin.sym} 600 930 0 0 {name=l60 lab=vss}
 T {ramp capacitor, 5.3 pF beside the comparator gates} 660 880 0 0 0.2 0.2 {}
 T {bias} 1160 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M20 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M20 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l61 lab=ibias}
 C {lab_pin.sym} 1180 -100 0 0 {name=l62 lab=ibias}
 C {lab_pin.sym} 1220 -70 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 -100 0 1 {name=l64 lab=vss}
-T {ibias diode, 1 uA} 1260 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M21 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ibias diode, 1 uA, 4 um2: its match sets the comparator delays} 1260 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M21 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l65 lab=bias_p}
 C {lab_pin.sym} 1180 100 0 0 {name=l66 lab=ibias}
 C {lab_pin.sym} 1220 130 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l68 lab=vss}
-T {feeds pmos bias diode} 1260 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M22 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {feeds pmos bias diode, length of M20} 1260 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M22 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l70 lab=bias_p}
 C {lab_pin.sym} 1220 330 0 1 {name=l71 lab=bias_p}
 C {lab_pin.sym} 1220 300 0 1 {name=l72 lab=vdd}
-T {pmos bias diode, 1 uA} 1260 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M23 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos bias diode, 1 uA, 8 um2: its match sets the vl comparator delay} 1260 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=M23 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1180 500 0 0 {name=l74 lab=bias_p}
 C {lab_pin.sym} 1220 530 0 1 {name=l75 lab=cascode_n}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1180 900 0 0 {name=l80 lab=cascode_n_drop}
 C {lab_pin.sym} 1220 930 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1220 900 0 1 {name=l82 lab=vss}
 T {replica of nmos cascode} 1260 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=M25 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=M25 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 1 {name=l83 lab=cascode_p}
 C {lab_pin.sym} 1180 1100 0 0 {name=l84 lab=ibias}
 C {lab_pin.sym} 1220 1130 0 1 {name=l85 lab=vss}
@@ -151,48 +151,48 @@ C {lab_pin.sym} 1220 1530 0 1 {name=l91 lab=cascode_p_drop}
 C {lab_pin.sym} 1220 1500 0 1 {name=l92 lab=vdd}
 T {replica of pmos cascode} 1260 1480 0 0 0.2 0.2 {}
 T {high comparator} 1760 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=M30 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -100 0 0 {name=M30 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l93 lab=high_tail}
 C {lab_pin.sym} 1780 -100 0 0 {name=l94 lab=ibias}
 C {lab_pin.sym} 1820 -70 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1820 -100 0 1 {name=l96 lab=vss}
-T {tail 8 uA, sets comparator delay} 1860 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M31 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 8 uA, sets comparator delay, length of M20} 1860 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M31 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 1 {name=l97 lab=high_diode}
 C {lab_pin.sym} 1780 100 0 0 {name=l98 lab=vtri_lead}
 C {lab_pin.sym} 1820 130 0 1 {name=l99 lab=high_tail}
 C {lab_pin.sym} 1820 100 0 1 {name=l100 lab=vss}
-T {input pair, 8 um2, larger gates kick vh back} 1860 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M32 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 32 um2 for 1 mV offset; 16 um wide, as M32} 1860 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=M32 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l101 lab=high_out1}
 C {lab_pin.sym} 1780 300 0 0 {name=l102 lab=vh}
 C {lab_pin.sym} 1820 330 0 1 {name=l103 lab=high_tail}
 C {lab_pin.sym} 1820 300 0 1 {name=l104 lab=vss}
-T {input pair, 8 um2, larger gates kick vh back} 1860 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=M33 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 32 um2 for 1 mV offset; 16 um wide, since its gate-drain capacitance kicks vh with the output swing} 1860 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=M33 l=3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 1780 500 0 0 {name=l106 lab=high_diode}
 C {lab_pin.sym} 1820 530 0 1 {name=l107 lab=high_diode}
 C {lab_pin.sym} 1820 500 0 1 {name=l108 lab=vdd}
-T {mirror load, w/l 4 fits slow and cold, 16 um2 for matching} 1860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=M34 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror load, w/l 4 fits slow and cold, 36 um2 for matching} 1860 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 700 0 0 {name=M34 l=3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1780 700 0 0 {name=l110 lab=high_diode}
 C {lab_pin.sym} 1820 730 0 1 {name=l111 lab=high_out1}
 C {lab_pin.sym} 1820 700 0 1 {name=l112 lab=vdd}
-T {mirror load, w/l 4 fits slow and cold, 16 um2 for matching} 1860 680 0 0 0.2 0.2 {}
+T {mirror load, w/l 4 fits slow and cold, 36 um2 for matching} 1860 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=M35 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1780 900 0 0 {name=l114 lab=high_out1}
 C {lab_pin.sym} 1820 930 0 1 {name=l115 lab=high_out2}
 C {lab_pin.sym} 1820 900 0 1 {name=l116 lab=vdd}
 T {gain stage, w/l twice the load, short for light out1} 1860 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=M36 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=M36 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 1 {name=l117 lab=high_out2}
 C {lab_pin.sym} 1780 1100 0 0 {name=l118 lab=ibias}
 C {lab_pin.sym} 1820 1130 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1820 1100 0 1 {name=l120 lab=vss}
-T {gain stage sink 8 uA} 1860 1080 0 0 0.2 0.2 {}
+T {gain stage sink 8 uA, length of M20} 1860 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MN37 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1270 0 1 {name=l121 lab=high_buffer}
 C {lab_pin.sym} 1780 1300 0 0 {name=l122 lab=high_out2}
@@ -218,48 +218,48 @@ C {lab_pin.sym} 1820 1930 0 1 {name=l135 lab=high_n}
 C {lab_pin.sym} 1820 1900 0 1 {name=l136 lab=vdd}
 T {trips low, early on rising input} 1860 1880 0 0 0.2 0.2 {}
 T {low comparator} 2360 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M40 l=1u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M40 l=2u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -130 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 2380 -100 0 0 {name=l138 lab=bias_p}
 C {lab_pin.sym} 2420 -70 0 1 {name=l139 lab=low_tail}
 C {lab_pin.sym} 2420 -100 0 1 {name=l140 lab=vdd}
-T {tail 9 uA} 2460 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=M41 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail 9 uA, length of M22} 2460 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 100 0 0 {name=M41 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 70 0 1 {name=l141 lab=low_tail}
 C {lab_pin.sym} 2380 100 0 0 {name=l142 lab=vtri_lead}
 C {lab_pin.sym} 2420 130 0 1 {name=l143 lab=low_out1}
 C {lab_pin.sym} 2420 100 0 1 {name=l144 lab=vdd}
-T {input pair, 16 um2, larger gates kick vl back} 2460 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=M42 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 32 um2 for 0.6 mV offset; vl holds 9.6 pF against the kickback} 2460 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=M42 l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l145 lab=low_tail}
 C {lab_pin.sym} 2380 300 0 0 {name=l146 lab=vl}
 C {lab_pin.sym} 2420 330 0 1 {name=l147 lab=low_diode}
 C {lab_pin.sym} 2420 300 0 1 {name=l148 lab=vdd}
-T {input pair, 16 um2, larger gates kick vl back} 2460 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=M43 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 32 um2 for 0.6 mV offset; vl holds 9.6 pF against the kickback} 2460 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 500 0 0 {name=M43 l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 470 0 1 {name=l149 lab=low_diode}
 C {lab_pin.sym} 2380 500 0 0 {name=l150 lab=low_diode}
 C {lab_pin.sym} 2420 530 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 2420 500 0 1 {name=l152 lab=vss}
-T {mirror load, long for low gm, 16 um2 for matching} 2460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=M44 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, long for low gm, 36 um2 for matching} 2460 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=M44 l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 670 0 1 {name=l153 lab=low_out1}
 C {lab_pin.sym} 2380 700 0 0 {name=l154 lab=low_diode}
 C {lab_pin.sym} 2420 730 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2420 700 0 1 {name=l156 lab=vss}
-T {mirror load, long for low gm, 16 um2 for matching} 2460 680 0 0 0.2 0.2 {}
+T {mirror load, long for low gm, 36 um2 for matching} 2460 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=M45 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 1 {name=l157 lab=low_out2}
 C {lab_pin.sym} 2380 900 0 0 {name=l158 lab=low_out1}
 C {lab_pin.sym} 2420 930 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 2420 900 0 1 {name=l160 lab=vss}
 T {gain stage, w/l twice the load, short for light out1} 2460 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=M46 l=1u w=18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1100 0 0 {name=M46 l=2u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1070 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 2380 1100 0 0 {name=l162 lab=bias_p}
 C {lab_pin.sym} 2420 1130 0 1 {name=l163 lab=low_out2}
 C {lab_pin.sym} 2420 1100 0 1 {name=l164 lab=vdd}
-T {gain stage source 9 uA} 2460 1080 0 0 0.2 0.2 {}
+T {gain stage source 9 uA, length of M22} 2460 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=MN47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1270 0 1 {name=l165 lab=low_buffer}
 C {lab_pin.sym} 2380 1300 0 0 {name=l166 lab=low_out2}

@@ -72,20 +72,20 @@ C {lab_pin.sym} 180 -200 0 0 {name=p43 lab=ibias}
 C {lab_pin.sym} 220 -200 0 1 {name=p44 lab=vss}
 T {tail 1.5 uA
 gm sets loop gain} 140 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M3 l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M3 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=p45 lab=folda}
 C {lab_pin.sym} 420 -170 0 1 {name=p46 lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=p47 lab=fb}
 C {lab_pin.sym} 420 -200 0 1 {name=p48 lab=vss}
 T {input, weak inversion
-area for offset} 340 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M4 l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+160 um2 for offset} 340 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=M4 l=4u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=p49 lab=foldb}
 C {lab_pin.sym} 620 -170 0 1 {name=p50 lab=tail}
 C {lab_pin.sym} 580 -200 0 0 {name=p51 lab=vslope}
 C {lab_pin.sym} 620 -200 0 1 {name=p52 lab=vss}
 T {input, weak inversion
-area for offset} 540 -150 0 0 0.2 0.2 {}
+160 um2 for offset} 540 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=M5 l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -830 0 1 {name=p53 lab=vdd}
 C {lab_pin.sym} 420 -770 0 1 {name=p54 lab=folda}
@@ -150,17 +150,17 @@ C {lab_pin.sym} 780 -600 0 0 {name=p87 lab=gate}
 C {lab_pin.sym} 820 -600 0 1 {name=p88 lab=vdd}
 T {64 units
 same finger as dac} 740 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=R1 w=0.5u l=229.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=R1 w=1u l=432.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -230 0 1 {name=p89 lab=vr}
 C {lab_pin.sym} 800 -170 0 1 {name=p90 lab=vss}
-T {vslope / R
-length sets itrim} 740 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=C1 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+T {vslope / R, length sets itrim
+1 um wide: the kit spreads rppd by width} 740 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=C1 model=cap_cmim w=90u l=90u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 1 {name=p91 lab=gate}
 C {lab_pin.sym} 1000 -570 0 1 {name=p92 lab=zero}
 T {miller capacitor
 sets crossover} 940 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -400 0 0 {name=R2 w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -400 0 0 {name=R2 w=1u l=200u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -430 0 1 {name=p93 lab=zero}
 C {lab_pin.sym} 1000 -370 0 1 {name=p94 lab=vr}
 T {nulling resistor

@@ -49,16 +49,49 @@ def corner_value(name):
 def run(name, body, temp=None, vdd=None, minutes=20, fallback=True):
     """Run one deck in the bench's folder and return its log. Any ngspice error raises.
 
+    Where no operating point is found, the deck is run again from the node voltages of a transient operating point
+    solved at reltol 1e-2 (set as nodesets), and a note says so; the run itself keeps the configured tolerances.
     Second-order gear now and then stops on the bandgap npn with 'timestep too small'; with fallback such a run is
     repeated once with first-order integration, which has not stalled there, and a note says so."""
     try:
         return simulate(name, body, temp, vdd, minutes)
     except SimulationError as error:
-        if not fallback or "Timestep too small" not in str(error):
-            raise
+        failed = error
+    if OP_FAILED in str(failed):
+        body = started(name, body, temp, vdd, minutes)
+        print(f"note: {name}.sp found no operating point and was run again from a looser operating point's nodes")
+        try:
+            return simulate(f"{name}_op_started", body, temp, vdd, minutes)
+        except SimulationError as error:
+            failed = error
+    if not fallback or "Timestep too small" not in str(failed):
+        raise failed
     print(f"note: {name}.sp stalled with second-order integration and was run again with first order")
     # the body's wrdata keeps the first deck's file name, so the waveform is read as before
     return simulate(f"{name}_first_order", f".options method=gear maxord=1\n{body}", temp, vdd, minutes)
+
+
+OP_FAILED = "operating point could not be simulated"
+
+
+def started(name, body, temp, vdd, minutes):
+    """The body with its own nodesets replaced by every node voltage of an operating point at reltol 1e-2, taken
+    2 ns into a transient from it."""
+    circuit = re.sub(r"(?ms)^\.control\b.*?^\.endc\b[^\n]*\n?", "", body)
+    circuit = re.sub(r"(?m)^\.(tran|ac|dc|op|nodeset)\b.*\n?", "", circuit)
+    nodes = Path(environment("SIGNOFF_DIR")) / f"{name}_op_start.txt"
+    # a 2 ns transient, so that the deck's .ic holds the oscillator as in its own transient operating point
+    simulate(f"{name}_op_start",
+             f".options reltol=1e-2 abstol=1e-9 vntol=1e-4\n{circuit}\n.control\ntran 1n 2n\nwrnodev {nodes.name}\n.endc\n",
+             temp, vdd, minutes)
+    try:
+        lines = [line for line in nodes.read_text().splitlines() if line.startswith(".ic ")]
+    except OSError as error:
+        raise SimulationError(f"no node voltages from {name}_op_start.sp: {error}") from None
+    if not lines or any("nan" in line.lower() for line in lines):
+        raise SimulationError(f"{name}_op_start.sp gave no usable node voltages; see {nodes}")
+    kept = re.sub(r"(?m)^\.nodeset\b.*\n?", "", body)
+    return "\n".join(".nodeset " + line[4:] for line in lines) + "\n" + kept
 
 
 def simulate(name, body, temp, vdd, minutes):

@@ -10,10 +10,11 @@ TARGET_HZ = 1.0e6
 READING_MIN_HZ = 0.82e6
 READING_MAX_HZ = 1.30e6
 
-# delay term b of T = a / I + b, from the steps bench's fit at typical with trigen extracted (62.6 ns, and 60.6 ns
-# through all 32 codes after vtoi's R1 reached 229.6 um); it holds the window comparators' delays and the part of the
-# period that does not scale with the trim current
-DELAY_TERM_S = 63e-9
+# delay term b of T = a / I + b, from the steps bench's fit at typical with trigen extracted (67.7 ns with the
+# 32 um2 comparator input pairs, vh's pair 32/1 um, and vtoi's R1 at 430.4 um; 70.1 ns through all 32 codes with
+# vh's pair 16/2 um and R1 at 432.8 um); it holds the window comparators' delays and the part of the period that
+# does not scale with the trim current
+DELAY_TERM_S = 68e-9
 
 
 class TrimError(ValueError):

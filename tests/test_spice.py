@@ -72,3 +72,60 @@ def test_no_fallback_when_turned_off(monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.run("step", "body", fallback=False)
     assert len(calls) == 1
+
+
+OP_LOST = ("x.sp failed (1): Error: Transient op failed, timestep too small | Error: The operating point could not be "
+           "simulated successfully.")
+
+
+def op_lost_then(calls, tmp_path, nodes, later=None):
+    """A fake ngspice: the first deck loses its operating point, the looser op writes nodes, later decks run."""
+    def fake(name, body, temp, vdd, minutes):
+        calls.append((name, body))
+        if len(calls) == 1:
+            raise spice.SimulationError(OP_LOST)
+        if name.endswith("_op_start"):
+            (tmp_path / f"{name}.txt").write_text(nodes)
+            return "log"
+        if later:
+            raise spice.SimulationError(later)
+        return "log"
+    return fake
+
+
+NODES = "* Intermediate Transient Solution\n.ic v(xdut.vg) = 0.68\n.ic v(xdut.xbandgap.na) = 0.696\n"
+BODY = ("vctrl nctrl 0 0.55\n.ic v(xdut.vtri)=0.5\n.nodeset v(xdut.vg)=0.7\n.tran 2n 5u\n"
+        ".control\nrun\nwrdata reading.txt v(clk)\n.endc\n")
+
+
+def test_lost_operating_point_restarts_from_a_looser_one(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+    monkeypatch.setattr(spice, "simulate", op_lost_then(calls, tmp_path, NODES))
+    assert spice.run("reading", BODY) == "log"
+    assert [name for name, _ in calls] == ["reading", "reading_op_start", "reading_op_started"]
+    start = calls[1][1]
+    assert start.startswith(".options reltol=1e-2 abstol=1e-9 vntol=1e-4\n") and ".ic v(xdut.vtri)=0.5" in start
+    assert ".tran" not in start and "wrdata" not in start and ".nodeset" not in start and "\ntran 1n 2n\n" in start
+    rerun = calls[2][1]
+    assert rerun.startswith(".nodeset v(xdut.vg) = 0.68\n.nodeset v(xdut.xbandgap.na) = 0.696\n")
+    assert ".nodeset v(xdut.vg)=0.7" not in rerun and ".tran 2n 5u" in rerun and "wrdata reading.txt" in rerun
+    assert "operating point" in capsys.readouterr().out
+
+
+def test_restart_that_stalls_falls_back_to_first_order(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+    monkeypatch.setattr(spice, "simulate", op_lost_then(calls, tmp_path, NODES, later="Timestep too small; time = 2e-6"))
+    with pytest.raises(spice.SimulationError, match="Timestep"):
+        spice.run("reading", BODY)
+    assert [name for name, _ in calls] == ["reading", "reading_op_start", "reading_op_started", "reading_first_order"]
+    assert calls[3][1].startswith(".options method=gear maxord=1\n.nodeset v(xdut.vg) = 0.68\n")
+
+
+def test_looser_operating_point_without_values_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+    monkeypatch.setattr(spice, "simulate", op_lost_then(calls, tmp_path, ".ic v(xdut.vg) = -nan\n"))
+    with pytest.raises(spice.SimulationError, match="no usable node voltages"):
+        spice.run("reading", BODY)

@@ -3,11 +3,11 @@ import sys
 P = dict(
     wf=0.3, lu=25.0,           # dac/output finger width and length (um)
     nout=256,                  # output pmos fingers (64 units)
-    rl=229.6, rw=0.5,          # rppd length, width (um)
+    rl=432.8, rw=1.0,          # rppd length, width (um); width for matching
     wsf=0.15, lsw=0.13,        # switch finger width, length
     wbias=4.0, lbias=2.0,      # bias diode, two fingers
     itail=1.5, ifold=1.0,      # tail and folding source currents (uA)
-    win=20.0, lin=4.0,         # input pair
+    win=40.0, lin=4.0, ngin=4,         # input pair
     wsrc=12.0, lsrc=2.0,       # pmos source finger, 0.5 uA
     wpc=8.0, lpc=2.0,          # pmos cascodes
     wsink=1.0, lsink=8.0,      # nmos mirror
@@ -15,8 +15,8 @@ P = dict(
     wsb=2.0,                   # nmos sink finger, 0.5 uA
     wpcb=1.0, lpcb=4.0,        # pmos cascode bias diode
     wncb=1.0, lncb=4.0,        # nmos cascode bias diode
-    ccw=73.0, ccl=73.0,        # miller capacitor, 8 pF (um)
-    rzl=200.0,                 # nulling resistor, about 110 kohm (um)
+    ccw=90.0, ccl=90.0,        # miller capacitor, 12 pF (um)
+    rzl=200.0,                 # nulling resistor, about 51 kohm at width rw (um)
     wdump=1.0, ldump=2.0,      # dump diode
     swbody='vdd',
 )
@@ -91,8 +91,8 @@ ntail = round(P['itail'] / 0.5)
 nfold = round(P['ifold'] / 0.5)
 why = 'folding source %g uA\n%d fingers of M71' % (P['ifold'], nfold)
 mos('nmos', 'M2', 200, -200, 'tail', 'ibias', 'vss', 'vss', ntail * P['wsb'], P['lbias'], ntail, 'tail %g uA\ngm sets loop gain' % P['itail'])
-mos('nmos', 'M3', 400, -200, 'folda', 'fb', 'tail', 'vss', P['win'], P['lin'], 1, 'input, weak inversion\narea for offset')
-mos('nmos', 'M4', 600, -200, 'foldb', 'vslope', 'tail', 'vss', P['win'], P['lin'], 1, 'input, weak inversion\narea for offset')
+mos('nmos', 'M3', 400, -200, 'folda', 'fb', 'tail', 'vss', P['win'], P['lin'], P['ngin'], 'input, weak inversion\n160 um2 for offset')
+mos('nmos', 'M4', 600, -200, 'foldb', 'vslope', 'tail', 'vss', P['win'], P['lin'], P['ngin'], 'input, weak inversion\n160 um2 for offset')
 mos('pmos', 'M5', 400, -800, 'folda', 'vbp', 'vdd', 'vdd', nfold * P['wsrc'], P['lsrc'], nfold, why)
 mos('pmos', 'M6', 600, -800, 'foldb', 'vbp', 'vdd', 'vdd', nfold * P['wsrc'], P['lsrc'], nfold, why)
 mos('pmos', 'M8', 400, -600, 'mirror', 'vpc', 'folda', 'vdd', P['wpc'], P['lpc'], 1, 'cascode\nwide, low vsd')
@@ -106,7 +106,7 @@ mos('nmos', 'M14', 600, 0, 'sinkb', 'mirror', 'vss', 'vss', P['wsink'], P['lsink
 text('output stage', 800, -920)
 nout = P['nout']
 mos('pmos', 'M7', 800, -600, 'vr', 'gate', 'vdd', 'vdd', nout * wf, lu, nout, '%d units\nsame finger as dac' % (nout // 4))
-res('R1', 800, -200, 'vr', 'vss', P['rw'], P['rl'], 'vslope / R\nlength sets itrim')
+res('R1', 800, -200, 'vr', 'vss', P['rw'], P['rl'], 'vslope / R, length sets itrim\n1 um wide: the kit spreads rppd by width')
 cap('C1', 1000, -600, 'gate', 'zero', P['ccw'], P['ccl'], 'miller capacitor\nsets crossover')
 res('R2', 1000, -400, 'zero', 'vr', P['rw'], P['rzl'], 'nulling resistor\nzero near crossover')
 
