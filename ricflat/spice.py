@@ -74,16 +74,29 @@ def run(name, body, temp=None, vdd=None, minutes=20, fallback=True):
 OP_FAILED = "operating point could not be simulated"
 
 
+# looser operating points tried in turn: the first without the deck's nodesets, the second with them and a smaller
+# gmin, which one mismatch sample at typical and -40 C needed where the first stopped with 'timestep too small'
+STARTS = [(".options reltol=1e-2 abstol=1e-9 vntol=1e-4", False),
+          (".options reltol=1e-2 abstol=1e-9 vntol=1e-4 gmin=1e-12", True)]
+
+
 def started(name, body, temp, vdd, minutes):
     """The body with its own nodesets replaced by every node voltage of an operating point at reltol 1e-2, taken
     2 ns into a transient from it."""
     circuit = re.sub(r"(?ms)^\.control\b.*?^\.endc\b[^\n]*\n?", "", body)
-    circuit = re.sub(r"(?m)^\.(tran|ac|dc|op|nodeset)\b.*\n?", "", circuit)
+    circuit = re.sub(r"(?m)^\.(tran|ac|dc|op)\b.*\n?", "", circuit)
+    bare = re.sub(r"(?m)^\.nodeset\b.*\n?", "", circuit)
     nodes = Path(environment("SIGNOFF_DIR")) / f"{name}_op_start.txt"
-    # a 2 ns transient, so that the deck's .ic holds the oscillator as in its own transient operating point
-    simulate(f"{name}_op_start",
-             f".options reltol=1e-2 abstol=1e-9 vntol=1e-4\n{circuit}\n.control\ntran 1n 2n\nwrnodev {nodes.name}\n.endc\n",
-             temp, vdd, minutes)
+    for step, (options, nodesets) in enumerate(STARTS, 1):
+        deck = f"{name}_op_start" if step == 1 else f"{name}_op_start{step}"
+        # a 2 ns transient, so that the deck's .ic holds the oscillator as in its own transient operating point
+        try:
+            simulate(deck, f"{options}\n{circuit if nodesets else bare}\n.control\ntran 1n 2n\nwrnodev {nodes.name}\n"
+                           ".endc\n", temp, vdd, minutes)
+            break
+        except SimulationError:
+            if step == len(STARTS):
+                raise
     try:
         lines = [line for line in nodes.read_text().splitlines() if line.startswith(".ic ")]
     except OSError as error:

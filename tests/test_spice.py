@@ -129,3 +129,35 @@ def test_looser_operating_point_without_values_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "simulate", op_lost_then(calls, tmp_path, ".ic v(xdut.vg) = -nan\n"))
     with pytest.raises(spice.SimulationError, match="no usable node voltages"):
         spice.run("reading", BODY)
+
+
+def test_second_looser_start_keeps_the_nodesets_at_a_smaller_gmin(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+
+    def fake(name, body, temp, vdd, minutes):
+        calls.append((name, body))
+        if name in ("reading", "reading_op_start"):
+            raise spice.SimulationError(OP_LOST if name == "reading" else "Timestep too small; time = 1e-9")
+        if name == "reading_op_start2":
+            (tmp_path / "reading_op_start.txt").write_text(NODES)
+        return "log"
+
+    monkeypatch.setattr(spice, "simulate", fake)
+    assert spice.run("reading", BODY) == "log"
+    assert [name for name, _ in calls] == ["reading", "reading_op_start", "reading_op_start2", "reading_op_started"]
+    second = calls[2][1]
+    assert second.startswith(".options reltol=1e-2 abstol=1e-9 vntol=1e-4 gmin=1e-12\n")
+    assert ".nodeset v(xdut.vg)=0.7" in second and ".tran" not in second
+    assert calls[3][1].startswith(".nodeset v(xdut.vg) = 0.68\n")
+
+
+def test_both_looser_starts_failing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def fake(name, body, temp, vdd, minutes):
+        raise spice.SimulationError(OP_LOST if name == "reading" else "Transient op failed, timestep too small")
+
+    monkeypatch.setattr(spice, "simulate", fake)
+    with pytest.raises(spice.SimulationError, match="timestep too small"):
+        spice.run("reading", BODY)
