@@ -96,9 +96,9 @@ model-parameters: netlists layout
 		--out $(MODEL_RUNS)/reading
 
 # duty against vctrl, trimmed frequency against temperature and the trim yield on the model, outside ci; the results
-# are kept in doc/model_records.md and its tables; 1.020% is the untrimmed sigma of make mismatch
+# are kept in doc/model_records.md and its tables; 0.507% is the untrimmed sigma of make mismatch
 model-records: model-parameters
-	python3 -m ricflat.records $(MODEL_RUNS) doc --sigma-pct 1.020 --seed 1 \
+	python3 -m ricflat.records $(MODEL_RUNS) doc --sigma-pct 0.507 --seed 1 \
 		--source "make model-records of $$(date -u +%F) on commit $$(git rev-parse --short HEAD)"
 
 # datasheet plots, outside ci, from the model records, the 32-code record and the last sign-off run of ricflat.toml

@@ -70,7 +70,7 @@ The plan was read against the specification before design work, and again later 
    * - 12
      - At slow and fast with six fixed-seed samples, 4 of 12 parts read outside 0.82 to 1.30 MHz at 27 C and could not be trimmed (0.772, 1.319, 1.359 and 1.308 MHz). Mismatch spread the untrimmed frequency by about 5.4% (one sigma), mostly through the window comparators' 0.5/0.13 um loads.
      - binding row fails
-     - Comparator loads of 16 um2, trigen's mirrors at 448 and 512 um2 in strong inversion, every bandgap mirror device at 8 um length, and the bandgap's npn devices as separate unit instances (the kit draws npn mismatch per instance). Input pairs stay at 8 and 16 um2 and vh and vl get 2.4 pF each, because larger gates kicked the thresholds back. Code 16 is re-centred on the extracted trigen (vtoi's R1 229.6 um). The spread before and after is in the mismatch record: 4.86%, then 1.02% (30 samples at typical, against 0.65%). A third attempt, sized from the spread split in the whole circuit, reached 0.54% but is kept on a branch, because its clean-clone sign-off lost the operating point at slow and -40 C and took more than the CI's CPU budget; the row mismatch_sigma stays in signoff/pending.
+     - Comparator loads of 16 um2, trigen's mirrors at 448 and 512 um2 in strong inversion, every bandgap mirror device at 8 um length, and the bandgap's npn devices as separate unit instances (the kit draws npn mismatch per instance). Input pairs stay at 8 and 16 um2 and vh and vl get 2.4 pF each, because larger gates kicked the thresholds back. Code 16 is re-centred on the extracted trigen (vtoi's R1 229.6 um, and 432.8 um at 1 um width since the third attempt). The spread before and after is in the mismatch record: 4.86%, then 1.02% (30 samples at typical, against 0.65%). A third attempt, sized from the spread split in the whole circuit, reached 0.54% but was kept on a branch, because its clean-clone sign-off lost the operating point at slow and -40 C and took more than the CI's CPU budget with 48 npn instances in the bandgap core. The fourth attempt, which is landed, keeps its trigen, vtoi and bandgap window and takes the core's ratio from Q2's emitters with 24 instances (1:30): 0.507%.
      - untrimmed_frequency_mismatch and trimmed_frequency_mismatch at tt, slow and fast with six samples each; ``make mismatch`` (30 samples at typical, kept in the mismatch record)
    * - 13
      - At ss, 1.08 V and 125 C vtoi's input device kept 0.115 V, the loop gain fell to 34.6 dB and vr missed vslope by 0.67% (0.27% at -40 C), a drift that the trim does not remove.

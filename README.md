@@ -19,47 +19,47 @@ The datasheet is doc/datasheet.md: pins, electrical characteristics with their s
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 798a69c on 2026-12-25, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 32 of 32 rows met, both planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,570 s on 8 cores, and the run printed 165.4 CPU minutes. Every row other than the model's gave the same figure as the earlier clean-clone runs of the same design. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own.
+The figures below are from `.ci/run` on a clean clone of commit a59e6b3 on 2026-12-25, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 32 of 32 rows met, both planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,541 s on 8 cores, and the run printed 173.8 CPU minutes. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 45, at most 55 % | 48.935 % | tt | 48.935 to 48.935 | trigen extracted, other blocks schematic | met |
-| function | at least 45, at most 55 % | 48.008 % | fast temp=125 | 48.008 to 49.526 | trigen extracted, other blocks schematic | met |
-| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.85335 MHz | slow temp=-40 | 0.85335 to 1.2533 | trigen extracted, other blocks schematic | met |
-| untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.83976 MHz | slow temp=-40 sample 2 | 0.83976 to 1.2662 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency | at least -3, at most 3 % | 1.4735 % | slow temp=125 | 0.5543 to 1.4735 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency_mismatch | at least -3, at most 3 % | 1.5441 % | fast temp=125 sample 2 | -0.8014 to 1.5441 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency_stretch | at least -2, at most 2 % | 1.4735 % | slow temp=125 | 0.5543 to 1.4735 | trigen extracted, other blocks schematic | met (stretch) |
-| trim_span_down | at least 24 % | 25.792 % | fast temp=125 | 25.792 to 25.807 | trigen extracted, other blocks schematic | met |
-| trim_span_up | at least 24 % | 24.178 % | fast temp=125 | 24.178 to 24.193 | trigen extracted, other blocks schematic | met |
-| trim_span_down_mismatch | at least 24 % | 25.779 % | tt sample 6 | 25.779 to 25.838 | trigen extracted, other blocks schematic | met |
-| trim_span_up_mismatch | at least 24 % | 24.151 % | tt sample 1 | 24.151 to 24.244 | trigen extracted, other blocks schematic | met |
-| trim_step | at least 0, at most 2.2 % | 2.1029 % | slow | 1.9675 to 2.1029 | trigen extracted, other blocks schematic | met |
-| trim_step_mismatch | at least 0, at most 2.2 % | 2.0801 % | tt sample 3 | 2.0293 to 2.0801 | trigen extracted, other blocks schematic | met |
-| duty_drift | at least -1.5, at most 1.5 % | 0.364 % | slow temp=125 | -0.0661 to 0.364 | trigen extracted, other blocks schematic | met |
-| supply_current | at least 0, at most 180 uA | 126.91 uA | tt | 126.91 to 126.91 | trigen extracted, other blocks schematic | met |
-| settling | at least 0, at most 20 us | 1.5956 us | fast | 1.5956 to 3.4532 | trigen extracted, other blocks schematic | met |
-| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 4.0713 | schematic | met |
-| vtoi_phase_margin | at least 55 deg | 69.544 deg | fast temp=-40 | 69.544 to 80.402 | schematic | met |
-| bandgap_phase_margin | at least 45 deg | 78.252 deg | fast temp=-40 | 78.252 to 85.192 | schematic | met |
-| duty_linearity | at least 0, at most 2 % | 0.0074 % | tt temp=-40 | 0.0074 to 0.0705 | model, parameters from block runs with trigen extracted | met |
-| model_agreement | at least -1, at most 1 % | 0.2187 % | fast temp=125 | 0.0801 to 0.2187 | model against the whole circuit, trigen extracted | met |
-| bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=-40 | 0 to 0 | schematic | met |
+| function_typical | at least 45, at most 55 % | 47.724 % | tt | 47.724 to 47.724 | trigen extracted, other blocks schematic | met |
+| function | at least 45, at most 55 % | 46.514 % | fast temp=125 | 46.514 to 48.557 | trigen extracted, other blocks schematic | met |
+| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.86255 MHz | slow temp=-40 | 0.86255 to 1.2473 | trigen extracted, other blocks schematic | met |
+| untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.85173 MHz | slow temp=-40 sample 1 | 0.85173 to 1.2495 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency | at least -3, at most 3 % | 1.0551 % | tt temp=-40 | -0.1005 to 1.0551 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency_mismatch | at least -3, at most 3 % | 1.8877 % | slow temp=-40 sample 3 | -0.7804 to 1.8877 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency_stretch | at least -2, at most 2 % | 1.0551 % | tt temp=-40 | -0.1005 to 1.0551 | trigen extracted, other blocks schematic | met (stretch) |
+| trim_span_down | at least 24 % | 25.792 % | fast temp=125 | 25.792 to 25.808 | trigen extracted, other blocks schematic | met |
+| trim_span_up | at least 24 % | 24.178 % | fast temp=125 | 24.178 to 24.192 | trigen extracted, other blocks schematic | met |
+| trim_span_down_mismatch | at least 24 % | 25.774 % | tt sample 3 | 25.774 to 25.824 | trigen extracted, other blocks schematic | met |
+| trim_span_up_mismatch | at least 24 % | 24.167 % | tt sample 4 | 24.167 to 24.262 | trigen extracted, other blocks schematic | met |
+| trim_step | at least 0, at most 2.2 % | 2.0761 % | slow | 1.9349 to 2.0761 | trigen extracted, other blocks schematic | met |
+| trim_step_mismatch | at least 0, at most 2.2 % | 2.0398 % | tt sample 3 | 2.0165 to 2.0398 | trigen extracted, other blocks schematic | met |
+| duty_drift | at least -1.5, at most 1.5 % | 0.2528 % | slow temp=125 | -0.1198 to 0.2528 | trigen extracted, other blocks schematic | met |
+| supply_current | at least 0, at most 180 uA | 146.07 uA | tt | 146.07 to 146.07 | trigen extracted, other blocks schematic | met |
+| settling | at least 0, at most 20 us | 2.049 us | tt | 2.049 to 5.9169 | trigen extracted, other blocks schematic | met |
+| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 3.8431 | schematic | met |
+| vtoi_phase_margin | at least 55 deg | 67.422 deg | fast temp=125 | 67.422 to 79.296 | schematic | met |
+| bandgap_phase_margin | at least 45 deg | 62.215 deg | slow temp=-40 | 62.215 to 74.07 | schematic | met |
+| duty_linearity | at least 0, at most 2 % | 0.0057 % | tt temp=-40 | 0.0057 to 0.0717 | model, parameters from block runs with trigen extracted | met |
+| model_agreement | at least -1, at most 1 % | 0.2878 % | fast temp=-40 | 0.1565 to 0.2878 | model against the whole circuit, trigen extracted | met |
+| bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=125 | 0 to 7.271 | schematic | met |
 | bandgap_startup_mismatch | at least 0, at most 10 us | 0 us | tt tramp=10u sample 1 | 0 to 0 | schematic | met |
-| vtoi_loop_gain | at least 60 dB | 61.928 dB | fast temp=125 | 61.928 to 77.704 | schematic | met |
-| vtoi_error | at least -0.1, at most 0.1 % | 0.038811 % | fast temp=125 | -0.0029545 to 0.038811 | schematic | met |
-| charge_source_span | at least 0, at most 1 % | 0.012446 % | tt temp=-40 | 0.012446 to 0.15503 | trigen extracted | met |
-| discharge_source_span | at least 0, at most 1 % | 0.12038 % | slow temp=-40 | 0.12038 to 0.40956 | trigen extracted | met |
-| charge_source_supply | at least 0, at most 1 % | 0.18477 % | slow temp=-40 | 0.18477 to 0.42869 | trigen extracted | met |
-| discharge_source_supply | at least 0, at most 1 % | 0.081373 % | slow temp=-40 | 0.081373 to 0.27617 | trigen extracted | met |
-| pwmcomp_duty_error_10 | at least -0.5, at most 0.5 % | -0.28514 % | slow temp=27 | -0.28514 to -0.016566 | schematic | met |
-| pwmcomp_duty_error_50 | at least -0.5, at most 0.5 % | -0.1957 % | tt temp=-40 | -0.1957 to -0.011295 | schematic | met |
-| pwmcomp_duty_error_90 | at least -0.5, at most 0.5 % | -0.21295 % | tt temp=-40 | -0.21295 to -0.041271 | schematic | met |
-| pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -1.3093 % | tt sample 1 | -1.3093 to 0.2448 | schematic | met |
+| vtoi_loop_gain | at least 60 dB | 62.33 dB | fast temp=125 | 62.33 to 77.887 | schematic | met |
+| vtoi_error | at least -0.1, at most 0.1 % | 0.031925 % | fast temp=125 | -0.0032975 to 0.031925 | schematic | met |
+| charge_source_span | at least 0, at most 1 % | 0.014352 % | slow temp=-40 | 0.014352 to 0.15164 | trigen extracted | met |
+| discharge_source_span | at least 0, at most 1 % | 0.10042 % | slow temp=-40 | 0.10042 to 0.33521 | trigen extracted | met |
+| charge_source_supply | at least 0, at most 1 % | 0.14827 % | fast temp=125 | 0.14827 to 0.30296 | trigen extracted | met |
+| discharge_source_supply | at least 0, at most 1 % | 0.012523 % | fast temp=125 | 0.012523 to 0.173 | trigen extracted | met |
+| pwmcomp_duty_error_10 | at least -0.5, at most 0.5 % | -0.25309 % | tt temp=-40 | -0.25309 to -0.050132 | schematic | met |
+| pwmcomp_duty_error_50 | at least -0.5, at most 0.5 % | -0.19559 % | tt temp=-40 | -0.19559 to -0.012861 | schematic | met |
+| pwmcomp_duty_error_90 | at least -0.5, at most 0.5 % | -0.21321 % | tt temp=-40 | -0.21321 to -0.041316 | schematic | met |
+| pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -1.0177 % | tt sample 5 | -1.0177 to 0.76518 | schematic | met |
 
-Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span and pwmcomp rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us at tt), and pwmcomp's nmos tail gate on vss by duty_linearity (2.36% at slow and -40 C). signoff/pending still lists one item of the project's own, the mismatch spread of the untrimmed carrier (1.020% against 0.65%), which three recorded attempts have not landed (mismatch record).
+Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span and pwmcomp rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us), and pwmcomp's nmos tail gate on vss by duty_linearity (2.46% at slow and -40 C). signoff/pending is empty. The untrimmed carrier's mismatch spread, which the trim window needs at 0.65% or less, is 0.507% (30 samples at typical, mismatch record).
 
-trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches, the block is 53,240 um2 with 1,172 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.916 to 1.127 MHz over the three corners at -40, 27 and 125 C, fed the code-16 current of the 32-code record (4.51 uA), in the same run.
+trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches, the block is 117,980 um2 with 2,253 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.927 to 1.121 MHz over the three corners at -40, 27 and 125 C, fed the code-16 current of the 32-code record (4.75 uA), in the same run.
 
 ## Running it
 
@@ -94,7 +94,7 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | Folder | Contents |
 |---|---|
 | circuit/ | leaf schematics and symbols (bandgap, startup, vtoi, trigen, pwmcomp) and the hand-written top level ricflat.spice |
-| circuit/generators/ | the scripts that write vtoi.sch, trigen.sch and pwmcomp.sch, which are regular arrays of devices |
+| circuit/generators/ | the scripts that write vtoi.sch, trigen.sch and pwmcomp.sch, which are regular arrays of devices, and the npn unit rows of bandgap.sch |
 | layout/ | the trigen layout script, the rule script and the layout picture script |
 | benches/ | ngspice decks and the command benches, among them the model bench |
 | model/ | the real-number carrier model and its testbenches |
@@ -103,4 +103,4 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | tests/ | pytest cases, the rule script's test shapes and the model's parameter file (tests/cases/), and the planted faults (tests/faults/) |
 | doc/ | datasheet and its plot script, design review, design failures, crossings, mismatch, slope, trim step and model records, and the pictures |
 
-bandgap.sch and startup.sch are hand-written. vtoi.sch, trigen.sch and pwmcomp.sch are written by the scripts in circuit/generators/, and each says so in a text line. The symbols are written by xschem from the schematics. layout/trigen.py takes every device, size and net of trigen from its generator, so a change of size needs no edit of the layout script.
+startup.sch is hand-written, and so is bandgap.sch except its rows of npn unit instances, which circuit/generators/bandgap_units.py types out. vtoi.sch, trigen.sch and pwmcomp.sch are written by the scripts in circuit/generators/, and each says so in a text line. The symbols are written by xschem from the schematics. layout/trigen.py takes every device, size and net of trigen from its generator, so a change of size needs no edit of the layout script.

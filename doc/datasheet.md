@@ -17,7 +17,7 @@ Ricflat generates the 1 MHz triangle carrier of an on-chip buck converter and co
 
 | Block | Function |
 |---|---|
-| bandgap | current-mode bandgap on npn13G2 (1:8). Gives the flat window thresholds vh and vl through an rppd string, the sloped voltage vslope and the bias currents |
+| bandgap | current-mode bandgap on npn13G2 (1:30, 24 unit instances). Gives the flat window thresholds vh and vl through an rppd string, the sloped voltage vslope and the bias currents |
 | startup | injects current into the bandgap core until its replica transistor conducts, and draws nothing afterwards |
 | vtoi | two-stage Miller op-amp that forces vslope across an rppd resistor; PMOS legs on its gate line form the 5-bit trim DAC, which sources itrim |
 | trigen | ramp capacitor (one cap_cmim), matched charge and discharge sources mirrored from itrim, window comparators at vh (NMOS input) and vl (PMOS input), SR latch and clk buffer |
@@ -53,37 +53,37 @@ The source column says what was simulated. E: the whole circuit with trigen from
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Supply current | code 16, vctrl 0.55 V; typical at tt, 1.2 V, 27 C | 107.8 | 126.9 | 149.3 | uA | E | CI |
-| Carrier frequency before trim | code 16; typical at tt, 27 C | 0.853 | 1.023 | 1.253 | MHz | E | CI |
-| Carrier frequency before trim, samples | code 16, six samples at each corner | 0.840 | | 1.266 | MHz | E | CI |
-| Mismatch spread before trim | code 16, tt, 27 C, 30 samples, one sigma | | 1.020 | | % | E | MM |
-| Frequency error after trim | one trim at 27 C and 1.2 V, against 1 MHz | +0.55 | | +1.47 | % | E | CI |
-| Frequency error after trim, samples | six samples at each corner | -0.80 | | +1.54 | % | E | CI |
-| Frequency error after trim, model | every 5 C from -40 to 125 C, three corners | -0.79 | | +1.66 | % | M | MR |
-| Parts within 3% after trim, model | 1,000 parts a corner, mismatch sigma 1.020%, worst over -40 to 125 C | 99.8 | | 100 | % | M | MR |
-| Trim span down | code 0 against code 16 | 25.79 | | | % | E | CI |
-| Trim span up | code 31 against code 16 | 24.15 | | | % | E | CI |
-| Largest step between adjacent codes | fit of five codes at each corner | | | 2.103 | % | E | CI |
-| Largest step between adjacent codes | all 32 codes by transient, tt, 27 C | | | 2.045 | % | E | SF |
-| Duty span | vctrl 0.45 to 0.65 V | 48.0 | 48.9 | 49.5 | points | E | CI |
-| Duty at mid-scale, drift | against 27 C, vctrl at the middle of the peaks | -0.07 | | +0.36 | points | E | CI |
-| Duty departure from a straight line | vctrl 10 to 90% of the span, 17 levels | | 0.008 | 0.071 | points | M | CI |
-| Model frequency against the transistors | code 16, each corner and temperature | +0.08 | | +0.22 | % | M and E | CI |
-| pwmcomp duty error | 1 MHz triangle, vctrl at 10, 50 and 90% | -0.29 | | -0.01 | points | S | CI |
-| pwmcomp duty error, samples | vctrl at 50%, six samples at tt | -1.31 | | +0.24 | points | S | CI |
-| Triangle peaks | tt, 27 C (model of the block runs) | | 0.348 to 0.756 | | V | M | MR |
-| Window comparator delays td_h, td_l | tt, 27 C, from the trigen transient | | 15.1, 17.7 | | ns | E | CI |
-| Settling after a 10 us supply ramp | to within 3% of the final frequency, from the end of the ramp | 1.60 | | 3.45 | us | E | CI |
-| Bandgap start-up | 1 us, 10 us and 1 ms supply ramps | | | 4.07 | us | S | CI |
-| vtoi loop phase margin | fb/vr loop, Tian's method | 69.5 | | | deg | S | CI |
-| vtoi loop gain at dc | | 61.9 | | | dB | S | CI |
-| Bandgap loop phase margin | vamp/vg loop | 78.3 | | | deg | S | CI |
-| Charge and discharge sources, change over 0.35 to 0.75 V | | | | 0.16, 0.41 | % | E | CI |
-| Charge and discharge sources, change over 1.08 to 1.32 V | vtri at 0.55 V | | | 0.43, 0.28 | % | E | CI |
+| Supply current | code 16, vctrl 0.55 V; typical at tt, 1.2 V, 27 C | 125.9 | 146.1 | 169.7 | uA | E | CI |
+| Carrier frequency before trim | code 16; typical at tt, 27 C | 0.863 | 1.022 | 1.247 | MHz | E | CI |
+| Carrier frequency before trim, samples | code 16, six samples at each corner | 0.852 | | 1.250 | MHz | E | CI |
+| Mismatch spread before trim | code 16, tt, 27 C, 30 samples, one sigma | | 0.507 | | % | E | MM |
+| Frequency error after trim | one trim at 27 C and 1.2 V, against 1 MHz | -0.10 | | +1.06 | % | E | CI |
+| Frequency error after trim, samples | six samples at each corner | -0.78 | | +1.89 | % | E | CI |
+| Frequency error after trim, model | every 5 C from -40 to 125 C, three corners | -1.19 | | +0.83 | % | M | MR |
+| Parts within 2% after trim, model | 1,000 parts a corner, mismatch sigma 0.507%, worst over -40 to 125 C | 100 | | | % | M | MR |
+| Trim span down | code 0 against code 16 | 25.77 | | | % | E | CI |
+| Trim span up | code 31 against code 16 | 24.17 | | | % | E | CI |
+| Largest step between adjacent codes | fit of five codes at each corner | | | 2.076 | % | E | CI |
+| Largest step between adjacent codes | all 32 codes by transient, tt, 27 C | | | 2.023 | % | E | SF |
+| Duty span | vctrl 0.45 to 0.65 V | 46.5 | 47.7 | 48.6 | points | E | CI |
+| Duty at mid-scale, drift | against 27 C, vctrl at the middle of the peaks | -0.12 | | +0.25 | points | E | CI |
+| Duty departure from a straight line | vctrl 10 to 90% of the span, 17 levels | | 0.006 | 0.072 | points | M | CI |
+| Model frequency against the transistors | code 16, each corner and temperature | +0.16 | | +0.29 | % | M and E | CI |
+| pwmcomp duty error | 1 MHz triangle, vctrl at 10, 50 and 90% | -0.25 | | -0.01 | points | S | CI |
+| pwmcomp duty error, samples | vctrl at 50%, six samples at tt | -1.02 | | +0.77 | points | S | CI |
+| Triangle peaks | tt, 27 C (model of the block runs) | | 0.343 to 0.760 | | V | M | MR |
+| Window comparator delays td_h, td_l | tt, 27 C, from the trigen transient | | 18.2, 24.5 | | ns | E | CI |
+| Settling after a 10 us supply ramp | to within 3% of the final frequency, from the end of the ramp | 2.05 | | 5.92 | us | E | CI |
+| Bandgap start-up | 1 us, 10 us and 1 ms supply ramps | | | 3.84 | us | S | CI |
+| vtoi loop phase margin | fb/vr loop, Tian's method | 67.4 | | | deg | S | CI |
+| vtoi loop gain at dc | | 62.3 | | | dB | S | CI |
+| Bandgap loop phase margin | vamp/vg loop | 62.2 | | | deg | S | CI |
+| Charge and discharge sources, change over 0.35 to 0.75 V | | | | 0.15, 0.34 | % | E | CI |
+| Charge and discharge sources, change over 1.08 to 1.32 V | vtri at 0.55 V | | | 0.30, 0.17 | % | E | CI |
 
-The mismatch spread before trim is 1.020% against the 0.65% that three sigma inside the untrimmed window needs at slow and fast. It stands as unmet in the project's pending list, with its records. The six samples at each corner still fall inside 0.82 to 1.30 MHz and meet the trimmed limit. On the model, 2 of 1,000 parts at slow read below 0.82 MHz and are refused at trim (MR); every part trimmed at tt and fast, and every part accepted at slow, stays within 2%.
+The mismatch spread before trim is 0.507%, so three sigma (1.5%) stays inside 0.82 to 1.30 MHz at slow and fast, where the corners alone leave about 3.7% at each end. The six samples at each corner fall inside the window and meet the trimmed limit. On the model, no part of 1,000 at any corner is refused at trim, and every part stays within 2% from -40 to 125 C (MR).
 
-At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -1.25 to +2.35% (CR).
+At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -0.55 to +1.83% (CR).
 
 ## Trim procedure
 
@@ -92,7 +92,7 @@ The part is read once, at code 16, 27 C and 1.2 V. ricflat/trim.py maps the meas
     a = (46 + 16) (1 / f_m - b)
     code = round(a / (1 / 1 MHz - b) - 46)
 
-where b = 63 ns is the part of the period that does not scale with itrim (the delay term of T = a / I + b, from the fit of the steps bench). `python3 -m ricflat.trim 1.0229e6` prints the code (15 for that reading). A reading outside 0.82 to 1.30 MHz, a reading that is missing, not a number or not positive, and a result outside 0 to 31 are refused with an error and a non-zero exit, never clamped. The code is written once per part and held over supply and temperature.
+where b = 68 ns is the part of the period that does not scale with itrim (the delay term of T = a / I + b, from the fit of the steps bench). `python3 -m ricflat.trim 1.0221e6` prints the code (15 for that reading). A reading outside 0.82 to 1.30 MHz, a reading that is missing, not a number or not positive, and a result outside 0 to 31 are refused with an error and a non-zero exit, never clamped. The code is written once per part and held over supply and temperature.
 
 ## Carrier model
 
@@ -117,11 +117,11 @@ The model reads its parameters at time 0 from the file given by `+ricflat_parame
 | comparator | vctrl, offset, rise delay, fall delay at 17 levels over the triangle's span | dc sweeps of pwmcomp (offset) and a transient at the carrier's slopes (delays) |
 | fixed_units, untrimmed_code, trim_code | 46, 16, and the code that the trim procedure gives | the trim procedure |
 
-The model bench runs these block simulations at each corner and temperature of the sign-off, writes the file, runs the self-checking testbench model/tb_ricflat.sv on it, and runs the whole circuit at code 16 for the frequency that the model is compared with. At tt and 27 C the model runs at 1.0239 MHz against 1.0229 MHz on the transistors (+0.10%). The testbench checks the model's frequency at code 16 and at the trimmed code against the period that it integrates from the file's tables, the duty at 25, 50 and 75% of the span against the duty integrated from the tables, and that pwm and clk are never unknown. `make model-test` runs it on tests/cases/model/parameters_tt_27.txt, a file that the model bench wrote at tt and 27 C. model/tb_yield.sv runs a list of model parts (current factor and trim code) in one simulation, for the yield record.
+The model bench runs these block simulations at each corner and temperature of the sign-off, writes the file, runs the self-checking testbench model/tb_ricflat.sv on it, and runs the whole circuit at code 16 for the frequency that the model is compared with. At tt and 27 C the model runs at 1.0241 MHz against 1.0221 MHz on the transistors (+0.20%). The testbench checks the model's frequency at code 16 and at the trimmed code against the period that it integrates from the file's tables, the duty at 25, 50 and 75% of the span against the duty integrated from the tables, and that pwm and clk are never unknown. `make model-test` runs it on tests/cases/model/parameters_tt_27.txt, a file that the model bench wrote at tt and 27 C. model/tb_yield.sv runs a list of model parts (current factor and trim code) in one simulation, for the yield record.
 
 ## Layout
 
-trigen is drawn by layout/trigen.py from the kit's PCells and is 53,240 um2. The charge and discharge mirrors and each comparator's input pair are placed in common-centroid groups with dummies, the ramp capacitor is one cap_cmim, and substrate ties meet LU.b. It has no DRC error in the kit's deck, matches its schematic in LVS, and carries 1,172 fF of wiring after capacitance extraction (signoff/trigen.toml, CI). Fed the code-16 current alone, it runs at 0.916 to 1.127 MHz over the three corners.
+trigen is drawn by layout/trigen.py from the kit's PCells and is 117,980 um2. The charge and discharge mirrors and each comparator's input pair are placed in common-centroid groups with dummies, the ramp capacitor is one cap_cmim, and substrate ties meet LU.b. It has no DRC error in the kit's deck, matches its schematic in LVS, and carries 2,253 fF of wiring after capacitance extraction (signoff/trigen.toml, CI). Fed the code-16 current alone (4.75 uA), it runs at 0.927 to 1.121 MHz over the three corners.
 
 ![trigen layout](trigen_layout.png)
 
@@ -131,7 +131,7 @@ The curves are written by doc/plots.py (`make plots`) from the records named und
 
 ![trimmed frequency error against temperature](plot_temperature.png)
 
-Frequency error after the one trim, against temperature, on the model at every 5 C (lines, MR) and on the transistors with trigen extracted (points, CI). Each is trimmed from its own reading. At tt the model reads 0.1% higher than the transistors (1.0239 against 1.0229 MHz), which lies on the other side of a rounding point of the trim, so the model takes code 14 and the transistors code 15.
+Frequency error after the one trim, against temperature, on the model at every 5 C (lines, MR) and on the transistors with trigen extracted (points, CI). Each is trimmed from its own reading. At tt the model reads 0.2% higher than the transistors (1.0241 against 1.0221 MHz), which lies on the other side of a rounding point of the trim, so the model takes code 14 and the transistors code 15.
 
 ![frequency against trim code](plot_trim_codes.png)
 

@@ -169,3 +169,11 @@ With the bandgap in the trigen transient, second-order gear at the configuration
 ## Model: pwmcomp's offset read in 0.5 mV steps
 
 pwm turns over within one step of the 0.5 mV dc sweep, so the interpolated trip points came out on a 0.5 mV grid (at typical and 27 C every offset read between -0.7530 and -0.7498 mV, where the finer sweep gives -0.859 to -0.719 mV). Each level is now swept again over 2 mV around the coarse trip point in 20 uV steps.
+
+## Fourth attempt: 48 npn instances cost the CPU budget
+
+The third attempt matched the bandgap core with 16 npn instances a side (48 in all), because the kit spreads each npn13G2 instance by 10% of its area whatever its Nx. Each instance adds VBIC nodes to every whole-circuit point: one carrier transient at tt and 27 C took 37.9 s of analysis against 24.1 s (matrix factor 7.7 s against 2.2 s, the same number of timepoints), and the sign-off went over its 200 CPU minutes. The core now takes its ratio from Q2's emitters (12 instances of 10 emitters against Q1's 4 of one, 1:30), which widens dVbe from 54 to 88 mV, so 24 instances match better than the 48 did (0.507% against 0.541% for the whole carrier).
+
+## Fourth attempt: the looser operating point also stopped
+
+In the first clean-clone CI run of the fourth attempt (commit 33d5e2f), the carrier bench at typical, -40 C and mismatch sample 5 lost its operating point, and the reltol 1e-2 transient operating point that the command benches then start from also stopped with 'timestep too small', so the point gave no figure and the sign-off failed. That looser start converged at gmin 1e-12, where the configuration sets 1e-11. At gmin 1e-12 without the deck's nodesets, sample 2 stopped instead, which had converged at 1e-11. The command benches now try the first start as before and, where it fails, a second one at gmin 1e-12 with the deck's nodesets, which converged for every sample at typical and at slow, -40 C (scratch runs of the carrier bench with six samples at each).

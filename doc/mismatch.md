@@ -7,12 +7,13 @@ The untrimmed carrier must stay inside 0.82 to 1.30 MHz at every corner under fi
 | Design | Run | Samples | Mean (MHz) | Sigma | Range (MHz) |
 |---|---|---|---|---|---|
 | first cut (commit 8a854ba) | the same `signoff sim` command on a checkout of that commit, 2026-12-25 | 30 at tt, 27 C | 1.0177 | 4.864% | 0.920 to 1.120 |
-| present (second attempt) | `make mismatch`, 2026-12-25 | 30 at tt, 27 C | 1.0231 | 1.020% | 1.004 to 1.047 |
+| second attempt (commit 7df1637) | `make mismatch`, 2026-12-25 | 30 at tt, 27 C | 1.0231 | 1.020% | 1.004 to 1.047 |
 | third attempt, not landed (branch third-mismatch-attempt, commit c1704cd) | `make mismatch` on that commit, 2026-12-25 | 30 at tt, 27 C | 1.0146 | 0.541% | 1.006 to 1.026 |
+| present (fourth attempt) | `make mismatch` on the design of commit 33d5e2f, 2026-12-25 | 30 at tt, 27 C | 1.0209 | 0.507% | 1.009 to 1.032 |
 
-The sign-off's own samples, six at each corner and temperature in the clean-clone .ci/run of 2026-12-25, give a sigma of 0.92 and 0.87% at tt (-40 and 125 C), 0.87 and 0.99% at slow and 1.05 and 0.82% at fast. Their lowest reading is 0.840 MHz (slow, -40 C, sample 2) and their highest 1.266 MHz (fast, -40 C), both inside the window.
+The sign-off's own samples, six at each corner and temperature in the clean-clone .ci/run of commit a59e6b3 (2026-12-25), give a sigma of 0.46 and 0.41% at tt (-40 and 125 C), 0.47 and 0.48% at slow and 0.45 and 0.39% at fast. Their lowest reading is 0.852 MHz (slow, -40 C) and their highest 1.249 MHz (fast, -40 C). With the second attempt's design the same samples gave 0.82 to 1.05% (0.840 to 1.266 MHz).
 
-The 0.65% target is not reached by the present design. It stands in signoff/pending with this figure. The third attempt below reaches it, but its clean-clone sign-off did not pass, so it is kept on a branch and not landed.
+The present design meets the 0.65% target with 0.507%. It is the third attempt's design with a bandgap core of 24 npn instances in place of 48, which keeps the sign-off within its CPU budget (fourth attempt, below). The second attempt's 1.020% and the third attempt's records are kept below.
 
 ## Where the spread comes from
 
@@ -26,7 +27,7 @@ Each block was run alone with 20 fixed-seed samples at typical in scratch benche
 
 These terms add to about 0.57% in quadrature, while the whole circuit gives 1.02%. The rest was not separated by these block benches; the third attempt below separated it in the whole circuit. The terms not yet measured alone are vtoi's R1 (0.5 um wide rppd, about 0.17% alone), the match of the DAC legs to the output device M7, the comparators' bias from the bandgap (their delays move the period), and the sample-to-sample change of the 11 mV ripple that comparator kickback leaves on vh.
 
-## Third attempt (branch third-mismatch-attempt, not landed)
+## Third attempt (branch third-mismatch-attempt, not landed as it was)
 
 The blocks alone did not add up to the whole circuit's spread, so the third attempt split it in the whole circuit itself. Scratch runs repeated the 27 C reading at code 16 on the 30 sample netlists of `make mismatch`, with the kit's mismatch switched off (mm_ok=0) in every device but one group, 20 samples a group at tt, of which 12 to 20 ran to the end (the others stopped on 'timestep too small', since these scratch runs had no fallback), so each sigma is known within about 16 to 20%. On the present design, trigen extracted unless marked schematic:
 
@@ -59,3 +60,18 @@ The runs below were made after the model was added, to find what a fourth attemp
 The branch's whole-circuit points are slower because the circuit is larger, not because the solver takes more steps. One carrier transient at tt and 27 C (the 27 C reading) with `rusage all`: the landed design takes 4,821 timepoints and 24.1 s of analysis (matrix load 20.6 s, factor 2.2 s); the branch takes 4,936 timepoints and 37.9 s (load 27.8 s, factor 7.7 s). A carrier point at tt and 27 C took 57 s on main and 87 s on the branch in the same minute. The kit's npn13G2 draws its mismatch as a 10% area factor on each instance (agauss in sg13g2_hbt_mod_mismatch.lib), whatever its Nx, so only repeated instances average it, and the branch's 48 npn instances, against the landed 16, add VBIC nodes to every whole-circuit point. The landed CI run with the model (commit 798a69c) took 165.4 CPU minutes, so a design 1.5 times slower per point would need about 250.
 
 The branch's trigen and vtoi with the landed bandgap (scratch worktree, `make mismatch`, 30 samples at tt and 27 C) spread 0.815% (mean 0.983 MHz, 0.969 to 0.999 MHz), against 0.541% with the branch's bandgap and 1.020% landed. The bandgap's share must therefore come down too, and the npn units are its largest term (0.28% of the landed 0.47%). A fourth attempt needs a bandgap whose npn spread falls without many more VBIC instances (a larger emitter ratio, or fewer instances carrying more of the matching), or the CPU time recovered elsewhere in CI, and the reltol 1e-2 operating-point restart put through CI at slow and -40 C.
+
+## Fourth attempt (landed)
+
+The fourth attempt keeps the third attempt's trigen, vtoi and bandgap window (M13 and M14, R3A, R3B and R4 2 um wide, vh and vl at 9.6 pF, amplifier and resistor widths) and changes only the bandgap core. Since the kit spreads every npn instance by 10% of its area whatever its Nx, the ratio is taken from Q2's emitters and the matching from the instance count: Q1 is 4 instances of one emitter, Q2 12 instances of 10 emitters (1:30, so dVbe is 88 mV in place of 54 mV), and Q3 8 instances of one emitter. R1 grows by ln(30) / ln(8) to 333.5 um (1 um wide) for the same PTAT current, R2A and R2B are 1600 um and M15 3.24 um for the same slope. Bandgap-only operating points at tt, slow and fast (1.2 V, -40, 27 and 125 C) give vslope / (vh - vl) within 0.0007 of the third attempt's intermediate design with the second attempt's npn counts at every point, and the window within 0.6%. The rows of npn units in circuit/bandgap.sch are typed out by circuit/generators/bandgap_units.py.
+
+Each step was run with `make mismatch` (30 samples at tt and 27 C) in a scratch worktree on 2026-12-25:
+
+| Core | Sigma | Mean (MHz) |
+|---|---|---|
+| the third attempt's trigen and vtoi with the second attempt's bandgap | 0.815% | 0.983 |
+| Q1 4, Q2 8 of 10 emitters (1:20), Q3 4, R1 293.8 um | 0.678% | 1.0201 |
+| the same with Q3 8 and M15 3.24 um | 0.647% | 1.0197 |
+| Q1 4, Q2 12 of 10 emitters (1:30), Q3 8, R1 333.5 um (landed) | 0.507% | 1.0209 |
+
+One carrier transient at tt and 27 C (the 27 C reading, `rusage all`, machine otherwise idle) takes 4,989 timepoints and 23.4 s of analysis on this design (matrix load 20.3 s, factor 1.8 s), against 4,821 timepoints and 21.0 s for the second attempt's design in the same minute. The third attempt's 48 instances had tripled the factor time. At slow and -40 C the carrier bench converged at the nominal point and all six samples (one transient fell back to first order).

@@ -52,3 +52,15 @@ The matching work changed the window comparators (slower, with more gate area on
 | fast (ff, 1.32 V) | +0.06% | +0.06% |
 
 The same run's trimmed error is +0.55 to +1.47% over the three corners and temperatures. Most of it is the trim's rounding to a whole code and the difference of each corner's delay term from the 63 ns that the trim procedure assumes, and the drift above adds at most 0.56 point.
+
+## After the fourth mismatch attempt
+
+The present bandgap has the third mismatch attempt's window devices and a core of 24 npn instances at 1:30 (mismatch record). Q3, which sets the PTAT share, has 8 instances, so M15 is 3.24/8 um against M14's 65.28/8 um (four fingers). In the bandgap-only operating-point bench at 1.2 V the ratio of vslope to the window rises by 135, 132 and 138 ppm/K from -40 to 125 C at tt, slow and fast, a little less than the 141 to 145 ppm/K above. The clean-clone CI run of commit a59e6b3 (2026-12-25) gives this drift of the untrimmed carrier (code 16) from its 27 C value at each corner's own supply.
+
+| Corner | -40 C | 125 C |
+|---|---|---|
+| typical (tt, 1.2 V) | +0.40% | -0.41% |
+| slow (ss, 1.08 V) | -0.02% | +0.06% |
+| fast (ff, 1.32 V) | +0.62% | -0.51% |
+
+The carrier now falls slightly with temperature at typical and fast, by about 50 ppm/K, which a slope of vslope higher by that much would remove. It was left, because the same run's trimmed error is -0.10 to +1.06% over the three corners and temperatures (and -0.78 to +1.89% with the six samples at each), inside the stretch limit of 2% at the corners.
