@@ -22,9 +22,12 @@ cwibvtoi ibvtoi 0 20f
 cwibpwm ibpwm 0 40f
 """
 
+# the running core, as in the whole-circuit benches
+CORE_NODESET = ".nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75"
+
 # the vtoi loop's nodes too, as in the dac bench, whose operating point needed them
-NODESET = (".nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75 v(xvtoi.gate)=0.7 "
-           "v(vr)=0.55 v(itrim)=0.28\n.options abstol=1e-12 vntol=1e-6 gmin=1e-12\n")
+NODESET = (f"{CORE_NODESET} v(xvtoi.gate)=0.7 v(vr)=0.55 v(itrim)=0.28\n"
+           ".options abstol=1e-12 vntol=1e-6 gmin=1e-12\n")
 
 
 def sources():
@@ -36,8 +39,7 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 vitrim itrim itrimin 0
-vibtri ibtri ibtriin 0
-xtrigen vdd 0 itrimin ibtriin forcehigh forcelow vtri clk trigen
+xtrigen vdd 0 itrimin ibtri forcehigh forcelow vtri clk trigen
 xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
 vctrl vctrl 0 0.55
 vramp vtri 0 0.55
@@ -51,11 +53,9 @@ op
 let high = v(vh)
 let low = v(vl)
 let itrim = i(vitrim)
-let ibtri = i(vibtri)
 echo "threshold_high_v = $&high"
 echo "threshold_low_v = $&low"
 echo "itrim_a = $&itrim"
-echo "ibtri_a = $&ibtri"
 dc vramp {SOURCE_LOW_V} {SOURCE_HIGH_V} {SOURCE_STEP_V}
 wrdata charge.txt i(vramp)
 alter vforcehigh dc = 0
@@ -65,7 +65,7 @@ wrdata discharge.txt i(vramp)
 .endc
 """
     text = spice.run("sources", body)
-    found = spice.every_value(text, ["threshold_high_v", "threshold_low_v", "itrim_a", "ibtri_a"])
+    found = spice.every_value(text, ["threshold_high_v", "threshold_low_v", "itrim_a"])
     charge = spice.waves("charge", ["current"])
     discharge = spice.waves("discharge", ["current"])
     points = [round(value, 6) for value in charge["time"]]
@@ -97,7 +97,7 @@ cwclk clk 0 20f
 xloadpwm pwmb pwm vddload 0 sg13g2_inv_1
 cwpwm pwm 0 20f
 .ic v(vtri)=0.5
-.nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75
+{CORE_NODESET}
 * the dac bench's tighter tolerances: with the configuration's, second-order gear stopped on the bandgap npn here
 .options abstol=1e-12 vntol=1e-6 gmin=1e-12
 .tran 2n 3.6u
@@ -150,8 +150,8 @@ def ramp_figures(wave, thresholds, points, charge, discharge, itrim_a):
     # rise from the minimum to the next maximum, for the triangle that pwmcomp is run with
     period = stop - start
     moments, levels = settled
-    first = [index for index, moment in enumerate(moments) if moment < start + period]
-    peak = max(first, key=lambda index: levels[index])
+    opening = [index for index, moment in enumerate(moments) if moment < start + period]
+    peak = max(opening, key=lambda index: levels[index])
     after = [index for index, moment in enumerate(moments) if moments[peak] <= moment < moments[peak] + period]
     trough = min(after, key=lambda index: levels[index])
     return {"capacitance_f": capacitance, "delay_high_s": delay_high, "delay_low_s": delay_low,
@@ -169,8 +169,7 @@ def comparator(peaks, rise_s, period_s):
     # dc: vtri is vctrl plus the swept difference, so each trip point reads as an offset
     lines = [CORE, "xdut vdd 0 vctrl vtri ibpwm pwm pwmcomp",
              "vcontrol nctrl 0 0.55", "rctrl nctrl vctrl 10k", "vdifference vtri nctrl 0",
-             "vload vddload 0 {vdd}", "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1",
-             ".nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75", ".control"]
+             "vload vddload 0 {vdd}", "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1", CORE_NODESET, ".control"]
     for index, level in enumerate(levels):
         # coarse, then within a millivolt of the trip, because pwm turns over inside one coarse step
         lines += [f"alter vcontrol dc = {level:.6f}", "dc vdifference -0.03 0.03 0.0005",
@@ -187,7 +186,6 @@ def comparator(peaks, rise_s, period_s):
     offsets = [offsets[name] for name in names]
 
     # transient: one warm-up period, then one period at each level; vctrl steps at the triangle's minima
-    fall_s = period_s - rise_s
     count = len(delay_levels) + 1
     corners = []
     for index in range(count + 1):
@@ -203,7 +201,7 @@ def comparator(peaks, rise_s, period_s):
         f"vtri ntri 0 pwl({' '.join(corners)})", "rtri ntri vtri 2k", "cwtri vtri 0 30f",
         f"vcontrol nctrl 0 pwl({' '.join(control)})", "rctrl nctrl vctrl 10k", "cwctrl vctrl 0 20f",
         "vload vddload 0 {vdd}", "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1", "cwpwm pwm 0 20f",
-        ".nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75",
+        CORE_NODESET,
         f".tran 1n {count * period_s:.6e} 0 2n", ".control", "run", "wrdata delays.txt v(vtri) v(pwm) v(vctrl)",
         ".endc", ""])
     spice.run("delays", body)

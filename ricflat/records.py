@@ -6,7 +6,6 @@ temperature); each record runs the model's testbenches in Icarus on them."""
 
 import argparse
 import csv
-import math
 import random
 import re
 import statistics
@@ -78,15 +77,10 @@ def sweep(folder, parameters):
     """Duty against the share of the triangle's span, 0 to 100% in 1% steps."""
     text = run(["vvp", "-n", str(folder / "tb_ricflat.vvp"), f"+ricflat_parameters={parameters}", "+sweep_from=0",
                 "+sweep_to=100", "+sweep_step=1"])
-    if not re.search(r"(?m)^tb_ricflat PASS\s*$", text):
-        raise RecordError(f"the testbench did not pass on {parameters}")
-    rows = [tuple(float(word) for word in line.split()[1:]) for line in text.splitlines() if line.startswith("sweep ")]
+    figures, rows = model.read_testbench(text)
     if len(rows) != 101:
         raise RecordError(f"{len(rows)} sweep levels on {parameters}, 101 expected")
-    peaks = [float(line.split()[2]) for line in text.splitlines() if re.match(r"vtri_(min|max)_v = ", line)]
-    if len(peaks) != 2:
-        raise RecordError(f"the testbench printed {len(peaks)} triangle peaks on {parameters}, 2 expected")
-    return rows, peaks
+    return rows, [figures["vtri_min_v"], figures["vtri_max_v"]]
 
 
 def frequencies(folder, parameters, parts, name):
