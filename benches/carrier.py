@@ -8,13 +8,9 @@ vdd = spice.corner_value("VDD")
 
 try:
     reading = carrier.frequency("reading", trim.UNTRIMMED_CODE, carrier.TRIM_TEMP, carrier.TRIM_VDD)
-    at_point = (temp, vdd) == (carrier.TRIM_TEMP, carrier.TRIM_VDD)
-    untrimmed = reading if at_point else carrier.frequency("untrimmed", trim.UNTRIMMED_CODE, temp, vdd)
 except (spice.SimulationError, MeasurementError) as error:
     sys.exit(f"carrier: {error}")
-
 print(f"reading_mhz = {reading / 1e6:.6f}")
-print(f"untrimmed_mhz = {untrimmed / 1e6:.6f}")
 
 try:
     code = trim.trim_code(reading)
@@ -22,10 +18,15 @@ except trim.TrimError as error:
     sys.exit(f"carrier: the part is refused at trim: {error}")
 print(f"trim_code = {code}")
 
+# away from the trim point, code 16 and the trimmed code run in one transient
 try:
-    trimmed = carrier.frequency("trimmed", code, temp, vdd)
+    if (temp, vdd) == (carrier.TRIM_TEMP, carrier.TRIM_VDD):
+        untrimmed, trimmed = reading, carrier.frequency("trimmed", code, temp, vdd)
+    else:
+        untrimmed, trimmed = carrier.frequencies("point", [trim.UNTRIMMED_CODE, code], temp, vdd)
 except (spice.SimulationError, MeasurementError) as error:
     sys.exit(f"carrier: {error}")
+print(f"untrimmed_mhz = {untrimmed / 1e6:.6f}")
 
 # the trimmed error is held on the extracted triangle generator; from its schematic it goes under another name
 try:

@@ -34,7 +34,7 @@ vtrim0 ntrim0 0 pwl(0 0 6u 0 6.5u {vdd})
 rtrim0 ntrim0 trim0 1k
 
 * the vtoi loop's nodes too, since gmin and source stepping failed for one mismatch sample without them
-.nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75 v(xvtoi.gate)=0.7 v(vr)=0.55 v(itrim)=0.28
+.nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75 v(xvtoi.gate)=0.7 v(vr)=0.55 v(itrim)=0.5
 * the default tolerances: the configuration's looser abstol and vntol and larger gmin, set for the long transients,
 * stopped this operating point at some corners
 .options abstol=1e-12 vntol=1e-6 gmin=1e-12

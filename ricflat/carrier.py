@@ -26,3 +26,27 @@ def frequency(name, code, temp, vdd, vctrl=0.55):
     spice.run(name, body, temp=temp, vdd=vdd)
     wave = spice.waves(name, ["clk"])
     return measure.frequency(wave["time"], wave["clk"], vdd / 2, start=SETTLE_S, count=PERIODS)
+
+
+def frequencies(name, codes, temp, vdd, vctrl=0.55):
+    """Carrier frequency in Hz at each code in turn, from one transient started at its operating point at code 16.
+
+    Each code holds for stop_time(code), and its periods are taken from SETTLE_S after its step."""
+    starts, stop = [], 0.0
+    for code in codes:
+        starts.append(stop)
+        stop += stop_time(code)
+    body = spice.stimulus(codes[0], vctrl, steps=list(zip(starts, codes))) + (
+        f".tran 2n {stop:.3e}\n"
+        ".control\nrun\n"
+        f"wrdata {name}.txt v(clk)\n"
+        ".endc\n")
+    spice.run(name, body, temp=temp, vdd=vdd)
+    wave = spice.waves(name, ["clk"])
+    found = []
+    for start, end in zip(starts, starts[1:] + [stop]):
+        inside = [index for index, moment in enumerate(wave["time"]) if start <= moment <= end]
+        time = [wave["time"][index] for index in inside]
+        clk = [wave["clk"][index] for index in inside]
+        found.append(measure.frequency(time, clk, vdd / 2, start=start + SETTLE_S, count=PERIODS))
+    return found

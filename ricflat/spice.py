@@ -154,16 +154,31 @@ def trim_sources(code, supply="{vdd}"):
 
     The operating point at some codes converges to a false state of the vtoi loop at slow and cold, and a 50 ns
     edge stalls the solver there, so the step takes TRIM_EDGE_S."""
+    return trim_sequence([(0.0, code)], supply)
+
+
+def trim_sequence(steps, supply="{vdd}"):
+    """Trim inputs through 1 kohm: code 16 at the operating point, then each (start in s, code) of steps in turn,
+    each edge TRIM_EDGE_S long."""
     lines = []
     for bit in range(4, -1, -1):
-        start, level = (supply if (value >> bit) & 1 else "0" for value in (UNTRIMMED_CODE, code))
-        lines.append(f"vtrim{bit} ntrim{bit} 0 pwl(0 {start} {TRIM_EDGE_S:.3e} {level})")
+        level = lambda value: supply if (value >> bit) & 1 else "0"
+        last = level(UNTRIMMED_CODE)
+        points = [] if steps and steps[0][0] == 0 else [f"0 {last}"]
+        for start, code in steps:
+            if start > 0:
+                points.append(f"{start:.4e} {last}")
+            points.append(f"{start + TRIM_EDGE_S:.4e} {level(code)}" if start > 0 else
+                          f"0 {last} {TRIM_EDGE_S:.3e} {level(code)}")
+            last = level(code)
+        lines.append(f"vtrim{bit} ntrim{bit} 0 pwl({' '.join(points)})")
         lines.append(f"rtrim{bit} ntrim{bit} trim{bit} 1k")
     return "\n".join(lines)
 
 
-def stimulus(code, vctrl, supply="{vdd}", ramp=None):
-    """Supply, trim code and control of the whole circuit, with real source impedance and kit loads."""
+def stimulus(code, vctrl, supply="{vdd}", ramp=None, steps=None):
+    """Supply, trim code and control of the whole circuit, with real source impedance and kit loads; steps, where
+    given, is the trim sequence after the operating point at code 16 in place of the one step to code."""
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
     lines = ["xdut vdd 0 vctrl trim4 trim3 trim2 trim1 trim0 pwm clk ricflat"]
     if ramp is None:
@@ -172,7 +187,7 @@ def stimulus(code, vctrl, supply="{vdd}", ramp=None):
         lines.append(f"vsup nsup 0 dc {supply} pwl(0 0 {ramp} {supply})")
     lines.append("rsup nsup vdd 1")
     if ramp is None:
-        lines.append(trim_sources(code, supply))
+        lines.append(trim_sequence(steps, supply) if steps else trim_sources(code, supply))
     else:
         for bit, level in zip(range(4, -1, -1), bits):
             lines.append(f"rtrim{bit} {'nsup' if level else 0} trim{bit} 1k")

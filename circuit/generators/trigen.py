@@ -2,11 +2,11 @@ import sys
 from schematic import n, p, write
 
 P = dict(
-    wn='56u', ln='32u', ngn=8, wnc='40u', lnc='2u', ngnc=4, wnr='16u', ngnr=2,
+    wn='56u', ln='32u', ngn=8, wnc='20u', lnc='4u', ngnc=4,
     wp='96u', lp='12u', ngp=8, wpc='40u', lpc='2u', ngpc=8, wpr='16u', ngpr=4,
     rl='200u', rw='0.5u', rlead='1.65u', cw='59u',
     wtail_h='16u', ngtail_h=4, win_h='16u', lin_h='2u', ngin_h=4,
-    wload_h='12u', lload_h='3u', wgain_h='4u', lgain_h='0.5u',
+    wload_h='12u', lload_h='3u', wsink_h='8u', lsink_h='2u',
     wtail_l='36u', ngtail_l=3, win_l='32u', lin_l='1u', ngin_l=8,
     wload_l='6u', lload_l='6u', wgain_l='2u', lgain_l='1u',
 )
@@ -31,12 +31,12 @@ wp, lp, ngp = P['wp'], P['lp'], P['ngp']
 wpc, lpc, ngpc = P['wpc'], P['lpc'], P['ngpc']
 
 sources = [
-    n('M1', 'source_n0', 'itrim', 'vss', wn, ln, ngn, 'itrim diode, 1792 um2 for 0.1% matching, w/l 1.75 keeps vgs above vds when hot'),
-    n('M2', 'itrim', 'cascode_n', 'source_n0', wnc, lnc, ngnc, 'diode cascode, copies source drain voltage'),
-    n('M3', 'source_n1', 'itrim', 'vss', wn, ln, ngn, 'discharge source, matched to diode'),
-    n('M4', 'discharge', 'cascode_n', 'source_n1', wnc, lnc, ngnc, 'discharge cascode'),
-    n('M5', 'source_n2', 'itrim', 'vss', wn, ln, ngn, 'feeds pmos mirror, matched to diode'),
-    n('M6', 'mirror_p', 'cascode_n', 'source_n2', wnc, lnc, ngnc, 'feed cascode'),
+    n('M1', 'mirror_n', 'mirror_n', 'vss', wn, ln, ngn, 'itrim diode, 1792 um2 for 0.1% matching'),
+    n('M2', 'itrim', 'itrim', 'mirror_n', wnc, lnc, ngnc, 'stacked diode; its gate biases every cascode, so each source sits at the vgs of M1; 20/4 um for vgs above its vdsat when hot'),
+    n('M3', 'source_n1', 'mirror_n', 'vss', wn, ln, ngn, 'discharge source, matched to diode'),
+    n('M4', 'discharge', 'itrim', 'source_n1', wnc, lnc, ngnc, 'discharge cascode'),
+    n('M5', 'source_n2', 'mirror_n', 'vss', wn, ln, ngn, 'feeds pmos mirror, matched to diode'),
+    n('M6', 'mirror_p', 'itrim', 'source_n2', wnc, lnc, ngnc, 'feed cascode'),
     p('M7', 'source_p0', 'mirror_p', 'vdd', wp, lp, ngp, 'pmos diode, w/l 8 in strong inversion, 1152 um2 for matching'),
     p('M8', 'mirror_p', 'cascode_p', 'source_p0', wpc, lpc, ngpc, 'pmos diode cascode'),
     p('M9', 'source_p1', 'mirror_p', 'vdd', wp, lp, ngp, 'charge source, matched to pmos diode'),
@@ -55,23 +55,22 @@ bias = [
     n('M20', 'ibias', 'ibias', 'vss', '2u', '2u', 1, 'ibias diode, 1 uA, 4 um2: its match sets the comparator delays'),
     n('M21', 'bias_p', 'ibias', 'vss', '2u', '2u', 1, 'feeds pmos bias diode, length of M20'),
     p('M22', 'bias_p', 'bias_p', 'vdd', '4u', '2u', 1, 'pmos bias diode, 1 uA, 8 um2: its match sets the vl comparator delay'),
-    p('M23', 'cascode_n', 'bias_p', 'vdd', '8u', '2u', 2, 'nmos cascode bias current, 2 uA'),
-    ('r', 'R1', {'P': 'cascode_n', 'M': 'cascode_n_drop'}, dict(w=P['rw'], l=P['rl']), 'sets source vds near 0.2 V'),
-    n('M24', 'cascode_n_drop', 'cascode_n_drop', 'vss', P['wnr'], lnc, P['ngnr'], 'replica of nmos cascode'),
     n('M25', 'cascode_p', 'ibias', 'vss', '4u', '2u', 2, 'pmos cascode bias sink, 2 uA'),
     ('r', 'R2', {'P': 'cascode_p_drop', 'M': 'cascode_p'}, dict(w=P['rw'], l=P['rl']), 'sets source vds near 0.2 V'),
     p('M26', 'cascode_p_drop', 'cascode_p_drop', 'vdd', P['wpr'], lpc, P['ngpr'], 'replica of pmos cascode'),
 ]
 
-# comparator at vh, nmos input
+# comparator at vh, nmos input; diode loads mirrored to out2 keep every swing but out2's off the supply
 high = [
     n('M30', 'high_tail', 'ibias', 'vss', P['wtail_h'], '2u', P['ngtail_h'], 'tail 8 uA, sets comparator delay, length of M20'),
     n('M31', 'high_diode', 'vtri_lead', 'high_tail', P['win_h'], P['lin_h'], P['ngin_h'], 'input pair, 32 um2 for 1 mV offset; 16 um wide, as M32'),
     n('M32', 'high_out1', 'vh', 'high_tail', P['win_h'], P['lin_h'], P['ngin_h'], 'input pair, 32 um2 for 1 mV offset; 16 um wide, since its gate-drain capacitance kicks vh with the output swing'),
-    p('M33', 'high_diode', 'high_diode', 'vdd', P['wload_h'], P['lload_h'], 1, 'mirror load, w/l 4 fits slow and cold, 36 um2 for matching'),
-    p('M34', 'high_out1', 'high_diode', 'vdd', P['wload_h'], P['lload_h'], 1, 'mirror load, w/l 4 fits slow and cold, 36 um2 for matching'),
-    p('M35', 'high_out2', 'high_out1', 'vdd', P['wgain_h'], P['lgain_h'], 1, 'gain stage, w/l twice the load, short for light out1'),
-    n('M36', 'high_out2', 'ibias', 'vss', P['wtail_h'], '2u', P['ngtail_h'], 'gain stage sink 8 uA, length of M20'),
+    p('M33', 'high_diode', 'high_diode', 'vdd', P['wload_h'], P['lload_h'], 1, 'diode load, w/l 4 fits slow and cold, 36 um2 for matching'),
+    p('M34', 'high_out1', 'high_out1', 'vdd', P['wload_h'], P['lload_h'], 1, 'diode load, as M33'),
+    p('M35', 'high_out2', 'high_out1', 'vdd', P['wload_h'], P['lload_h'], 1, 'pulls out2 up with the vh side current, as M34'),
+    p('M39', 'high_sink', 'high_diode', 'vdd', P['wload_h'], P['lload_h'], 1, 'copies the vtri side current, as M33'),
+    n('M27', 'high_sink', 'high_sink', 'vss', P['wsink_h'], P['lsink_h'], 1, 'sink diode, 16 um2'),
+    n('M36', 'high_out2', 'high_sink', 'vss', P['wsink_h'], P['lsink_h'], 1, 'pulls out2 down with the vtri side current, as M27'),
 ] + inv('37', 'high_out2', 'high_buffer', wn='0.3u', wp='2u', note='trips high, early on falling input') + inv('38', 'high_buffer', 'high_n', wn='1u', wp='0.3u', note='trips low, early on rising input')
 
 # comparator at vl, pmos input
