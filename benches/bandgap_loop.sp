@@ -2,13 +2,14 @@
 
 vsup nsup 0 {vdd}
 rsup nsup vdd 2
+vbg vdd vddbg 0
 
-xbg vdd 0 vamp vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
+xbg vddbg 0 vamp vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
 xst vdd 0 vg sense startup
 
 * bias input diodes of vtoi, trigen and pwmcomp, as drawn
-xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
-xdtri ibtri ibtri 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1
+xdtri ibtri ibtri 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
 
 * estimated wire and gate loads of the reference nets
@@ -23,6 +24,19 @@ iprobe 0 vg dc 0 ac 0
 .nodeset v(vg)=0.7 v(xbg.na)=0.67 v(xbg.nb)=0.67 v(sense)=0.75
 
 .control
+op
+
+* input pair drain room above saturation, the lesser of M5 and M6
+let margin5 = @n.xbg.xm5.nsg13_lv_nmos[vds] - @n.xbg.xm5.nsg13_lv_nmos[vdss]
+let margin6 = @n.xbg.xm6.nsg13_lv_nmos[vds] - @n.xbg.xm6.nsg13_lv_nmos[vdss]
+let pair_margin = 1e3 * margin5
+if margin6 < margin5
+  let pair_margin = 1e3 * margin6
+end
+let supply = 1e6 * i(vbg)
+echo "pair_margin_mv = $&pair_margin"
+echo "bandgap_supply_ua = $&supply"
+
 alter vprobe acmag = 1
 ac dec 40 10 10g
 let vload = v(vg)

@@ -11,8 +11,8 @@ xbg vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
 xst vdd 0 vg sense startup
 
 * bias input diodes of vtoi, trigen and pwmcomp, as drawn
-xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
-xdtri ibtri ibtri 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1
+xdtri ibtri ibtri 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
 
 * estimated wire and gate loads of the reference nets

@@ -10,14 +10,23 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R1 w=1e-6 l=333.5e-6 model=rppd body=vss 
 C {lab_pin.sym} 600 -30 0 0 {name=p13 lab=nb}
 C {lab_pin.sym} 600 30 0 0 {name=p14 lab=nq2}
 T {87k, dVBE / 1 uA at 27 C, 1 um wide: the kit spreads rppd by its width} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R2A w=1e-6 l=1600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R2A1 w=1e-6 l=159.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=p15 lab=na}
-C {lab_pin.sym} 800 30 0 0 {name=p16 lab=vss}
-T {R2/R1 set for flat vh with the 4:120 unit npn (sim), 1 um wide} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2B w=1e-6 l=1600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 30 0 0 {name=p16 lab=ga}
+T {R2A = R2A1 + R2A2, 1600 um for flat vh with the 4:120 unit npn (sim), 1 um wide;} 760 50 0 0 0.2 0.2 {}
+T {0.27 um short for the second pair of heads} 760 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2A2 w=1e-6 l=1440e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=p205 lab=ga}
+C {lab_pin.sym} 1200 30 0 0 {name=p206 lab=vss}
+T {amplifier tap at 0.9 VBE: 73 mV more drain room for M5 and M6 when cold} 1160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2B1 w=1e-6 l=159.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=p17 lab=nb}
-C {lab_pin.sym} 1000 30 0 0 {name=p18 lab=vss}
-T {equal to R2A} 960 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 30 0 0 {name=p18 lab=gb}
+T {equal to R2A1} 960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2B2 w=1e-6 l=1440e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -30 0 0 {name=p207 lab=gb}
+C {lab_pin.sym} 1400 30 0 0 {name=p208 lab=vss}
+T {equal to R2A2} 1360 50 0 0 0.2 0.2 {}
 T {pmos mirror, 2.4 uA each} 0 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M1 l=8u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=p19 lab=vdd}
@@ -95,13 +104,13 @@ T {vslope = 0.55 V, 2 um wide for matching against R3A} 1160 650 0 0 0.2 0.2 {}
 T {nmos-input amplifier} 0 740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M5 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=p65 lab=nd5}
-C {lab_pin.sym} -20 900 0 0 {name=p66 lab=nb}
+C {lab_pin.sym} -20 900 0 0 {name=p66 lab=gb}
 C {lab_pin.sym} 20 930 0 0 {name=p67 lab=ntail}
 C {lab_pin.sym} 20 900 0 0 {name=p68 lab=vss}
-T {64 um2 for low offset, two fingers} -40 950 0 0 0.2 0.2 {}
+T {64 um2 for low offset, two fingers, gates at the R2 taps} -40 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=M6 l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 870 0 0 {name=p69 lab=vamp}
-C {lab_pin.sym} 180 900 0 0 {name=p70 lab=na}
+C {lab_pin.sym} 180 900 0 0 {name=p70 lab=ga}
 C {lab_pin.sym} 220 930 0 0 {name=p71 lab=ntail}
 C {lab_pin.sym} 220 900 0 0 {name=p72 lab=vss}
 T {same as M5} 160 950 0 0 0.2 0.2 {}
@@ -117,18 +126,18 @@ C {lab_pin.sym} 580 900 0 0 {name=p78 lab=nd5}
 C {lab_pin.sym} 620 930 0 0 {name=p79 lab=vamp}
 C {lab_pin.sym} 620 900 0 0 {name=p80 lab=vdd}
 T {same as M8} 560 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M7 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=M7 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=p81 lab=ntail}
 C {lab_pin.sym} 780 900 0 0 {name=p82 lab=nbn}
 C {lab_pin.sym} 820 930 0 0 {name=p83 lab=vss}
 C {lab_pin.sym} 820 900 0 0 {name=p84 lab=vss}
-T {tail, 2.7 uA} 760 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=M10 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 2.7 uA, 8 um wide to stay saturated hot with the source at 0.9 VBE less VGS} 760 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=M10 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 0 {name=p85 lab=nbn}
 C {lab_pin.sym} 980 900 0 0 {name=p86 lab=nbn}
 C {lab_pin.sym} 1020 930 0 0 {name=p87 lab=vss}
 C {lab_pin.sym} 1020 900 0 0 {name=p88 lab=vss}
-T {tail bias diode} 960 950 0 0 0.2 0.2 {}
+T {tail bias diode, as M7} 960 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=p89 lab=vdd}
 C {lab_pin.sym} 1200 930 0 0 {name=p90 lab=vamp}

@@ -177,3 +177,17 @@ The third attempt matched the bandgap core with 16 npn instances a side (48 in a
 ## Fourth attempt: the looser operating point also stopped
 
 In the first clean-clone CI run of the fourth attempt (commit 33d5e2f), the carrier bench at typical, -40 C and mismatch sample 5 lost its operating point, and the reltol 1e-2 transient operating point that the command benches then start from also stopped with 'timestep too small', so the point gave no figure and the sign-off failed. That looser start converged at gmin 1e-12, where the configuration sets 1e-11. At gmin 1e-12 without the deck's nodesets, sample 2 stopped instead, which had converged at 1e-11. The command benches now try the first start as before and, where it fails, a second one at gmin 1e-12 with the deck's nodesets, which converged for every sample at typical and at slow, -40 C (scratch runs of the carrier bench with six samples at each).
+
+## Bandgap amplifier input pair out of drain room when cold
+
+The amplifier's input pair (M5, M6) had its gates at VBE and its drains at vg, one PMOS source-gate voltage below the supply. At ss, 1.08 V and -40 C VBE is 0.73 V and vg 0.51 V, which left the pair 11 mV above its saturation voltage (23 mV at typical and 37 mV at fast, both at 1.08 V and -40 C). Twice the width in every PMOS mirror device and in the amplifier loads (a scratch netlist) raised vg by 50 mV but moved vslope / (vh - vl) by up to 0.0009 at 1.2 V, so the slope would have needed retuning. The pair's gates now sit on taps at 0.9 of R2A and R2B (R2A1 and R2B1 159.73 um above, R2A2 and R2B2 1440 um below), which lowers them by 0.1 VBE where VBE is highest. The core sees the same 1600 um, so the ratio moves by at most 0.00013 over the three corners, -40 to 125 C and 1.08 to 1.32 V in a bandgap-only operating-point deck. The tail M7 and its diode M10 are 8/4 um in place of 2/4 um, so that the tail, whose source room falls by 0.1 VBE, stays at least 91 mV above its saturation voltage at 125 C.
+
+| Corner, 1.08 V | Pair margin before, -40 / 27 / 125 C | After |
+|---|---|---|
+| typical | 23 / 58 / 125 mV | 87 / 114 / 167 mV |
+| slow | 11 / 44 / 108 mV | 76 / 100 / 151 mV |
+| fast | 37 / 73 / 142 mV | 99 / 127 / 181 mV |
+
+At 1.32 V every margin is above 240 mV before and 310 mV after. The tap scales the loop gain by 0.9, and the wider drain room gives part of it back, so the dc loop gain is 30.6 to 37.4 dB after against 31.0 to 37.5 dB before, with a phase margin of 61 to 75 degrees. The loop gain is low because the pair's 16/4 um NMOS has an intrinsic gain of only 30 to 42 at 1.3 uA with 0.2 to 0.5 V across it, and twice the length adds less than 2 dB. The gain needs no more for the supply, because with an ideal 100 dB amplifier in its place vslope / (vh - vl) moves by the same -0.23 to -0.26% from 1.08 to 1.32 V. Most of that move is the output conductance of M13 and M14, whose drains sit 0.2 V apart at vh and vslope while the loop holds M1's current.
+
+The tap adds the divider's mismatch and scales the amplifier's offset by 1 / 0.9. In 200 mismatch samples at typical and 27 C (bandgap-only operating point) the spread of na - nb rose from 0.67 to 0.90 mV and that of vh from 7.0 to 7.9 mV, while the spread of vslope / (vh - vl), which sets the carrier, stayed at 0.33%.
