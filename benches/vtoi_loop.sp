@@ -6,13 +6,16 @@ rsup nsup vdd 1
 * references and bias from the bandgap
 xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
 xstartup vdd 0 vg sense startup
-xdtri ibtri ibtri 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
 
-xdut vdd 0 vslope fb vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
+vmeter vdd vddvtoi 0
+xdut vddvtoi 0 vslope fb vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
 
-* trigen input diode, as drawn
-xload itrim itrim 0 0 sg13_lv_nmos w=6u l=4u ng=2 m=1
+* trigen as the itrim and ibtri load, held in charge by thresholds above vtri
+xtrigen vdd 0 itrim ibtri forcehigh forcelow vtri clk trigen
+vforcehigh forcehigh 0 {vdd}
+vforcelow forcelow 0 {vdd}
+vramp vtri 0 0.55
 
 * code 16 from cmos drivers
 rtrim4 nsup trim4 1k
@@ -31,6 +34,21 @@ iprobe 0 fb dc 0 ac 0
 op
 let vr_error = 100 * (v(vr) - v(vslope)) / v(vslope)
 echo "vr_error_pct = $&vr_error"
+* schematic device names, which an extracted vtoi would renumber
+let sink_a = @n.xdut.xm13.nsg13_lv_nmos[vds] - @n.xdut.xm13.nsg13_lv_nmos[vdss]
+let sink_b = @n.xdut.xm14.nsg13_lv_nmos[vds] - @n.xdut.xm14.nsg13_lv_nmos[vdss]
+let sink_margin = 1000 * min(sink_a, sink_b)
+echo "sink_margin_mv = $&sink_margin"
+
+* cascodes of both folded branches, vds and vdsat as magnitudes
+let cascode_n = min(@n.xdut.xm15.nsg13_lv_nmos[vds] - @n.xdut.xm15.nsg13_lv_nmos[vdss], @n.xdut.xm16.nsg13_lv_nmos[vds] - @n.xdut.xm16.nsg13_lv_nmos[vdss])
+let cascode_p = min(@n.xdut.xm8.nsg13_lv_pmos[vds] - @n.xdut.xm8.nsg13_lv_pmos[vdss], @n.xdut.xm9.nsg13_lv_pmos[vds] - @n.xdut.xm9.nsg13_lv_pmos[vdss])
+let cascode_margin = 1000 * min(cascode_n, cascode_p)
+echo "cascode_margin_mv = $&cascode_margin"
+let vnc = v(xdut.vnc)
+echo "vnc_v = $&vnc"
+let supply = 1e6 * i(vmeter)
+echo "supply_ua = $&supply"
 
 * the first point must lie well below the dominant pole (50 to 200 hz) to give the dc gain
 alter vprobe acmag = 1

@@ -14,7 +14,8 @@ P = dict(
     wnc=12.0, lnc=2.0,         # nmos cascodes
     wsb=2.0,                   # nmos sink finger, 0.5 uA
     wpcb=1.0, lpcb=4.0,        # pmos cascode bias diode
-    wncb=1.0, lncb=4.0,        # nmos cascode bias diode
+    wncb=1.0, lncb=16.0,       # nmos cascode bias diode
+    wsh=3.75, lsh=16.0,        # mirror gate follower
     ccw=90.0, ccl=90.0,        # miller capacitor, 12 pF (um)
     rzl=200.0,                 # nulling resistor, about 51 kohm at width rw (um)
     wdump=1.0, ldump=2.0,      # dump diode
@@ -99,8 +100,13 @@ mos('pmos', 'M8', 400, -600, 'mirror', 'vpc', 'folda', 'vdd', P['wpc'], P['lpc']
 mos('pmos', 'M9', 600, -600, 'gate', 'vpc', 'foldb', 'vdd', P['wpc'], P['lpc'], 1, 'cascode\nwide, low vsd')
 mos('nmos', 'M15', 400, -400, 'mirror', 'vnc', 'sinka', 'vss', P['wnc'], P['lnc'], 1, 'cascode\nweak inversion, low vds')
 mos('nmos', 'M16', 600, -400, 'gate', 'vnc', 'sinkb', 'vss', P['wnc'], P['lnc'], 1, 'cascode\nweak inversion, low vds')
-mos('nmos', 'M13', 400, 0, 'sinka', 'mirror', 'vss', 'vss', P['wsink'], P['lsink'], 1, 'wide-swing mirror, narrow\nvgs leaves room for cascode')
-mos('nmos', 'M14', 600, 0, 'sinkb', 'mirror', 'vss', 'vss', P['wsink'], P['lsink'], 1, 'wide-swing mirror, narrow\nvgs leaves room for cascode')
+mos('nmos', 'M13', 400, 0, 'sinka', 'shifted', 'vss', 'vss', P['wsink'], P['lsink'], 1, 'wide-swing mirror, narrow\nvgs leaves room for cascode')
+mos('nmos', 'M14', 600, 0, 'sinkb', 'shifted', 'vss', 'vss', P['wsink'], P['lsink'], 1, 'wide-swing mirror, narrow\nvgs leaves room for cascode')
+
+# the mirror's vgs alone cannot hold vds of M13 and M15 above vdsat at 125 C, so the diode side's
+# cascode drain sits one follower vgs above the mirror gates
+mos('nmos', 'M76', 200, 0, 'vdd', 'mirror', 'shifted', 'vss', P['wsh'], P['lsh'], 1, 'level shift, long\nshares room of M8 and M15')
+mos('nmos', 'M77', -200, 0, 'shifted', 'ibias', 'vss', 'vss', P['wsb'], P['lbias'], 1, '0.5 uA sink')
 
 # output stage
 text('output stage', 800, -920)

@@ -92,6 +92,10 @@ The first-cut input stage drove the gate line directly, so the input device kept
 
 A Miller capacitor alone barely helped, because 31 pF of gate load pulls the vr pole down with the crossover, and M7's own gate-drain charge puts a right-half-plane zero near 1.7 MHz. 8 pF with about 110 kohm of rppd in series gives 68 to 81 degrees at every corner and crossing; 4 pF gave 58 to 71 degrees.
 
+## vtoi sink mirror in triode
+
+The vtoi_loop bench, once it printed the operating point of the sink mirror, showed M13 and M14 below their saturation voltage at every corner and crossing (VDS 0.171 V against 0.186 V at typical and 27 C, 31 mV short at ff, 1.32 V and 125 C), and M15 up to 56 mV inside triode at 125 C. A higher vnc alone could not mend both. In the wide-swing mirror the gate voltage of M13 equals the sum of the VDS of M13 and M15, and at ff and 125 C that gate voltage is 0.33 V against 0.25 V of saturation voltage for M13 and 0.15 V for M15. A diode sweep of the kit's NMOS at the mirror's 0.62 uA found no size that clears both by 50 mV at 125 C and still leaves room for the output cascode. An NMOS follower M76 (3.75/16 um, 0.5 uA from M77) now drives the mirror gates from the diode side's cascode drain, so M15 has one follower VGS more to work in, and M75 at 1/16 um raises vnc from 0.28 to 0.40 V to 0.43 to 0.51 V over the corners and crossings. M13 and M14 then keep 69 to 155 mV of margin, M15 and M16 at least 39 mV and the PMOS cascode M8 at least 42 mV. The follower's VGS falls with temperature, so a narrower follower gives M15 more room at ff and 125 C and takes it from M8 at ss and 1.08 V (3/16 um left M8 20 mV, 6/24 um left M15 21 mV), and 3.75/16 um splits it. M9's 30 mV at ff and 125 C is set by the output device and did not change.
+
 ## Function row read low at slow
 
 The top bench averaged four carrier periods from the first clk rise after each window start. At 0.84 MHz the window ran past the next control step, so the 25% level took in part of the 50% level, and function read 46.2 at slow and -40 C where whole periods give 49.2. The bench now averages three periods, which fit each level down to 0.82 MHz.
