@@ -80,7 +80,7 @@ MODEL_PARAMETERS := tests/cases/model/parameters_tt_27.txt
 
 model-test:
 	@mkdir -p build/model
-	iverilog -g2012 -s tb_ricflat -o build/model/tb_ricflat.vvp model/ricflat.sv model/tb_ricflat.sv
+	iverilog -g2012 -I model -s tb_ricflat -o build/model/tb_ricflat.vvp model/ricflat.sv model/tb_ricflat.sv
 	vvp -n build/model/tb_ricflat.vvp +ricflat_parameters=$(MODEL_PARAMETERS)
 
 # model parameters at every corner from -40 to 125 c in 5 c steps, and at the trim point, outside ci

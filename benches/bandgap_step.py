@@ -35,3 +35,4 @@ settled = wave["vg"][-1]
 before = next(level for moment, level in zip(wave["time"], wave["vg"]) if moment >= STEP_AT_S)
 print(f"step_mv = {1e3 * (settled - before):.4f}")
 print(f"ringing_pct = {100 * ratio:.3f}")
+spice.print_reruns()

@@ -34,3 +34,4 @@ except spice.SimulationError as error:
     sys.exit(f"carrier: {error}")
 name = "trimmed_error_pct" if drawn else "trimmed_error_schematic_pct"
 print(f"{name} = {100 * (trimmed / 1e6 - 1):.4f}")
+spice.print_reruns()

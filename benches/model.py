@@ -234,8 +234,9 @@ def icarus(parameters):
     """The model's testbench in Icarus on the parameter file; its log."""
     folder = Path(spice.environment("SIGNOFF_DIR"))
     compiled = folder / "tb_ricflat.vvp"
-    build = ["iverilog", "-g2012", "-s", "tb_ricflat", "-o", str(compiled), str(ROOT / "model" / "ricflat.sv"),
-             str(ROOT / "model" / "tb_ricflat.sv")]
+    sources = ROOT / "model"
+    build = ["iverilog", "-g2012", "-I", str(sources), "-s", "tb_ricflat", "-o", str(compiled),
+             str(sources / "ricflat.sv"), str(sources / "tb_ricflat.sv")]
     for command in (build, ["vvp", "-n", str(compiled), f"+ricflat_parameters={parameters}"]):
         try:
             done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
@@ -265,6 +266,8 @@ try:
     else:
         transistors = carrier.frequency("transistors", trim.UNTRIMMED_CODE, temp, vdd)
         code = trim.trim_code(transistors)
+        transistors_trimmed = (transistors if code == trim.UNTRIMMED_CODE
+                               else carrier.frequency("transistors_trimmed", code, temp, vdd))
         origin = "trim_code from the transistors' code-16 frequency at this point"
 
     parameters = Path(spice.environment("SIGNOFF_DIR")) / "ricflat_parameters.txt"
@@ -289,9 +292,12 @@ print(f"ramp_frequency_mhz = {1e-6 / found['period_s']:.6f}")
 if not parameters_only:
     print(f"transistor_frequency_mhz = {transistors / 1e6:.6f}")
     print(f"model_frequency_mhz = {figures['frequency_untrimmed_hz'] / 1e6:.6f}")
+    print(f"transistor_trimmed_mhz = {transistors_trimmed / 1e6:.6f}")
     print(f"model_trimmed_mhz = {figures['frequency_trimmed_hz'] / 1e6:.6f}")
     print(f"trim_code = {code}")
     for name in ("duty_quarter_pct", "duty_mid_pct", "duty_three_quarter_pct"):
         print(f"model_{name} = {figures[name]:.4f}")
     print(f"frequency_error_pct = {100 * (figures['frequency_untrimmed_hz'] / transistors - 1):.4f}")
+    print(f"trimmed_frequency_error_pct = {100 * (figures['frequency_trimmed_hz'] / transistors_trimmed - 1):.4f}")
     print(f"duty_nonlinearity_pct = {nonlinearity:.4f}")
+spice.print_reruns()

@@ -30,3 +30,4 @@ except (spice.SimulationError, measure.MeasurementError) as error:
     sys.exit(f"startup: {error}")
 
 print(f"settle_us = {1e6 * settle:.4f}")
+spice.print_reruns()

@@ -84,3 +84,4 @@ if FULL:
         fitted = scale / itrim[code] + delay
         print(f"code {code:2d}: itrim {1e6 * itrim[code]:.5f} uA, period {1e9 * periods[code]:.3f} ns, "
               f"fit {1e9 * fitted:.3f} ns")
+spice.print_reruns()

@@ -44,3 +44,4 @@ except spice.SimulationError as error:
     sys.exit(f"top: {error}")
 for name in FIGURES:
     print(f"{name} = {found[name]:.6g}")
+spice.print_reruns()

@@ -62,8 +62,9 @@ def parameter_file(found, corner, vdd, temp):
 def compile_testbenches(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("tb_ricflat", "tb_yield"):
-        run(["iverilog", "-g2012", "-s", name, "-o", str(folder / f"{name}.vvp"), str(ROOT / "model" / "ricflat.sv"),
-             str(ROOT / "model" / f"{name}.sv")])
+        sources = ROOT / "model"
+        run(["iverilog", "-g2012", "-I", str(sources), "-s", name, "-o", str(folder / f"{name}.vvp"),
+             str(sources / "ricflat.sv"), str(sources / f"{name}.sv")])
 
 
 def run(command):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 from ricflat.measure import MeasurementError, read_columns
@@ -46,18 +47,37 @@ def corner_value(name):
         raise SimulationError(f"SIGNOFF_{name} = {text!r} is not a number") from None
 
 
+# decks of this bench point rerun from a looser operating point, and rerun with first-order integration
+RERUNS = {"op_restarts": 0, "first_order_runs": 0}
+_reruns_lock = threading.Lock()
+
+
+def count_rerun(kind):
+    with _reruns_lock:
+        RERUNS[kind] += 1
+
+
+def print_reruns():
+    """The bench point's rerun counts as figures, zero included; a bench calls it after its own figures."""
+    with _reruns_lock:
+        for kind, count in RERUNS.items():
+            print(f"{kind} = {count}")
+
+
 def run(name, body, temp=None, vdd=None, minutes=20, fallback=True):
     """Run one deck in the bench's folder and return its log. Any ngspice error raises.
 
     Where no operating point is found, the deck is run again from the node voltages of a transient operating point
     solved at reltol 1e-2 (set as nodesets), and a note says so; the run itself keeps the configured tolerances.
     Second-order gear now and then stops on the bandgap npn with 'timestep too small'; with fallback such a run is
-    repeated once with first-order integration, which has not stalled there, and a note says so."""
+    repeated once with first-order integration, which has not stalled there, and a note says so. Both reruns are
+    counted in RERUNS."""
     try:
         return simulate(name, body, temp, vdd, minutes)
     except SimulationError as error:
         failed = error
     if OP_FAILED in str(failed):
+        count_rerun("op_restarts")
         body = started(name, body, temp, vdd, minutes)
         print(f"note: {name}.sp found no operating point and was run again from a looser operating point's nodes")
         try:
@@ -67,6 +87,7 @@ def run(name, body, temp=None, vdd=None, minutes=20, fallback=True):
     if not fallback or "Timestep too small" not in str(failed):
         raise failed
     print(f"note: {name}.sp stalled with second-order integration and was run again with first order")
+    count_rerun("first_order_runs")
     # the body's wrdata keeps the first deck's file name, so the waveform is read as before
     return simulate(f"{name}_first_order", f".options method=gear maxord=1\n{body}", temp, vdd, minutes)
 

@@ -3,6 +3,11 @@ import pytest
 from ricflat import spice
 
 
+@pytest.fixture(autouse=True)
+def fresh_reruns(monkeypatch):
+    monkeypatch.setattr(spice, "RERUNS", {"op_restarts": 0, "first_order_runs": 0})
+
+
 def netlist(tmp_path, monkeypatch, text):
     path = tmp_path / "cells.spice"
     path.write_text(text)
@@ -161,3 +166,67 @@ def test_both_looser_starts_failing_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "simulate", fake)
     with pytest.raises(spice.SimulationError, match="timestep too small"):
         spice.run("reading", BODY)
+
+
+def printed_reruns(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in spice.RERUNS:
+            found[name] = int(value)
+    return found
+
+
+def test_reruns_print_zero_when_nothing_was_rerun(monkeypatch, capsys):
+    monkeypatch.setattr(spice, "simulate", lambda name, body, temp, vdd, minutes: "log")
+    spice.run("reading", "body")
+    spice.print_reruns()
+    assert printed_reruns(capsys) == {"op_restarts": 0, "first_order_runs": 0}
+
+
+def test_first_order_runs_are_counted(monkeypatch, capsys):
+    for _ in range(2):
+        monkeypatch.setattr(spice, "simulate", stalls_then_runs([], "x.sp failed (1): Timestep too small"))
+        spice.run("reading", "body")
+    spice.print_reruns()
+    assert printed_reruns(capsys) == {"op_restarts": 0, "first_order_runs": 2}
+
+
+def test_failed_runs_count_nothing(monkeypatch, capsys):
+    monkeypatch.setattr(spice, "simulate", stalls_then_runs([], "x.sp failed (1): Error: unknown subckt"))
+    with pytest.raises(spice.SimulationError):
+        spice.run("reading", "body")
+    monkeypatch.setattr(spice, "simulate", stalls_then_runs([], "Timestep too small"))
+    with pytest.raises(spice.SimulationError):
+        spice.run("step", "body", fallback=False)
+    spice.print_reruns()
+    assert printed_reruns(capsys) == {"op_restarts": 0, "first_order_runs": 0}
+
+
+def test_operating_point_restart_is_counted(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(spice, "simulate", op_lost_then([], tmp_path, NODES))
+    spice.run("reading", BODY)
+    spice.print_reruns()
+    assert printed_reruns(capsys) == {"op_restarts": 1, "first_order_runs": 0}
+
+
+def test_restart_and_fallback_of_one_deck_count_once_each(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+
+    def fake(name, body, temp, vdd, minutes):
+        calls.append(name)
+        if name == "reading":
+            raise spice.SimulationError(OP_LOST)
+        if name == "reading_op_start":
+            (tmp_path / "reading_op_start.txt").write_text(NODES)
+        if name == "reading_op_started":
+            raise spice.SimulationError("Timestep too small; time = 2e-6")
+        return "log"
+
+    monkeypatch.setattr(spice, "simulate", fake)
+    assert spice.run("reading", BODY) == "log"
+    assert calls[-1] == "reading_first_order"
+    spice.print_reruns()
+    assert printed_reruns(capsys) == {"op_restarts": 1, "first_order_runs": 1}

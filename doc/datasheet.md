@@ -106,7 +106,7 @@ model/ricflat.sv is a real-number SystemVerilog model of the carrier and modulat
 | clk | output logic | high while the ramp charges |
 | vtri | output real | ramp voltage, V |
 
-The model reads its parameters at time 0 from the file given by `+ricflat_parameters=PATH`. A missing file, key, table row or number stops the simulation with an error. The file is written by the model bench (benches/model.py), never by hand:
+The model reads its parameters at time 0 from the file given by `+ricflat_parameters=PATH`. The reader is in model/ricflat_parameters.svh, which the model includes, so every compile of the model names model/ as an include folder (`iverilog -g2012 -I model`). A missing file, key, table row or number stops the simulation with an error. The file is written by the model bench (benches/model.py), never by hand:
 
 | Key | Content | From |
 |---|---|---|
@@ -117,7 +117,7 @@ The model reads its parameters at time 0 from the file given by `+ricflat_parame
 | comparator | vctrl, offset, rise delay, fall delay at 17 levels over the triangle's span | dc sweeps of pwmcomp (offset) and a transient at the carrier's slopes (delays) |
 | fixed_units, untrimmed_code, trim_code | 46, 16, and the code that the trim procedure gives | the trim procedure |
 
-The model bench runs these block simulations at each corner and temperature of the sign-off, writes the file, runs the self-checking testbench model/tb_ricflat.sv on it, and runs the whole circuit at code 16 for the frequency that the model is compared with. At tt and 27 C the model runs at 1.0241 MHz against 1.0221 MHz on the transistors (+0.20%). The testbench checks the model's frequency at code 16 and at the trimmed code against the period that it integrates from the file's tables, the duty at 25, 50 and 75% of the span against the duty integrated from the tables, and that pwm and clk are never unknown. `make model-test` runs it on tests/cases/model/parameters_tt_27.txt, a file that the model bench wrote at tt and 27 C. model/tb_yield.sv runs a list of model parts (current factor and trim code) in one simulation, for the yield record.
+The model bench runs these block simulations at each corner and temperature of the sign-off, writes the file, runs the self-checking testbench model/tb_ricflat.sv on it, and runs the whole circuit at code 16 and at the trimmed code for the two frequencies that the model is compared with. At tt and 27 C the model runs at 1.0241 MHz against 1.0221 MHz on the transistors at code 16 (+0.20%), and at 1.0090 MHz against 1.0067 MHz at the trimmed code 15 (+0.22%). The testbench checks the model's frequency at code 16 and at the trimmed code against the period that it integrates from the file's tables, the duty at 25, 50 and 75% of the span against the duty integrated from the tables, and that pwm and clk are never unknown. `make model-test` runs it on tests/cases/model/parameters_tt_27.txt, a file that the model bench wrote at tt and 27 C. model/tb_yield.sv runs a list of model parts (current factor and trim code) in one simulation, for the yield record.
 
 ## Layout
 
