@@ -26,7 +26,7 @@ cwibpwm ibpwm 0 40f
 CORE_NODESET = ".nodeset v(vg)=0.7 v(xbandgap.na)=0.67 v(xbandgap.nb)=0.67 v(sense)=0.75"
 
 # the vtoi loop's nodes too, as in the dac bench, whose operating point needed them
-NODESET = (f"{CORE_NODESET} v(xvtoi.gate)=0.7 v(vr)=0.55 v(itrim)=0.28\n"
+NODESET = (f"{CORE_NODESET} v(xvtoi.gate)=0.7 v(vr)=0.55 v(itrim)=0.5\n"
            ".options abstol=1e-12 vntol=1e-6 gmin=1e-12\n")
 
 

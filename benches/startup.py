@@ -1,3 +1,4 @@
+import os
 import sys
 
 from ricflat import carrier, measure, spice
@@ -8,11 +9,13 @@ AFTER_S = 25e-6
 TOLERANCE = 0.03
 
 vdd = spice.corner_value("VDD")
+# code 16 unless the row names one, as the codes that trimmed parts carry at slow and fast
+code = int(spice.corner_value("CODE")) if "SIGNOFF_CODE" in os.environ else UNTRIMMED_CODE
 try:
     # reference from the operating point, where the solver starts in the running state
-    reference = 1 / carrier.frequency("reference", UNTRIMMED_CODE, spice.corner_value("TEMP"), vdd)
+    reference = 1 / carrier.frequency("reference", code, spice.corner_value("TEMP"), vdd)
 
-    spice.run("ramp", spice.stimulus(UNTRIMMED_CODE, 0.55, ramp=f"{RAMP_S:.3e}") +
+    spice.run("ramp", spice.stimulus(code, 0.55, ramp=f"{RAMP_S:.3e}") +
               f".tran 2n {RAMP_S + AFTER_S:.3e} uic\n.control\nrun\nwrdata ramp.txt v(clk)\n.endc\n")
     wave = spice.waves("ramp", ["clk"])
     found = measure.periods(wave["time"], wave["clk"], vdd / 2)

@@ -14,6 +14,7 @@ SUPPLIES = [1.08, 1.2, 1.32]
 TEMPS = [-40, 27, 125]
 SAMPLED = [("fast", 1.08, 125), ("slow", 1.32, 125)]
 SAMPLES = 6
+WORKERS = 8
 
 TABLE = "| Process | Temperature | Untrimmed at 1.08 / 1.2 / 1.32 V (MHz) | Change over the supply | After trim at 1.08 / 1.2 / 1.32 V |\n|---|---|---|---|---|\n"
 SAMPLE_TABLE = "| Crossing | Samples | Untrimmed (MHz) | After trim |\n|---|---|---|---|\n"
@@ -23,7 +24,7 @@ def simulate(corner, temp, supplies, samples):
     name = f"{corner}_{temp}_{'_'.join(map(str, supplies))}_{samples}"
     command = ["signoff", "sim", "signoff/ricflat.toml", "carrier", "--corner", corner,
                "--at", f"vdd={','.join(map(str, supplies))}", "--at", f"temp={temp}", "--samples", str(samples),
-               "--out", str(FOLDER / name)]
+               "-j", "1", "--out", str(FOLDER / name)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (FOLDER / f"{name}.txt").write_text(text)
@@ -57,7 +58,7 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     jobs = [(corner, temp, SUPPLIES, 0) for corner, _ in CORNERS for temp in TEMPS]
     jobs += [(corner, temp, [vdd], SAMPLES) for corner, vdd, temp in SAMPLED]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         texts = list(pool.map(lambda job: simulate(*job), jobs))
     rows = []
     for (corner, temp, _, _), text in zip(jobs, texts):
@@ -75,6 +76,10 @@ def main():
         error_low, error_high = spread(text, corner, temp, vdd, "trimmed_error_pct")
         sampled.append(f"| {dict(CORNERS)[corner]}, {vdd} V, {temp} C | {SAMPLES} | {low:.4f} to {high:.4f} | "
                        f"{error_low:+.2f} to {error_high:+.2f}% |")
+
+    print(TABLE + "\n".join(rows) + "\n\n" + SAMPLE_TABLE + "\n".join(sampled))
+    if "--write" not in sys.argv:
+        return
 
     # the text around the tables is written by hand from them, so only the tables are replaced
     record = ROOT / "doc" / "crossings.md"

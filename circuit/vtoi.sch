@@ -163,7 +163,7 @@ C {lab_pin.sym} 780 -600 0 0 {name=p95 lab=gate}
 C {lab_pin.sym} 820 -600 0 1 {name=p96 lab=vdd}
 T {64 units
 same finger as dac} 740 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=R1 w=1u l=432.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=R1 w=1u l=430.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -230 0 1 {name=p97 lab=vr}
 C {lab_pin.sym} 800 -170 0 1 {name=p98 lab=vss}
 T {vslope / R, length sets itrim

@@ -3,7 +3,7 @@ import sys
 P = dict(
     wf=0.3, lu=25.0,           # dac/output finger width and length (um)
     nout=256,                  # output pmos fingers (64 units)
-    rl=432.8, rw=1.0,          # rppd length, width (um); width for matching
+    rl=430.5, rw=1.0,          # rppd length, width (um); width for matching
     wsf=0.15, lsw=0.13,        # switch finger width, length
     wbias=4.0, lbias=2.0,      # bias diode, two fingers
     itail=1.5, ifold=1.0,      # tail and folding source currents (uA)
