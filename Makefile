@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bandgap startup vtoi trigen pwmcomp
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists views symbols schematics sim check test signoff steps-full mismatch crossings clean model-test model-parameters model-records plots
+.PHONY: all netlists views symbols schematics sim check test signoff steps-full mismatch crossings supply delay-term clean model-test model-parameters model-records plots
 
 all: netlists
 
@@ -46,9 +46,19 @@ signoff: netlists views layout
 
 check: test model-test rules signoff
 
-# every code by transient at typical, outside ci; the result is kept in doc/trim_steps.md
-steps-full: netlists
-	RICFLAT_STEPS=full signoff sim signoff/ricflat.toml steps --corner tt --samples 0 --out build/signoff/steps-full
+# every code by transient at a corner (typical unless CORNER is given, at the corner's own supply and temperature
+# unless AT is given, e.g. AT="--at vdd=1.2 --at temp=27"), outside ci; the results are kept in doc/trim_steps.md
+CORNER ?= tt
+AT ?=
+
+steps-full: netlists layout
+	RICFLAT_STEPS=full signoff sim signoff/ricflat.toml steps --corner $(CORNER) $(AT) --samples 0 \
+		--out build/signoff/steps-full-$(CORNER)
+
+# the delay term of the trim procedure against the worst trimmed error at 27 c and 1.2 v over the three process
+# corners, from 'make steps-full' at each of them with AT="--at vdd=1.2 --at temp=27", outside ci
+delay-term:
+	python3 -m ricflat.delay_term build/signoff/steps-full-tt build/signoff/steps-full-slow build/signoff/steps-full-fast
 
 .PHONY: layout layout-picture rules
 
@@ -74,6 +84,11 @@ mismatch: netlists layout
 # each block's shortest bench and the carrier at the crossing corners, outside ci; writes doc/crossings.md
 crossings: netlists layout
 	python3 benches/crossings.py
+
+# the carrier at both supply ends and 1.2 v at every corner and temperature, with six samples at the two worst
+# supply crossings, outside ci; writes the supply tables of doc/crossings.md
+supply: netlists layout
+	python3 benches/supply.py --write
 
 # the carrier model's self-checking testbench in icarus, on parameters that the model bench wrote at tt and 27 c
 MODEL_PARAMETERS := tests/cases/model/parameters_tt_27.txt

@@ -14,7 +14,7 @@ SUPPLIES = [1.08, 1.2, 1.32]
 TEMPS = [-40, 27, 125]
 SAMPLED = [("fast", 1.08, 125), ("slow", 1.32, 125)]
 SAMPLES = 6
-WORKERS = 8
+WORKERS = 4
 
 TABLE = "| Process | Temperature | Untrimmed at 1.08 / 1.2 / 1.32 V (MHz) | Change over the supply | After trim at 1.08 / 1.2 / 1.32 V |\n|---|---|---|---|---|\n"
 SAMPLE_TABLE = "| Crossing | Samples | Untrimmed (MHz) | After trim |\n|---|---|---|---|\n"

@@ -58,14 +58,14 @@ C {lab_pin.sym} 780 300 0 0 {name=p36 lab=vg}
 C {lab_pin.sym} 820 330 0 0 {name=p37 lab=vh}
 C {lab_pin.sym} 820 300 0 0 {name=p38 lab=vdd}
 T {flat output, 4 fingers of M1 (9.4 uA), 512 um2 against M14} 760 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M14 l=8u w=65.28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=M14 l=8u w=62.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=p39 lab=vdd}
 C {lab_pin.sym} 980 300 0 0 {name=p40 lab=vg}
 C {lab_pin.sym} 1020 330 0 0 {name=p41 lab=vslope}
 C {lab_pin.sym} 1020 300 0 0 {name=p42 lab=vdd}
 T {sloped output, flat part, 512 um2 against M13} 960 350 0 0 0.2 0.2 {}
 T {slope and bias outputs} 0 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=8u w=3.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=8u w=6.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=p43 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=p44 lab=sense}
 C {lab_pin.sym} 20 630 0 0 {name=p45 lab=vslope}

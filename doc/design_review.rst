@@ -25,13 +25,13 @@ The plan was read against the specification before design work, and again later 
    * - 3
      - A 32-code transient at every steps point, with the model fault, needs 290 to 340 CPU minutes, beyond the CI time on two cores.
      - CI times out
-     - steps takes itrim at all 32 codes from one short transient of the bandgap, vtoi and a stopped trigen, which steps the code from the operating point at code 16 (operating points at single codes converged to false states), and fits T = a / I + b through carrier transients at codes 0, 1, 15, 16 and 31. The full 32-code carrier transient is the target ``make steps-full``. The whole sign-off took 88 CPU minutes, 13 minutes on 8 cores.
+     - steps takes itrim at all 32 codes from one short transient of the bandgap, vtoi and a stopped trigen, which steps the code from the operating point at code 16 (operating points at single codes converged to false states), and fits T = a / I + b through carrier transients at codes 0, 1, 15, 16 and 31. The full 32-code carrier transient is the target ``make steps-full``. .ci/run prints the CPU minutes of the whole sign-off, and the README gives those of its last clean-clone run.
      - steps bench, trim step record, run times in the CI log
    * - 4
      - A model built from constant currents and fixed delays is exactly linear in vctrl, so the duty-linearity row cannot fail.
      - binding row cannot fail
      - The model integrates dv/dt = I(v) / C with both source currents tabulated against vtri, and applies the comparator's offset and delays as functions of vctrl.
-     - not built yet: the model and its rows are on the pending list
+     - duty_linearity and model_agreement rows on model/ricflat.sv, whose parameters come from block simulations at the same corner; the pwmcomp_nmos_tail_on_vss fault moves duty_linearity; model_agreement_trimmed compares the model with the transistors at the trimmed code
    * - 5
      - A plain inductor and capacitor break at vamp and vg hides the mirror gates' capacitance from the amplifier output, so the bandgap loop margin describes another loop.
      - stability not shown
@@ -107,3 +107,68 @@ The plan was read against the specification before design work, and again later 
      - corners closed too early
      - Added to the crossings, with the carrier bench.
      - crossings record
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was run at the supply ends that CI did not run, its leaf netlists were read with operating points at the worst crossings, and a buck converter loop was closed around it at typical. Findings 20 to 29 came from that review. The trigen layout findings of the same review (area, placement by program, unsimulated lead resistance) and the generated schematics are left to the drawing step and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 28 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 20
+     - Hot, the untrimmed carrier moved about 2% between 1.08 and 1.32 V at tt, ss and ff (0.8% at -40 C), against 0.4% in the budget. After trim it read -2.08% at ss, 1.32 V, 125 C and +1.83% at ff, 1.08 V, 125 C, and CI ran each process at one supply only. Substitution runs on trigen alone placed most of it in the vh comparator, whose first-stage output swung from the pair's tail to one source-gate voltage below vdd.
+     - binding row at risk, stretch row missed
+     - vh comparator with diode loads mirrored to its output (M33 to M36, M39, M27), so only out2 swings, from vdd to an inverter that trips near vdd. Hot, the change over the supply is now 0.26 to 0.34%. Cold it is 0.44 to 0.92%, above the 0.4% share: with M37 and M38 fed from a fixed 1.32 V the change at ss, -40 C fell to 0.02%, so the rest sits in how fast out2 reaches that inverter's threshold, and the vl comparator's tail, which has 0.23 V of drain room at ss, 1.08 V, -40 C, adds 0.28%. Six variants were run (supply record); none reached 0.4% cold without doubling the delays.
+     - locked row trimmed_frequency_supply (both supply ends at every process, -40 and 125 C); ``make supply`` with six samples at ff, 1.08 V, 125 C and ss, 1.32 V, 125 C (supply record in the crossings record)
+   * - 21
+     - trigen's input cascode M2 was in triode (25 mV across it at tt), and I(M3)/I(M1) drifted by 1% with temperature at ss, differently at each corner. With M1's gate on M2's drain the two devices share M1's gate-source voltage, 0.21 V at ff, 125 C, which cannot hold both in saturation.
+     - untrimmed drift
+     - M2 is a diode stacked on M1 and biases every NMOS cascode, so M3 and M5 sit at M1's gate-source voltage at every corner; cascodes 20/4 um. R1 (0.5 um rppd), M23 and M24 are gone.
+     - discharge_mirror_drift row (trigen_sources, change of the discharge current over the input current from 27 C, within 0.2%) at every corner and temperature
+   * - 22
+     - The bandgap amplifier's input pair sat 11 mV above its saturation voltage at ss, 1.08 V, -40 C, with 31 to 37 dB of loop gain held by no row.
+     - headroom, supply rejection
+     - The pair's gates sit on taps at 0.9 of R2A and R2B, the tail is 8/4 um. The pair keeps at least 76 mV. The loop gain is held at 30 dB, because vslope / (vh - vl) moves 0.23 to 0.26% over the supply with this amplifier and with an ideal one alike (the output mirrors M13 and M14 move it), so the loop's own share is at most 0.01%.
+     - bandgap_pair_margin at both supply ends and bandgap_loop_gain, at every corner and temperature
+   * - 23
+     - vtoi's sink mirror M13 and M14 sat below their saturation voltage at every corner (VDS 0.171 V against 0.186 V at tt), and the loop gain was never run with mismatch. In that wide-swing mirror the mirror gate equals the sum of the VDS of M13 and M15, so raising vnc alone moves the shortfall onto M15.
+     - margin
+     - NMOS follower M76 with sink M77 drives the mirror gates from the cascode drain, and M75 at 1/16 um raises vnc. M13 and M14 keep 69 to 155 mV, M15 and M16 at least 39 mV.
+     - vtoi_sink_margin at every corner and temperature, vtoi_loop_gain_mismatch (six samples at typical); vtoi_loop loads itrim and ibtri with trigen itself
+   * - 24
+     - The trim's delay term was 68 ns where the 32-code record fitted 72.9 ns, and it was never fitted at slow or fast.
+     - margin
+     - See the trim step record: 32-code records at tt, ss and ff at 27 C and 1.2 V, and the delay term chosen for the smallest worst trimmed error over the three.
+     - ``make steps-full`` at the three corners and ``make delay-term`` (trim step record); steps bench's fit_delay_ns in CI
+   * - 25
+     - Power-up was shown at code 16 only, where trimmed parts carry codes near 31 at slow and near 0 at fast.
+     - start-up not shown where used
+     - The startup bench takes the code from the row.
+     - settling_trimmed_codes row at codes 0 and 31, every corner
+   * - 26
+     - The model was compared with the transistors at code 16 only.
+     - model agreement partly shown
+     - The model bench runs the whole circuit at the trimmed code too.
+     - model_agreement_trimmed row at every corner and temperature
+   * - 27
+     - The command benches restarted failed operating points and fell back to first-order integration, and said so only in their logs.
+     - unseen numerical rescue
+     - Every command bench prints op_restarts and first_order_runs at every point.
+     - figures of every command bench; the README names the points of the last CI run that used them
+   * - 28
+     - This table called the model unbuilt and gave a stale CPU time, the README called the generated schematics regular arrays, the slope record gave old M14 and M15 sizes, and the loop benches loaded itrim and ibtri with diodes unlike the drawn ones.
+     - stale record
+     - Text mended; vtoi_loop loads with trigen held in charge, bandgap_loop's ibtri diode is 2/2 um as M20.
+     - this table, README, slope record, the loop benches
+   * - 29
+     - model/ricflat.sv spent its first 140 lines reading the parameter file.
+     - model hard to read
+     - The reader is model/ricflat_parameters.svh, included by the model; the testbench keeps a reader of its own.
+     - ``make model-test`` figures unchanged before and after the move

@@ -94,7 +94,7 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | Folder | Contents |
 |---|---|
 | circuit/ | leaf schematics and symbols (bandgap, startup, vtoi, trigen, pwmcomp) and the hand-written top level ricflat.spice |
-| circuit/generators/ | the scripts that write vtoi.sch, trigen.sch and pwmcomp.sch, which are regular arrays of devices, and the npn unit rows of bandgap.sch |
+| circuit/generators/ | the scripts that write vtoi.sch, trigen.sch and pwmcomp.sch as columns of devices joined by net labels, and the npn unit rows of bandgap.sch |
 | layout/ | the trigen layout script, the rule script and the layout picture script |
 | benches/ | ngspice decks and the command benches, among them the model bench |
 | model/ | the real-number carrier model and its testbenches |
@@ -103,4 +103,4 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | tests/ | pytest cases, the rule script's test shapes and the model's parameter file (tests/cases/), and the planted faults (tests/faults/) |
 | doc/ | datasheet and its plot script, design review, design failures, crossings, mismatch, slope, trim step and model records, and the pictures |
 
-startup.sch is hand-written, and so is bandgap.sch except its rows of npn unit instances, which circuit/generators/bandgap_units.py types out. vtoi.sch, trigen.sch and pwmcomp.sch are written by the scripts in circuit/generators/, and each says so in a text line. The symbols are written by xschem from the schematics. layout/trigen.py takes every device, size and net of trigen from its generator, so a change of size needs no edit of the layout script.
+startup.sch is hand-written, and so is bandgap.sch except its rows of npn unit instances, a regular array that circuit/generators/bandgap_units.py types out. vtoi.sch, trigen.sch and pwmcomp.sch are written by the scripts in circuit/generators/, and each says so in a text line. They are not regular arrays, which is all that the specification lets a script write, so they stand in signoff/pending until they are redrawn by hand. The symbols are written by xschem from the schematics. layout/trigen.py takes every device, size and net of trigen from its generator, so a change of size needs no edit of the layout script.

@@ -195,3 +195,19 @@ The amplifier's input pair (M5, M6) had its gates at VBE and its drains at vg, o
 At 1.32 V every margin is above 240 mV before and 310 mV after. The tap scales the loop gain by 0.9, and the wider drain room gives part of it back, so the dc loop gain is 30.6 to 37.4 dB after against 31.0 to 37.5 dB before, with a phase margin of 61 to 75 degrees. The loop gain is low because the pair's 16/4 um NMOS has an intrinsic gain of only 30 to 42 at 1.3 uA with 0.2 to 0.5 V across it, and twice the length adds less than 2 dB. The gain needs no more for the supply, because with an ideal 100 dB amplifier in its place vslope / (vh - vl) moves by the same -0.23 to -0.26% from 1.08 to 1.32 V. Most of that move is the output conductance of M13 and M14, whose drains sit 0.2 V apart at vh and vslope while the loop holds M1's current.
 
 The tap adds the divider's mismatch and scales the amplifier's offset by 1 / 0.9. In 200 mismatch samples at typical and 27 C (bandgap-only operating point) the spread of na - nb rose from 0.67 to 0.90 mV and that of vh from 7.0 to 7.9 mV, while the spread of vslope / (vh - vl), which sets the carrier, stayed at 0.33%.
+
+## Supply: the vh comparator's first stage swung with the supply
+
+The landed trigen's vh comparator loaded its NMOS pair with a PMOS mirror and drove a PMOS gain stage from the mirror's output node. While the ramp charged, that node sat near the pair's tail, about 0.15 V, and at the turn it had to rise to the gain stage's trip point, one source-gate voltage below vdd. The swing grew one for one with the supply, and more so when hot, where the source-gate voltage is smallest. On trigen alone, fed ideal currents and an ideal window (schematic, tt, 125 C), the comparator's delay read 4.3 ns at 1.08 V and 15.3 ns at 1.32 V, and the carrier 1.0430 against 1.0234 MHz (1.9%). The comparator now has diode loads whose currents are mirrored to the output node (M33 to M36, M39 and M27), so every internal node but out2 moves by a source-gate voltage at most, referred to its own rail, and out2 swings from vdd to an inverter that trips near vdd. The same bench then read 1.0291 against 1.0281 MHz.
+
+## Supply: wider and longer comparator loads
+
+Two load sizes were tried for the diode loads beside 12/3 um, on trigen alone with ideal inputs (extracted, tt at 125 C and slow at -40 C, both supply ends). 16/2 um gave the pair more drain room but more channel-length modulation in M39, whose drain follows the supply, and the carrier moved 0.70% over the supply at tt, 125 C against 0.15%. 24/3 um doubled the delay at the turn (28 ns at tt, 1.08 V, 125 C) through its gate capacitance. Both were dropped.
+
+## Cascode bias: M2 cannot be saturated from above M1
+
+The input cascode M2 of the landed trigen was in triode, and lowering R1 to saturate it put M1 in triode instead. With R1 at 50 um (schematic, ff, 125 C) M2 kept 25 mV above its saturation voltage but M1 had 85 mV across it, and a 6 mV difference in drain voltage between M1 and M3, from the drain-induced barrier lowering of the 2 um cascodes, gave a ratio I(M3)/I(M1) of 1.05. With M1's gate on M2's drain, M1 and M2 share M1's gate-source voltage, which is only 0.21 V at ff, 125 C, against about 0.17 V that M1 needs in weak inversion and 0.15 V for M2. M2 is now a diode stacked on M1, and its gate biases all three cascodes, so M3 and M5 sit at M1's gate-source voltage whatever the corner. The cascodes are 20/4 um, so that M2's own gate-source voltage stays above its saturation voltage when hot, and the ratio's change from 27 C is within 0.08% (trigen_sources, extracted). R1, M23 and M24 are gone.
+
+## Diagnostic trigen transient stopped at tt, 1.32 V, 125 C
+
+A scratch deck of trigen alone on its schematic with ideal current sources into itrim and ibias stopped with 'timestep too small' at the first turn at vh, at tt, 1.32 V and 125 C, after the input became a stacked diode. The same deck on the extracted trigen ran, and so did the sign-off's benches, which feed itrim from transistors. The scratch deck was not kept.

@@ -14,14 +14,14 @@ vslope is the voltage across R4 (rppd) carried by two PMOS copies in the bandgap
 
 | Device | Current | Share of vslope at 27 C |
 |---|---|---|
-| M14 (4.08/2 um, gate vg) | core current, Vflat / R of rppd | 1 - x, flat |
-| M15 (0.42/2 um, gate sense) | replica npn current, dVBE / R1 | x, proportional to absolute temperature |
+| M14 (65.28/8 um, four fingers, gate vg) | core current, Vflat / R of rppd | 1 - x, flat |
+| M15 (3.24/8 um, gate sense) | replica npn current, dVBE / R1 | x, proportional to absolute temperature |
 
 Both currents are set by rppd resistors in the core, so R4 times either of them is a resistor ratio times a voltage. The flat part keeps the TC of Vflat (near zero) and the PTAT part has 1 / T0, which is 3340 ppm/K at 27 C. The slope of vslope is therefore
 
     TC(vslope) = x / T0
 
-and the ratio of M15 to M14 sets x.
+and the ratio of M15 to M14 sets x. The sizes in the table are those of the present netlist; the sections below give the sizes of each earlier step.
 
 ## First estimate
 
