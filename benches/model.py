@@ -75,12 +75,14 @@ wrdata discharge.txt i(vramp)
             [abs(value) for value in discharge["current"]])
 
 
-def ramp(itrim_a):
-    """Short trigen transient with its window and bias from the bandgap, fed the code-16 current through a kit pmos
+def ramp(itrim_a, name="ramp", reference_a=None):
+    """Short trigen transient with its window and bias from the bandgap, fed itrim_a through a kit pmos
     mirror, loaded as at the top level.
 
     The window comes from the bandgap itself, because the comparators kick its divider at each turn and a stiffer
-    source gave a narrower triangle."""
+    source gave a narrower triangle. Below reference_a the transient is longer in proportion, so that it still holds
+    two whole periods after the settling time."""
+    reference_a = itrim_a if reference_a is None else reference_a
     body = CORE + f"""xdut vdd 0 itrimin ibtri vh vl vtri clk trigen
 iref_trim ntrim 0 {abs(itrim_a):.6e}
 xmref_trim ntrim ntrim vdd vdd sg13_lv_pmos w=4u l=2u ng=1
@@ -100,14 +102,14 @@ cwpwm pwm 0 20f
 {CORE_NODESET}
 * the dac bench's tighter tolerances: with the configuration's, second-order gear stopped on the bandgap npn here
 .options abstol=1e-12 vntol=1e-6 gmin=1e-12
-.tran 2n 3.6u
+.tran 2n {3.6e-6 * max(1.0, abs(reference_a / itrim_a)):.4e}
 .control
 run
-wrdata ramp.txt v(vtri) i(vitrim)
+wrdata {name}.txt v(vtri) i(vitrim)
 .endc
 """
-    spice.run("ramp", body)
-    return spice.waves("ramp", ["vtri", "itrim"])
+    spice.run(name, body)
+    return spice.waves(name, ["vtri", "itrim"])
 
 
 def ramp_figures(wave, thresholds, points, charge, discharge, itrim_a):
@@ -270,9 +272,19 @@ try:
                                else carrier.frequency("transistors_trimmed", code, temp, vdd))
         origin = "trim_code from the transistors' code-16 frequency at this point"
 
+    # the comparators' delays at a second trim current, the trimmed code's (code 31 where that is code 16), because
+    # they change with the ramp's slope
+    other = code if code != trim.UNTRIMMED_CODE else trim.CODES[-1]
+    ratio = (trim.FIXED_UNITS + other) / (trim.FIXED_UNITS + trim.UNTRIMMED_CODE)
+    other_a = thresholds["itrim_a"] * ratio
+    second = ramp_figures(ramp(other_a, "ramp_other", thresholds["itrim_a"]), thresholds, points, charge, discharge,
+                          other_a)
+
     parameters = Path(spice.environment("SIGNOFF_DIR")) / "ricflat_parameters.txt"
     values = dict(found, threshold_high_v=thresholds["threshold_high_v"],
-                  threshold_low_v=thresholds["threshold_low_v"], fixed_units=trim.FIXED_UNITS,
+                  threshold_low_v=thresholds["threshold_low_v"], delay_ratio=ratio,
+                  delay_high_at_ratio_s=second["delay_high_s"], delay_low_at_ratio_s=second["delay_low_s"],
+                  fixed_units=trim.FIXED_UNITS,
                   untrimmed_code=trim.UNTRIMMED_CODE, trim_code=code)
     heading = ["ricflat carrier model parameters, written by benches/model.py from block simulations",
                f"point corner={corner} process={process} vdd={vdd} temp={temp}", origin]
@@ -288,6 +300,9 @@ except (spice.SimulationError, MeasurementError, trim.TrimError) as error:
 print(f"capacitance_pf = {1e12 * found['capacitance_f']:.5f}")
 print(f"delay_high_ns = {1e9 * found['delay_high_s']:.4f}")
 print(f"delay_low_ns = {1e9 * found['delay_low_s']:.4f}")
+print(f"delay_ratio = {ratio:.5f}")
+print(f"delay_high_at_ratio_ns = {1e9 * second['delay_high_s']:.4f}")
+print(f"delay_low_at_ratio_ns = {1e9 * second['delay_low_s']:.4f}")
 print(f"ramp_frequency_mhz = {1e-6 / found['period_s']:.6f}")
 if not parameters_only:
     print(f"transistor_frequency_mhz = {transistors / 1e6:.6f}")

@@ -93,6 +93,17 @@ module ricflat #(
     comparator_stale = 0;
   endfunction
 
+  // comparator delay at the turn, on the line through the delays at the untrimmed current and at delay_ratio times it
+  function real turn_delay(input bit high);
+    real ratio, untrimmed, other;
+    ratio = current_factor * (fixed_units + trim) / (fixed_units + untrimmed_code);
+    untrimmed = high ? delay_high : delay_low;
+    other = high ? delay_high_at_ratio : delay_low_at_ratio;
+    turn_delay = untrimmed + (other - untrimmed) * (ratio - 1) / (delay_ratio - 1);
+    if (turn_delay < 0)
+      turn_delay = 0;
+  endfunction
+
   // one segment, up to the grid point or the next output event
   task advance(input real grid);
     real now, stop, span, scale, slope, next, threshold, crossing, reversal, change, earliest;
@@ -124,7 +135,7 @@ module ricflat #(
       if (found_reversal) begin
         crossing = (charging ? vtri >= threshold : vtri <= threshold) ? now
                    : now + span * (threshold - vtri) / (next - vtri);
-        reversal = crossing + (charging ? delay_high : delay_low);
+        reversal = crossing + turn_delay(charging);
         if (reversal < earliest)
           earliest = reversal;
       end

@@ -1,5 +1,6 @@
   // parameter values and their reader, included in module ricflat
   real capacitance, threshold_high, threshold_low, delay_high, delay_low, fixed_units;
+  real delay_ratio, delay_high_at_ratio, delay_low_at_ratio;
   integer untrimmed_code, trim_code;
   real source_voltage[], charge_current[], discharge_current[];
   real control_voltage[], comparator_offset[], comparator_rise_delay[], comparator_fall_delay[];
@@ -19,11 +20,12 @@
     integer file, line_number, count, rows;
     string line, key, extra, where;
     real value, column_1, column_2, column_3, column_4, previous;
-    bit [9:0] found;
+    bit [12:0] found;
     bit more;
     string missing;
-    string names[10] = '{"capacitance_f", "threshold_high_v", "threshold_low_v", "delay_high_s", "delay_low_s",
-                         "fixed_units", "untrimmed_code", "trim_code", "sources", "comparator"};
+    string names[13] = '{"capacitance_f", "threshold_high_v", "threshold_low_v", "delay_high_s", "delay_low_s",
+                         "fixed_units", "untrimmed_code", "trim_code", "sources", "comparator", "delay_ratio",
+                         "delay_high_at_ratio_s", "delay_low_at_ratio_s"};
 
     file = $fopen(path, "r");
     if (file == 0)
@@ -101,6 +103,9 @@
       else if (key == "delay_high_s") begin delay_high = value; found[3] = 1; end
       else if (key == "delay_low_s") begin delay_low = value; found[4] = 1; end
       else if (key == "fixed_units") begin fixed_units = value; found[5] = 1; end
+      else if (key == "delay_ratio") begin delay_ratio = value; found[10] = 1; end
+      else if (key == "delay_high_at_ratio_s") begin delay_high_at_ratio = value; found[11] = 1; end
+      else if (key == "delay_low_at_ratio_s") begin delay_low_at_ratio = value; found[12] = 1; end
       else $fatal(1, "ricflat: %s: unknown key %s", where, key);
     end
     $fclose(file);
@@ -112,6 +117,7 @@
     if (missing != "")
       $fatal(1, "ricflat: %s: missing%s", path, missing);
     if (capacitance <= 0 || threshold_high <= threshold_low || delay_high < 0 || delay_low < 0
-        || fixed_units + untrimmed_code <= 0)
-      $fatal(1, "ricflat: %s: capacitance, thresholds, delays or fixed_units out of range", path);
+        || fixed_units + untrimmed_code <= 0 || delay_ratio <= 0 || delay_ratio == 1.0
+        || delay_high_at_ratio < 0 || delay_low_at_ratio < 0)
+      $fatal(1, "ricflat: %s: capacitance, thresholds, delays, delay_ratio or fixed_units out of range", path);
   endtask

@@ -11,6 +11,7 @@ module tb_ricflat;
 
   // parameter file, read here on its own
   real capacitance, threshold_high, threshold_low, delay_high, delay_low, fixed_units;
+  real delay_ratio, delay_high_at_ratio, delay_low_at_ratio;
   integer untrimmed_code, trim_code;
   real source_voltage[$], charge_current[$], discharge_current[$];
   real control_voltage[$], offset[$], rise_delay[$], fall_delay[$];
@@ -19,7 +20,7 @@ module tb_ricflat;
     integer file, rows, count;
     string line, key, word;
     real value, column_1, column_2, column_3, column_4;
-    bit [9:0] found = 0;
+    bit [12:0] found = 0;
 
     file = $fopen(path, "r");
     if (file == 0)
@@ -64,6 +65,9 @@ module tb_ricflat;
       else if (key == "fixed_units") begin fixed_units = value; found[5] = 1; end
       else if (key == "untrimmed_code") begin untrimmed_code = value; found[6] = 1; end
       else if (key == "trim_code") begin trim_code = value; found[7] = 1; end
+      else if (key == "delay_ratio") begin delay_ratio = value; found[10] = 1; end
+      else if (key == "delay_high_at_ratio_s") begin delay_high_at_ratio = value; found[11] = 1; end
+      else if (key == "delay_low_at_ratio_s") begin delay_low_at_ratio = value; found[12] = 1; end
       else $fatal(1, "tb_ricflat: %s: unknown key %s", path, key);
     end
     $fclose(file);
@@ -137,15 +141,23 @@ module tb_ricflat;
     return (fixed_units + code) / (fixed_units + untrimmed_code);
   endfunction
 
+  // delay at a code, on the line through the two delays that the file gives against the trim current
+  function automatic real delay_at(input int code, input real untrimmed, input real at_ratio);
+    real delay = untrimmed + (at_ratio - untrimmed) * (trim_ratio(code) - 1) / (delay_ratio - 1);
+    return delay < 0 ? 0 : delay;
+  endfunction
+
   function automatic real expected_period(input int code);
+    real high = delay_at(code, delay_high, delay_high_at_ratio), low = delay_at(code, delay_low, delay_low_at_ratio);
     return ramp_time(threshold_low, threshold_high, 1, 1) / trim_ratio(code)
-           + delay_high * (1 + source_current(threshold_high, 1) / source_current(threshold_high, 0))
-           + delay_low * (1 + source_current(threshold_low, 0) / source_current(threshold_low, 1));
+           + high * (1 + source_current(threshold_high, 1) / source_current(threshold_high, 0))
+           + low * (1 + source_current(threshold_low, 0) / source_current(threshold_low, 1));
   endfunction
 
   function automatic real expected_charge_time(input int code);
+    real high = delay_at(code, delay_high, delay_high_at_ratio), low = delay_at(code, delay_low, delay_low_at_ratio);
     return ramp_time(threshold_low, threshold_high, 1, 0) / trim_ratio(code)
-           + delay_high + delay_low * source_current(threshold_low, 0) / source_current(threshold_low, 1);
+           + high + low * source_current(threshold_low, 0) / source_current(threshold_low, 1);
   endfunction
 
   // time below the trip, down and back up, with its edges moved by the comparator delays

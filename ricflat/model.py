@@ -80,7 +80,8 @@ def nonlinearity(levels, duties):
 def write_parameters(path, values, sources, comparator, heading):
     """The model's parameter file: one key and value a line, then the source and comparator tables."""
     keys = ["capacitance_f", "threshold_high_v", "threshold_low_v", "delay_high_s", "delay_low_s",
-            "fixed_units", "untrimmed_code", "trim_code"]
+            "delay_ratio", "delay_high_at_ratio_s", "delay_low_at_ratio_s", "fixed_units", "untrimmed_code",
+            "trim_code"]
     missing = [key for key in keys if key not in values]
     if missing:
         raise MeasurementError(f"no value for {', '.join(missing)}")

@@ -10,11 +10,10 @@ TARGET_HZ = 1.0e6
 READING_MIN_HZ = 0.82e6
 READING_MAX_HZ = 1.30e6
 
-# delay term b of T = a / I + b, from the steps bench's fit at typical with trigen extracted (67.7 ns with the
-# 32 um2 comparator input pairs, vh's pair 32/1 um, and vtoi's R1 at 430.4 um; 70.1 ns through all 32 codes with
-# vh's pair 16/2 um and R1 at 432.8 um); it holds the window comparators' delays and the part of the period that
-# does not scale with the trim current
-DELAY_TERM_S = 68e-9
+# delay term b of T = a / I + b: it holds the window comparators' delays and the part of the period that does not
+# scale with the trim current; fitted through all 32 codes at 27 c and 1.2 v it is 87.6, 101.1 and 78.2 ns at tt, ss
+# and ff, and 80 ns gives the smallest worst trimmed error over parts within 2% of each (trim step record)
+DELAY_TERM_S = 80e-9
 
 
 class TrimError(ValueError):

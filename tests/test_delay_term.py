@@ -43,3 +43,22 @@ def test_a_wrong_delay_term_moves_the_error():
         part = record(62 * (1 / reading - 40e-9), 40e-9)
         assert delay_term.trimmed_error_pct(part, 40e-9) == pytest.approx(right, abs=0.002)
         assert delay_term.trimmed_error_pct(part, 120e-9) == pytest.approx(wrong, abs=0.002)
+
+
+def test_parts_keep_the_delay_and_scale_the_ramp():
+    part = record(62 * 900e-9, 60e-9)
+    scaled = delay_term.parts(part, 60e-9)
+    assert len(scaled) == len(delay_term.CURRENT_FACTORS)
+    fastest = scaled[-1]
+    assert fastest[16] - 60e-9 == pytest.approx((part[16] - 60e-9) / 1.02, rel=1e-9)
+    assert delay_term.fitted_delay("fit_delay_ns = 80.5\n") == pytest.approx(80.5e-9)
+    with pytest.raises(ValueError, match="no fit_delay_ns"):
+        delay_term.fitted_delay("fit_delay_ns = \n")
+
+
+def test_worst_leaves_out_refused_parts_but_not_all():
+    good = record(62 * (1 / 1.0e6 - 70e-9), 70e-9)
+    refused = record(62 * (1 / 1.5e6 - 70e-9), 70e-9)
+    assert delay_term.worst([refused, good], 70e-9) == delay_term.trimmed_error_pct(good, 70e-9)
+    with pytest.raises(ValueError, match="refuses every record"):
+        delay_term.worst([refused], 70e-9)

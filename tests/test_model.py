@@ -111,7 +111,8 @@ def test_read_testbench_refuses_failures_and_garbled_logs():
 def test_write_parameters_round_trip(tmp_path):
     path = tmp_path / "parameters.txt"
     values = {"capacitance_f": 6e-12, "threshold_high_v": 0.75, "threshold_low_v": 0.35, "delay_high_s": 1e-8,
-              "delay_low_s": 1.2e-8, "fixed_units": 46.0, "untrimmed_code": 16, "trim_code": 15}
+              "delay_low_s": 1.2e-8, "delay_ratio": 1.2, "delay_high_at_ratio_s": 1.1e-8,
+              "delay_low_at_ratio_s": 1.1e-8, "fixed_units": 46.0, "untrimmed_code": 16, "trim_code": 15}
     write_parameters(path, values, [(0.3, 5e-6, 4.9e-6), (0.8, 4.9e-6, 5e-6)], [(0.4, 1e-3, 7e-9, 8e-9)],
                      ["written by a test"])
     text = path.read_text().splitlines()

@@ -48,3 +48,29 @@ Every binding row, every row of the project's own and the stretch row (within 2%
 | trigen (extracted) | fs, 1.2 V, 27 C | sources move at most 0.32% over the ramp and the supply |
 | pwmcomp | fs, 1.2 V, 27 C | duty error -0.11 / -0.14 / -0.15 points at 10 / 50 / 90% of the span |
 | whole circuit | fs, 1.2 V, 27 C | reading 1.0261 MHz at 27 C, 1.2 V; untrimmed 1.0261 MHz; code 14; -0.46% after trim |
+
+## Supply
+
+`make supply` (benches/supply.py) runs the carrier bench at 1.08, 1.2 and 1.32 V at every corner and at -40, 27 and 125 C, trimmed as always from the reading at 27 C and 1.2 V, and with six fixed-seed samples at the two supply crossings where the landed design came closest to the stretch row (ff, 1.08 V, 125 C and ss, 1.32 V, 125 C). The change over the supply is the spread of the three untrimmed readings over the one at 1.2 V. trigen is its extracted layout and the other blocks are their schematics.
+
+Before the supply work, on the landed design of commit e8fb376 (the same script without the samples, 2026-12-25), the carrier moved about 2% over the supply when hot, and most of it between 1.08 and 1.2 V:
+
+| Process | Temperature | Untrimmed at 1.08 / 1.2 / 1.32 V, landed design (MHz) | Change over the supply | After trim at 1.08 / 1.2 / 1.32 V |
+|---|---|---|---|---|
+| tt | -40 C | 1.0324 / 1.0261 / 1.0243 | 0.79% | +1.67% / +1.06% / +0.88% |
+| tt | 27 C | 1.0325 / 1.0221 / 1.0194 | 1.28% | +1.69% / +0.67% / +0.42% |
+| tt | 125 C | 1.0332 / 1.0179 / 1.0127 | 2.01% | +1.80% / +0.30% / -0.20% |
+| ss | -40 C | 0.8626 / 0.8575 / 0.8561 | 0.75% | +0.74% / +0.08% / -0.14% |
+| ss | 27 C | 0.8627 / 0.8538 / 0.8525 | 1.20% | +0.51% / -0.59% / -0.82% |
+| ss | 125 C | 0.8632 / 0.8496 / 0.8459 | 2.03% | +0.02% / -1.57% / -2.08% |
+| ff | -40 C | 1.2575 / 1.2499 / 1.2473 | 0.82% | +0.82% / +0.37% / +0.28% |
+| ff | 27 C | 1.2558 / 1.2437 / 1.2396 | 1.30% | +0.99% / +0.11% / -0.10% |
+| ff | 125 C | 1.2579 / 1.2407 / 1.2333 | 1.98% | +1.83% / +0.51% / -0.01% |
+
+After the supply work, on the present design (the tables below are written by `make supply`):
+
+| Process | Temperature | Untrimmed at 1.08 / 1.2 / 1.32 V (MHz) | Change over the supply | After trim at 1.08 / 1.2 / 1.32 V |
+|---|---|---|---|---|
+
+| Crossing | Samples | Untrimmed (MHz) | After trim |
+|---|---|---|---|

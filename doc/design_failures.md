@@ -211,3 +211,27 @@ The input cascode M2 of the landed trigen was in triode, and lowering R1 to satu
 ## Diagnostic trigen transient stopped at tt, 1.32 V, 125 C
 
 A scratch deck of trigen alone on its schematic with ideal current sources into itrim and ibias stopped with 'timestep too small' at the first turn at vh, at tt, 1.32 V and 125 C, after the input became a stacked diode. The same deck on the extracted trigen ran, and so did the sign-off's benches, which feed itrim from transistors. The scratch deck was not kept.
+
+## Supply: the change over the supply stayed above 0.4%
+
+With the new vh comparator the carrier still moves 0.2 to 0.9% between 1.08 and 1.32 V (supply record), against the 0.4% share of the budget. The search ran on trigen alone (schematic, ideal input currents and window, ss, -40 C, where the change was largest at 0.99%), with each variant at both supply ends:
+
+| Variant | Change over the supply | vh delay at 1.08 / 1.32 V |
+|---|---|---|
+| as built | +0.99% | 16.6 / 12.9 ns |
+| vh pair 8/4 um, more drain room | +1.35% | 15.0 / 9.4 ns |
+| vl tail and its bias at 4 um length | +0.97% | |
+| sink mirror M27, M36 at 24/6 um | +0.67% | 30.0 / 27.9 ns |
+| PMOS loads and copies at 18/4.5 um | +0.87% | 34.1 / 30.9 ns |
+| self-cascoded loads, copies and sink mirror | +0.77% | 18.3 ns at 1.32 V |
+| output stage reversed, out2 resting low | +0.07% (+0.33% at tt, 125 C) | 26.6 / 27.8 ns |
+| the same with 1 uA kept in each diode load | +0.88% at tt, 125 C | 39.4 / 36.3 ns |
+| M37 at 1/1 um | +0.80% | 17.8 / 15.1 ns |
+| comparator PMOS devices fed from a fixed 1.32 V | +1.15% | 17.7 / 12.9 ns |
+| M37 and M38 PMOS fed from a fixed 1.32 V | -0.02% | 11.2 / 12.9 ns |
+
+The last two rows locate the effect. The comparator's core does not cause it, and the time that out2 takes to fall from vdd to the threshold of M37 does, because the pull-down path (M39 and M36) gains current with the supply through channel-length modulation while the pull-up copy does not. The vl comparator adds about 0.28% at every corner, because its tail M40 has only 0.23 V of drain room at ss, 1.08 V, -40 C and its current rises 13.5% up to 1.32 V. The variants that came near 0.4% doubled the delays or broke it at another corner, so none was kept.
+
+## Slope: the carrier fell by 115 ppm/K after the supply work
+
+The new comparator and input mirror changed the delays' temperature behaviour, and the carrier at code 16 fell by about 115 ppm/K at every corner with the slope of the fourth mismatch attempt, which put the trimmed error at -2.40% at ss, 1.2 V and 125 C. The slope was raised from 134 to 249 ppm/K by M15 and M14 (slope record), which left typical and fast flat within 0.2% and slow rising 0.93% at 125 C.

@@ -64,3 +64,17 @@ The present bandgap has the third mismatch attempt's window devices and a core o
 | fast (ff, 1.32 V) | +0.62% | -0.51% |
 
 The carrier now falls slightly with temperature at typical and fast, by about 50 ppm/K, which a slope of vslope higher by that much would remove. It was left, because the same run's trimmed error is -0.10 to +1.06% over the three corners and temperatures (and -0.78 to +1.89% with the six samples at each), inside the stretch limit of 2% at the corners.
+
+## After the supply work
+
+The supply work changed the vh comparator (diode loads mirrored to its output) and trigen's input (a stacked diode pair that biases every NMOS cascode), and with them the comparator delays and their temperature behaviour. On that design with the slope above, the carrier at code 16 fell by about 115 ppm/K at every corner (signoff sim of the carrier bench at tt, slow and fast at -40, 27 and 125 C, 2026-12-25): at typical and 1.2 V it read 1.0307, 1.0229 and 1.0111 MHz, and after trim at ss, 1.2 V and 125 C it read -2.40%. The drift was measured at each corner's own supply and at 1.2 V, so the supply's own share, which the supply record gives, is not in it.
+
+M15 was widened to 6.12/8 um and M14 narrowed to 62.8/8 um (four fingers of 15.7 um), which keeps vslope at 0.5420 V at 27 C and raises the slope of vslope / (vh - vl) from 134 to 249 ppm/K over -40 to 125 C in the bandgap-only operating-point bench at typical (1.4001, 1.4231 and 1.4585 at -40, 27 and 125 C). The carrier bench then gives this drift of the untrimmed carrier from its 27 C value at each corner's own supply (signoff sim, 2026-12-25):
+
+| Corner | -40 C | 125 C |
+|---|---|---|
+| typical (tt, 1.2 V) | +0.06% | -0.15% |
+| slow (ss, 1.08 V) | -0.23% | +0.93% |
+| fast (ff, 1.32 V) | +0.20% | -0.17% |
+
+The trimmed error in the same runs is -1.25 to +0.83% at the three corners and temperatures, and -1.25 to +1.32% at both supply ends as well. Slow still rises by about 95 ppm/K when hot, and typical and fast are flat, so a single slope cannot flatten all three further.
