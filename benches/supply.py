@@ -14,7 +14,7 @@ SUPPLIES = [1.08, 1.2, 1.32]
 TEMPS = [-40, 27, 125]
 SAMPLED = [("fast", 1.08, 125), ("slow", 1.32, 125)]
 SAMPLES = 6
-WORKERS = 4
+WORKERS = 3
 
 TABLE = "| Process | Temperature | Untrimmed at 1.08 / 1.2 / 1.32 V (MHz) | Change over the supply | After trim at 1.08 / 1.2 / 1.32 V |\n|---|---|---|---|---|\n"
 SAMPLE_TABLE = "| Crossing | Samples | Untrimmed (MHz) | After trim |\n|---|---|---|---|\n"
@@ -22,6 +22,9 @@ SAMPLE_TABLE = "| Crossing | Samples | Untrimmed (MHz) | After trim |\n|---|---|
 
 def simulate(corner, temp, supplies, samples):
     name = f"{corner}_{temp}_{'_'.join(map(str, supplies))}_{samples}"
+    if "--reuse" in sys.argv:
+        # the tables again from the last runs' output, without simulating
+        return (FOLDER / f"{name}.txt").read_text()
     command = ["signoff", "sim", "signoff/ricflat.toml", "carrier", "--corner", corner,
                "--at", f"vdd={','.join(map(str, supplies))}", "--at", f"temp={temp}", "--samples", str(samples),
                "-j", "1", "--out", str(FOLDER / name)]
@@ -88,7 +91,8 @@ def main():
         if heading not in text:
             sys.exit(f"supply: {record} has no table to replace")
         start = text.index(heading) + len(heading)
-        end = text.find("\n\n", start)
+        # from the heading's own line end, so that an empty table ends at once
+        end = text.find("\n\n", start - 1)
         end = len(text) if end < 0 else end
         text = text[:start] + "\n".join(body) + text[end:]
     record.write_text(text if text.endswith("\n") else text + "\n")

@@ -5,7 +5,7 @@ rsup nsup vdd 1
 xdut vdd 0 itrim ibias vh vl vtri clk trigen
 
 * input currents from kit pmos mirrors; 4.75 uA is itrim at code 16, typical, 27 C, from the third mismatch attempt's
-* 32-code record (4.72 uA in the present one)
+* 32-code record (4.74 uA in the present one)
 iref_trim ntrim 0 4.75u
 xmref_trim ntrim ntrim vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xmout_trim itrim ntrim vdd vdd sg13_lv_pmos w=4u l=2u ng=1

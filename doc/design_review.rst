@@ -125,7 +125,7 @@ The signed-off design was run at the supply ends that CI did not run, its leaf n
    * - 20
      - Hot, the untrimmed carrier moved about 2% between 1.08 and 1.32 V at tt, ss and ff (0.8% at -40 C), against 0.4% in the budget. After trim it read -2.08% at ss, 1.32 V, 125 C and +1.83% at ff, 1.08 V, 125 C, and CI ran each process at one supply only. Substitution runs on trigen alone placed most of it in the vh comparator, whose first-stage output swung from the pair's tail to one source-gate voltage below vdd.
      - binding row at risk, stretch row missed
-     - vh comparator with diode loads mirrored to its output (M33 to M36, M39, M27), so only out2 swings, from vdd to an inverter that trips near vdd. Hot, the change over the supply is now 0.26 to 0.34%. Cold it is 0.44 to 0.92%, above the 0.4% share: with M37 and M38 fed from a fixed 1.32 V the change at ss, -40 C fell to 0.02%, so the rest sits in how fast out2 reaches that inverter's threshold, and the vl comparator's tail, which has 0.23 V of drain room at ss, 1.08 V, -40 C, adds 0.28%. Six variants were run (supply record); none reached 0.4% cold without doubling the delays.
+     - vh comparator with diode loads mirrored to its output (M33 to M36, M39, M27), so only out2 swings, from vdd to an inverter that trips near vdd. The change over the supply is now 0.39 to 0.91% (0.75 to 2.03% before), and the trimmed error at both supply ends -1.30 to +0.96%, with samples -1.27 to +1.38%. It stays above the 0.4% share: with M37 and M38 fed from a fixed 1.32 V the change at ss, -40 C fell to 0.02% on trigen alone, so the rest sits in the time that out2 takes to reach that inverter's threshold, and the vl comparator's tail, with 0.23 V of drain room at ss, 1.08 V, -40 C, adds about 0.28%. Ten variants were run (design failure notes); none reached 0.4% without doubling the delays. The share stands in signoff/pending.
      - locked row trimmed_frequency_supply (both supply ends at every process, -40 and 125 C); ``make supply`` with six samples at ff, 1.08 V, 125 C and ss, 1.32 V, 125 C (supply record in the crossings record)
    * - 21
      - trigen's input cascode M2 was in triode (25 mV across it at tt), and I(M3)/I(M1) drifted by 1% with temperature at ss, differently at each corner. With M1's gate on M2's drain the two devices share M1's gate-source voltage, 0.21 V at ff, 125 C, which cannot hold both in saturation.
@@ -145,7 +145,7 @@ The signed-off design was run at the supply ends that CI did not run, its leaf n
    * - 24
      - The trim's delay term was 68 ns where the 32-code record fitted 72.9 ns, and it was never fitted at slow or fast.
      - margin
-     - See the trim step record: 32-code records at tt, ss and ff at 27 C and 1.2 V, and the delay term chosen for the smallest worst trimmed error over the three.
+     - 32-code records at tt, ss and ff at 27 C and 1.2 V fit 87.6, 101.1 and 78.2 ns, the comparators of finding 20 being slower. The procedure now uses 80 ns, which gives the smallest worst trimmed error (0.92%) over parts within 2% of each corner's current (trim step record). The model's delays follow the trim current, because its trimmed frequency read 1.10% high at ss, 125 C with delays fixed at their code-16 values.
      - ``make steps-full`` at the three corners and ``make delay-term`` (trim step record); steps bench's fit_delay_ns in CI
    * - 25
      - Power-up was shown at code 16 only, where trimmed parts carry codes near 31 at slow and near 0 at fast.

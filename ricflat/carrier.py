@@ -17,15 +17,7 @@ def stop_time(code):
 
 def frequency(name, code, temp, vdd, vctrl=0.55):
     """Carrier frequency in Hz at a code, from the whole circuit started at its operating point."""
-    stop = stop_time(code)
-    body = spice.stimulus(code, vctrl) + (
-        f".tran 2n {stop:.3e}\n"
-        ".control\nrun\n"
-        f"wrdata {name}.txt v(clk)\n"
-        ".endc\n")
-    spice.run(name, body, temp=temp, vdd=vdd)
-    wave = spice.waves(name, ["clk"])
-    return measure.frequency(wave["time"], wave["clk"], vdd / 2, start=SETTLE_S, count=PERIODS)
+    return frequencies(name, [code], temp, vdd, vctrl)[0]
 
 
 def frequencies(name, codes, temp, vdd, vctrl=0.55):

@@ -19,47 +19,59 @@ The datasheet is doc/datasheet.md: pins, electrical characteristics with their s
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit a59e6b3 on 2026-12-25, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 32 of 32 rows met, both planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,541 s on 8 cores, and the run printed 173.8 CPU minutes. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own.
+The figures below are from `.ci/run` on a clean clone of commit 6dbbd34 on 2026-12-25, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 40 of 40 gating rows met and the stretch row met, both planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 2,244 s on 8 cores, which other simulations outside CI shared for most of the run, and the run printed 186.5 CPU minutes. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 45, at most 55 % | 47.724 % | tt | 47.724 to 47.724 | trigen extracted, other blocks schematic | met |
-| function | at least 45, at most 55 % | 46.514 % | fast temp=125 | 46.514 to 48.557 | trigen extracted, other blocks schematic | met |
-| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.86255 MHz | slow temp=-40 | 0.86255 to 1.2473 | trigen extracted, other blocks schematic | met |
-| untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.85173 MHz | slow temp=-40 sample 1 | 0.85173 to 1.2495 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency | at least -3, at most 3 % | 1.0551 % | tt temp=-40 | -0.1005 to 1.0551 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency_mismatch | at least -3, at most 3 % | 1.8877 % | slow temp=-40 sample 3 | -0.7804 to 1.8877 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency_stretch | at least -2, at most 2 % | 1.0551 % | tt temp=-40 | -0.1005 to 1.0551 | trigen extracted, other blocks schematic | met (stretch) |
-| trim_span_down | at least 24 % | 25.792 % | fast temp=125 | 25.792 to 25.808 | trigen extracted, other blocks schematic | met |
-| trim_span_up | at least 24 % | 24.178 % | fast temp=125 | 24.178 to 24.192 | trigen extracted, other blocks schematic | met |
-| trim_span_down_mismatch | at least 24 % | 25.774 % | tt sample 3 | 25.774 to 25.824 | trigen extracted, other blocks schematic | met |
-| trim_span_up_mismatch | at least 24 % | 24.167 % | tt sample 4 | 24.167 to 24.262 | trigen extracted, other blocks schematic | met |
-| trim_step | at least 0, at most 2.2 % | 2.0761 % | slow | 1.9349 to 2.0761 | trigen extracted, other blocks schematic | met |
-| trim_step_mismatch | at least 0, at most 2.2 % | 2.0398 % | tt sample 3 | 2.0165 to 2.0398 | trigen extracted, other blocks schematic | met |
-| duty_drift | at least -1.5, at most 1.5 % | 0.2528 % | slow temp=125 | -0.1198 to 0.2528 | trigen extracted, other blocks schematic | met |
-| supply_current | at least 0, at most 180 uA | 146.07 uA | tt | 146.07 to 146.07 | trigen extracted, other blocks schematic | met |
-| settling | at least 0, at most 20 us | 2.049 us | tt | 2.049 to 5.9169 | trigen extracted, other blocks schematic | met |
-| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 3.8431 | schematic | met |
-| vtoi_phase_margin | at least 55 deg | 67.422 deg | fast temp=125 | 67.422 to 79.296 | schematic | met |
-| bandgap_phase_margin | at least 45 deg | 62.215 deg | slow temp=-40 | 62.215 to 74.07 | schematic | met |
-| duty_linearity | at least 0, at most 2 % | 0.0057 % | tt temp=-40 | 0.0057 to 0.0717 | model, parameters from block runs with trigen extracted | met |
-| model_agreement | at least -1, at most 1 % | 0.2878 % | fast temp=-40 | 0.1565 to 0.2878 | model against the whole circuit, trigen extracted | met |
-| bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=125 | 0 to 7.271 | schematic | met |
+| function_typical | at least 45, at most 55 % | 48.0942 % | tt | 48.0942 to 48.0942 | trigen extracted, other blocks schematic | met |
+| function | at least 45, at most 55 % | 47.5178 % | fast temp=125 | 47.518 to 48.441 | trigen extracted, other blocks schematic | met |
+| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.850108 MHz | slow temp=-40 | 0.85011 to 1.2463 | trigen extracted, other blocks schematic | met |
+| untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.836966 MHz | slow temp=-40 sample 2 | 0.83697 to 1.2488 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency | at least -3, at most 3 % | -1.2462 % | slow temp=-40 | -1.2462 to 0.7401 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency_mismatch | at least -3, at most 3 % | -1.3719 % | slow temp=-40 sample 6 | -1.3719 to 1.2976 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency_supply | at least -3, at most 3 % | -1.2462 % | slow temp=-40 vdd=1.08 | -1.2462 to 0.9645 | trigen extracted, other blocks schematic | met |
+| trimmed_frequency_stretch | at least -2, at most 2 % | -1.2462 % | slow temp=-40 | -1.2462 to 0.7401 | trigen extracted, other blocks schematic | met (stretch) |
+| trim_span_down | at least 24 % | 25.7767 % | slow temp=125 | 25.777 to 25.795 | trigen extracted, other blocks schematic | met |
+| trim_span_up | at least 24 % | 24.1479 % | slow temp=125 | 24.148 to 24.176 | trigen extracted, other blocks schematic | met |
+| trim_span_down_mismatch | at least 24 % | 25.8059 % | tt sample 5 | 25.806 to 25.837 | trigen extracted, other blocks schematic | met |
+| trim_span_up_mismatch | at least 24 % | 24.1323 % | tt sample 2 | 24.132 to 24.231 | trigen extracted, other blocks schematic | met |
+| trim_step | at least 0, at most 2.2 % | 2.0387 % | slow | 1.954 to 2.0387 | trigen extracted, other blocks schematic | met |
+| trim_step_mismatch | at least 0, at most 2.2 % | 2.0222 % | tt sample 2 | 1.9974 to 2.0222 | trigen extracted, other blocks schematic | met |
+| duty_drift | at least -1.5, at most 1.5 % | 0.4993 % | slow temp=125 | -0.0375 to 0.4993 | trigen extracted, other blocks schematic | met |
+| supply_current | at least 0, at most 180 uA | 133.042 uA | tt | 133.042 to 133.042 | trigen extracted, other blocks schematic | met |
+| settling | at least 0, at most 20 us | 2.0163 us | fast | 2.0163 to 6.8682 | trigen extracted, other blocks schematic | met |
+| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 4.0034 | schematic | met |
+| vtoi_phase_margin | at least 55 deg | 68.1398 deg | fast temp=125 | 68.14 to 79.486 | schematic | met |
+| bandgap_phase_margin | at least 45 deg | 61.5905 deg | slow temp=-40 | 61.59 to 73.945 | schematic | met |
+| duty_linearity | at least 0, at most 2 % | 0.0049 % | tt temp=-40 | 0.0049 to 0.0733 | model, parameters from block runs with trigen extracted | met |
+| model_agreement | at least -1, at most 1 % | 0.4385 % | slow temp=-40 | 0.2391 to 0.4385 | model against the whole circuit, trigen extracted | met |
+| bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=125 | 0 to 8.045 | schematic | met |
+| bandgap_loop_gain | at least 30 dB | 30.7314 dB | slow temp=125 | 30.731 to 37.103 | schematic | met |
+| bandgap_pair_margin | at least 50 mV | 76.078 mV | slow temp=-40 vdd=1.08 | 76.078 to 416.52 | schematic | met |
 | bandgap_startup_mismatch | at least 0, at most 10 us | 0 us | tt tramp=10u sample 1 | 0 to 0 | schematic | met |
-| vtoi_loop_gain | at least 60 dB | 62.33 dB | fast temp=125 | 62.33 to 77.887 | schematic | met |
-| vtoi_error | at least -0.1, at most 0.1 % | 0.031925 % | fast temp=125 | -0.0032975 to 0.031925 | schematic | met |
-| charge_source_span | at least 0, at most 1 % | 0.014352 % | slow temp=-40 | 0.014352 to 0.15164 | trigen extracted | met |
-| discharge_source_span | at least 0, at most 1 % | 0.10042 % | slow temp=-40 | 0.10042 to 0.33521 | trigen extracted | met |
-| charge_source_supply | at least 0, at most 1 % | 0.14827 % | fast temp=125 | 0.14827 to 0.30296 | trigen extracted | met |
-| discharge_source_supply | at least 0, at most 1 % | 0.012523 % | fast temp=125 | 0.012523 to 0.173 | trigen extracted | met |
-| pwmcomp_duty_error_10 | at least -0.5, at most 0.5 % | -0.25309 % | tt temp=-40 | -0.25309 to -0.050132 | schematic | met |
-| pwmcomp_duty_error_50 | at least -0.5, at most 0.5 % | -0.19559 % | tt temp=-40 | -0.19559 to -0.012861 | schematic | met |
-| pwmcomp_duty_error_90 | at least -0.5, at most 0.5 % | -0.21321 % | tt temp=-40 | -0.21321 to -0.041316 | schematic | met |
-| pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -1.0177 % | tt sample 5 | -1.0177 to 0.76518 | schematic | met |
+| vtoi_loop_gain | at least 60 dB | 62.8491 dB | fast temp=125 | 62.849 to 79.181 | schematic | met |
+| vtoi_error | at least -0.1, at most 0.1 % | -0.039095 % | fast temp=125 | -0.039095 to -0.010251 | schematic | met |
+| vtoi_loop_gain_mismatch | at least 60 dB | 71.8117 dB | tt sample 1 | 71.812 to 72.595 | schematic | met |
+| vtoi_sink_margin | at least 50 mV | 70.2548 mV | slow temp=-40 | 70.255 to 145.36 | schematic | met |
+| charge_source_span | at least 0, at most 1 % | 0.0143039 % | slow temp=-40 | 0.014304 to 0.14893 | trigen extracted | met |
+| discharge_source_span | at least 0, at most 1 % | 0.258254 % | fast temp=27 | 0.25825 to 0.47119 | trigen extracted | met |
+| charge_source_supply | at least 0, at most 1 % | 0.123693 % | tt temp=27 | 0.12369 to 0.20457 | trigen extracted | met |
+| discharge_source_supply | at least 0, at most 1 % | 0.00908767 % | fast temp=125 | 0.0090877 to 0.054436 | trigen extracted | met |
+| discharge_mirror_drift | at least -0.2, at most 0.2 % | 0.0814345 % | fast temp=125 | -0.045743 to 0.081435 | trigen extracted | met |
+| settling_trimmed_codes | at least 0, at most 20 us | 1.9263 us | fast code=31 | 1.9263 to 7.4277 | trigen extracted, other blocks schematic | met |
+| pwmcomp_duty_error_10 | at least -0.5, at most 0.5 % | -0.253025 % | tt temp=-40 | -0.25302 to -0.046397 | schematic | met |
+| pwmcomp_duty_error_50 | at least -0.5, at most 0.5 % | -0.195595 % | tt temp=-40 | -0.19559 to -0.012891 | schematic | met |
+| pwmcomp_duty_error_90 | at least -0.5, at most 0.5 % | -0.213148 % | tt temp=-40 | -0.21315 to -0.041339 | schematic | met |
+| pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -0.69559 % | tt sample 2 | -0.69559 to -0.070479 | schematic | met |
+| model_agreement_trimmed | at least -1, at most 1 % | 0.7789 % | slow temp=125 | 0.0047 to 0.7789 | model against the whole circuit, trigen extracted | met |
 
-Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span and pwmcomp rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us), and pwmcomp's nmos tail gate on vss by duty_linearity (2.46% at slow and -40 C). signoff/pending is empty. The untrimmed carrier's mismatch spread, which the trim window needs at 0.65% or less, is 0.507% (30 samples at typical, mismatch record).
+Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, pwmcomp and vtoi loop-gain rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us), and pwmcomp's nmos tail gate on vss by duty_linearity (2.74% at slow and -40 C). trimmed_frequency_supply runs the carrier at 1.08 and 1.32 V at every process corner at -40 and 125 C. signoff/pending holds three rows of the project's own and none of the specification: the carrier's change over the supply (0.39 to 0.91% against the 0.4% share of the budget, supply record in doc/crossings.md), the generated schematics, and the trigen layout that a program places.
 
-trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches, the block is 117,980 um2 with 2,253 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.927 to 1.121 MHz over the three corners at -40, 27 and 125 C, fed the code-16 current of the 32-code record (4.75 uA), in the same run.
+Every command bench prints op_restarts (an operating point found again from a looser start) and first_order_runs (a transient run again with first-order integration after second order stalled) at every point. In this run the operating point was restarted at three carrier points (tt, -40 C, samples 2 and 4, and tt, -40 C, 1.32 V), and first order was used at four carrier points (fast, -40 C, sample 4; fast, 125 C, sample 3; slow, 125 C, sample 2; slow, 125 C, 1.32 V), at the startup bench at fast with code 31, the steps bench at fast and the top bench at fast and 27 C. Every other point ran second order from its first operating point.
+
+Wall time a point in this run, on the shared machine: carrier 57 points, 117 s mean and 295 s longest; steps 9, 208 s and 296 s; startup 9, 179 s and 385 s; top 10, 139 s and 400 s; model 9, 117 s and 156 s; duty 6, 90 s and 113 s; dac 15, 7 s; bandgap_step 9, 6 s; pwmcomp_duty 15, 5 s; trigen_sources 9, 3 s; vtoi_loop 15, 3 s; bandgap_startup 15, 1 s; bandgap_loop 27, under 1 s. The faults took 239 s. The CPU time of single benches was not measured; the run's total is the 186.5 minutes above.
+
+trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches (58 devices and 8 ports), the block is 119,412 um2 with 2,135 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.890 to 1.106 MHz over the three corners at -40, 27 and 125 C, fed 4.75 uA, in the same run.
 
 ## Running it
 
@@ -72,7 +84,7 @@ On a fresh machine with the tools below, from the project's root:
 
 There are two configurations. signoff/ricflat.toml (kind models) holds every row of the specification and the project's own rows, and simulates trigen from its extracted layout and the other blocks from their schematics. signoff/trigen.toml (kind analog) holds the drawn trigen to DRC, LVS and capacitance extraction, and to its own row on trigen alone.
 
-Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record), `make model-records` (the model bench's block simulations at every corner from -40 to 125 C in 5 C steps, then duty against vctrl, trimmed frequency against temperature and the trim yield over 1,000 model parts, model record). `make model-test` runs the model's self-checking testbench in Icarus, and `make plots` installs matplotlib and writes the datasheet's curves from the records and the last `signoff run` of ricflat.toml. `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record.
+Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient at a corner, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record), `make model-records` (the model bench's block simulations at every corner from -40 to 125 C in 5 C steps, then duty against vctrl, trimmed frequency against temperature and the trim yield over 1,000 model parts, model record). `make model-test` runs the model's self-checking testbench in Icarus, and `make plots` installs matplotlib and writes the datasheet's curves from the records and the last `signoff run` of ricflat.toml. `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record. `make supply` runs the carrier at 1.08, 1.2 and 1.32 V at every corner and temperature, with six samples at the two worst supply crossings, and writes the supply tables of the crossings record. `make steps-full CORNER=slow AT="--at vdd=1.2 --at temp=27"` runs the 32-code record at another corner, and `make delay-term` reads the records of tt, slow and fast and tabulates the trim's delay term against the worst trimmed error (trim step record).
 
 ## Tools
 

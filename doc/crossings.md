@@ -71,6 +71,19 @@ After the supply work, on the present design (the tables below are written by `m
 
 | Process | Temperature | Untrimmed at 1.08 / 1.2 / 1.32 V (MHz) | Change over the supply | After trim at 1.08 / 1.2 / 1.32 V |
 |---|---|---|---|---|
+| tt | -40 C | 1.0197 / 1.0235 / 1.0263 | 0.64% | -1.06% / -0.70% / -0.42% |
+| tt | 27 C | 1.0204 / 1.0229 / 1.0257 | 0.52% | -0.96% / -0.73% / -0.45% |
+| tt | 125 C | 1.0281 / 1.0213 / 1.0244 | 0.67% | -0.16% / -0.80% / -0.52% |
+| ss | -40 C | 0.8501 / 0.8547 / 0.8579 | 0.91% | -1.25% / -0.66% / -0.26% |
+| ss | 27 C | 0.8520 / 0.8552 / 0.8583 | 0.73% | -1.20% / -0.83% / -0.39% |
+| ss | 125 C | 0.8600 / 0.8546 / 0.8581 | 0.63% | -0.69% / -1.30% / -0.89% |
+| ff | -40 C | 1.2408 / 1.2439 / 1.2463 | 0.44% | -0.09% / +0.14% / +0.34% |
+| ff | 27 C | 1.2390 / 1.2412 / 1.2438 | 0.39% | -0.01% / +0.17% / +0.39% |
+| ff | 125 C | 1.2462 / 1.2386 / 1.2417 | 0.61% | +0.96% / +0.47% / +0.74% |
 
 | Crossing | Samples | Untrimmed (MHz) | After trim |
 |---|---|---|---|
+| ff, 1.08 V, 125 C | 6 | 1.2166 to 1.2503 | -0.20 to +1.38% |
+| ss, 1.32 V, 125 C | 6 | 0.8408 to 0.8605 | -1.27 to -0.45% |
+
+The tables above come from `make supply` of 2026-12-25 on the design of commit 6dbbd34. The change over the supply is now 0.39 to 0.91%, against 0.75 to 2.03% before, and it is no longer largest when hot. It stays above the budget's 0.4% everywhere but at ff, 27 C. The supply's own rows (charge_source_supply, discharge_source_supply, the references' 0.23 to 0.26%) leave most of it to the window comparators' delays (design failure notes). After trim every point reads -1.30 to +0.96%, and the samples -1.27 to +1.38%, so the stretch row's 2% holds at every process, supply and temperature point of this record.

@@ -49,37 +49,45 @@ pwm is high while vctrl is above vtri, so the duty cycle is (vctrl - vmin) / (vm
 
 The figures hold over vdd 1.08 to 1.32 V and -40 to 125 C at the corners named, with pwm and clk each loaded by a kit inverter and 20 fF, vctrl through 10 kohm, and the trim inputs through 1 kohm. The corners are tt (1.2 V), slow (ss transistors, worst-case resistor and capacitor, 1.08 V) and fast (ff transistors, best-case passives, 1.32 V), each at -40, 27 and 125 C. Samples are six fixed-seed mismatch draws at each of the three corners unless the table says otherwise.
 
-The source column says what was simulated. E: the whole circuit with trigen from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. S: schematic only. M: the real-number model (model/ricflat.sv) with its parameters from block simulations at the same corner and temperature. The run column names the run. CI: the clean-clone `.ci/run` named in the README's results. MR: `make model-records` (doc/model_records.md). MM: `make mismatch` (doc/mismatch.md). SF: `make steps-full` (doc/trim_steps.md). CR: `make crossings` (doc/crossings.md).
+The source column says what was simulated. E: the whole circuit with trigen from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. S: schematic only. M: the real-number model (model/ricflat.sv) with its parameters from block simulations at the same corner and temperature. The run column names the run. CI: the clean-clone `.ci/run` named in the README's results. MR: `make model-records` (doc/model_records.md). MM: `make mismatch` (doc/mismatch.md). SF: `make steps-full` (doc/trim_steps.md). SU: `make supply` (doc/crossings.md). CR: `make crossings` (doc/crossings.md). The MR and MM lines and the model's records were made on the design of commit e8fb376, before the supply work, and were not run again on the present design.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Supply current | code 16, vctrl 0.55 V; typical at tt, 1.2 V, 27 C | 125.9 | 146.1 | 169.7 | uA | E | CI |
-| Carrier frequency before trim | code 16; typical at tt, 27 C | 0.863 | 1.022 | 1.247 | MHz | E | CI |
-| Carrier frequency before trim, samples | code 16, six samples at each corner | 0.852 | | 1.250 | MHz | E | CI |
+| Supply current | code 16, vctrl 0.55 V; typical at tt, 1.2 V, 27 C | 113.0 | 133.0 | 158.2 | uA | E | CI |
+| Carrier frequency before trim | code 16; typical at tt, 27 C | 0.850 | 1.023 | 1.246 | MHz | E | CI |
+| Carrier frequency before trim, samples | code 16, six samples at each corner | 0.837 | | 1.249 | MHz | E | CI |
+| Carrier change over the supply | code 16, 1.08 to 1.32 V, every corner and temperature | 0.39 | | 0.91 | % | E | SU |
 | Mismatch spread before trim | code 16, tt, 27 C, 30 samples, one sigma | | 0.507 | | % | E | MM |
-| Frequency error after trim | one trim at 27 C and 1.2 V, against 1 MHz | -0.10 | | +1.06 | % | E | CI |
-| Frequency error after trim, samples | six samples at each corner | -0.78 | | +1.89 | % | E | CI |
+| Frequency error after trim | one trim at 27 C and 1.2 V, against 1 MHz | -1.25 | | +0.74 | % | E | CI |
+| Frequency error after trim, both supply ends | 1.08 and 1.32 V, every corner at -40 and 125 C | -1.25 | | +0.96 | % | E | CI |
+| Frequency error after trim, 1.08, 1.2 and 1.32 V | every corner at -40, 27 and 125 C | -1.30 | | +0.96 | % | E | SU |
+| Frequency error after trim, samples | six samples at each corner | -1.37 | | +1.30 | % | E | CI |
+| Frequency error after trim, samples at the supply crossings | six samples at ff, 1.08 V, 125 C and at ss, 1.32 V, 125 C | -1.27 | | +1.38 | % | E | SU |
 | Frequency error after trim, model | every 5 C from -40 to 125 C, three corners | -1.19 | | +0.83 | % | M | MR |
 | Parts within 2% after trim, model | 1,000 parts a corner, mismatch sigma 0.507%, worst over -40 to 125 C | 100 | | | % | M | MR |
-| Trim span down | code 0 against code 16 | 25.77 | | | % | E | CI |
-| Trim span up | code 31 against code 16 | 24.17 | | | % | E | CI |
-| Largest step between adjacent codes | fit of five codes at each corner | | | 2.076 | % | E | CI |
-| Largest step between adjacent codes | all 32 codes by transient, tt, 27 C | | | 2.023 | % | E | SF |
-| Duty span | vctrl 0.45 to 0.65 V | 46.5 | 47.7 | 48.6 | points | E | CI |
-| Duty at mid-scale, drift | against 27 C, vctrl at the middle of the peaks | -0.12 | | +0.25 | points | E | CI |
-| Duty departure from a straight line | vctrl 10 to 90% of the span, 17 levels | | 0.006 | 0.072 | points | M | CI |
-| Model frequency against the transistors | code 16, each corner and temperature | +0.16 | | +0.29 | % | M and E | CI |
+| Trim span down | code 0 against code 16 | 25.78 | | | % | E | CI |
+| Trim span up | code 31 against code 16 | 24.13 | | | % | E | CI |
+| Largest step between adjacent codes | fit of five codes at each corner | | | 2.039 | % | E | CI |
+| Largest step between adjacent codes | all 32 codes by transient, tt, ss and ff at 27 C and 1.2 V | | | 2.024 | % | E | SF |
+| Duty span | vctrl 0.45 to 0.65 V | 47.5 | 48.1 | 48.4 | points | E | CI |
+| Duty at mid-scale, drift | against 27 C, vctrl at the middle of the peaks | -0.04 | | +0.50 | points | E | CI |
+| Duty departure from a straight line | vctrl 10 to 90% of the span, 17 levels | | 0.005 | 0.073 | points | M | CI |
+| Model frequency against the transistors | code 16, each corner and temperature | +0.24 | | +0.44 | % | M and E | CI |
+| Model frequency against the transistors, trimmed | trimmed code, each corner and temperature | +0.005 | | +0.78 | % | M and E | CI |
 | pwmcomp duty error | 1 MHz triangle, vctrl at 10, 50 and 90% | -0.25 | | -0.01 | points | S | CI |
-| pwmcomp duty error, samples | vctrl at 50%, six samples at tt | -1.02 | | +0.77 | points | S | CI |
+| pwmcomp duty error, samples | vctrl at 50%, six samples at tt | -0.70 | | -0.07 | points | S | CI |
 | Triangle peaks | tt, 27 C (model of the block runs) | | 0.343 to 0.760 | | V | M | MR |
-| Window comparator delays td_h, td_l | tt, 27 C, from the trigen transient | | 18.2, 24.5 | | ns | E | CI |
-| Settling after a 10 us supply ramp | to within 3% of the final frequency, from the end of the ramp | 2.05 | | 5.92 | us | E | CI |
-| Bandgap start-up | 1 us, 10 us and 1 ms supply ramps | | | 3.84 | us | S | CI |
-| vtoi loop phase margin | fb/vr loop, Tian's method | 67.4 | | | deg | S | CI |
-| vtoi loop gain at dc | | 62.3 | | | dB | S | CI |
-| Bandgap loop phase margin | vamp/vg loop | 62.2 | | | deg | S | CI |
-| Charge and discharge sources, change over 0.35 to 0.75 V | | | | 0.15, 0.34 | % | E | CI |
-| Charge and discharge sources, change over 1.08 to 1.32 V | vtri at 0.55 V | | | 0.30, 0.17 | % | E | CI |
+| Window comparator delays td_h, td_l | tt, 27 C, code 16, from the trigen transient | | 15.3, 22.9 | | ns | E | CI |
+| Settling after a 10 us supply ramp | to within 3% of the final frequency, from the end of the ramp | 2.02 | | 6.87 | us | E | CI |
+| Settling after a 10 us supply ramp, codes 0 and 31 | as above | 1.93 | | 7.43 | us | E | CI |
+| Bandgap start-up | 1 us, 10 us and 1 ms supply ramps | | | 4.00 | us | S | CI |
+| vtoi loop phase margin | fb/vr loop, Tian's method | 68.1 | | | deg | S | CI |
+| vtoi loop gain at dc | | 62.8 | | | dB | S | CI |
+| Bandgap loop phase margin | vamp/vg loop | 61.6 | | | deg | S | CI |
+| Bandgap loop gain at dc | vamp/vg loop | 30.7 | | | dB | S | CI |
+| Charge and discharge sources, change over 0.35 to 0.75 V | | | | 0.15, 0.47 | % | E | CI |
+| Charge and discharge sources, change over 1.08 to 1.32 V | vtri at 0.55 V | | | 0.20, 0.05 | % | E | CI |
+| Discharge mirror ratio, change from 27 C | vtri at 0.55 V | -0.05 | | +0.08 | % | E | CI |
 
 The mismatch spread before trim is 0.507%, so three sigma (1.5%) stays inside 0.82 to 1.30 MHz at slow and fast, where the corners alone leave about 3.7% at each end. The six samples at each corner fall inside the window and meet the trimmed limit. On the model, no part of 1,000 at any corner is refused at trim, and every part stays within 2% from -40 to 125 C (MR).
 
@@ -92,11 +100,11 @@ The part is read once, at code 16, 27 C and 1.2 V. ricflat/trim.py maps the meas
     a = (46 + 16) (1 / f_m - b)
     code = round(a / (1 / 1 MHz - b) - 46)
 
-where b = 68 ns is the part of the period that does not scale with itrim (the delay term of T = a / I + b, from the fit of the steps bench). `python3 -m ricflat.trim 1.0221e6` prints the code (15 for that reading). A reading outside 0.82 to 1.30 MHz, a reading that is missing, not a number or not positive, and a result outside 0 to 31 are refused with an error and a non-zero exit, never clamped. The code is written once per part and held over supply and temperature.
+where b = 80 ns is the part of the period that does not scale with itrim (the delay term of T = a / I + b). It was chosen from 32-code records at tt, ss and ff as the value with the smallest worst trimmed error over parts within 2% of each corner (SF). `python3 -m ricflat.trim 1.0229e6` prints the code (14 for that reading). A reading outside 0.82 to 1.30 MHz, a reading that is missing, not a number or not positive, and a result outside 0 to 31 are refused with an error and a non-zero exit, never clamped. The code is written once per part and held over supply and temperature.
 
 ## Carrier model
 
-model/ricflat.sv is a real-number SystemVerilog model of the carrier and modulator for Icarus Verilog (`iverilog -g2012`). It integrates dv/dt = I(v) / C on each ramp, with the charge and discharge currents tabulated against vtri, turns the ramp td_h after vtri crosses vh and td_l after it crosses vl, and switches pwm after pwmcomp's rise or fall delay once vtri crosses vctrl plus pwmcomp's offset, both tabulated against vctrl. The trim code scales both currents by (46 + code) / (46 + 16).
+model/ricflat.sv is a real-number SystemVerilog model of the carrier and modulator for Icarus Verilog (`iverilog -g2012`). It integrates dv/dt = I(v) / C on each ramp, with the charge and discharge currents tabulated against vtri, turns the ramp td_h after vtri crosses vh and td_l after it crosses vl, with each delay on a line against the trim current through its values at code 16 and at the trimmed code (the comparators answer a steeper ramp in another time), and switches pwm after pwmcomp's rise or fall delay once vtri crosses vctrl plus pwmcomp's offset, both tabulated against vctrl. The trim code scales both currents by (46 + code) / (46 + 16).
 
 | Port | Type | Description |
 |---|---|---|

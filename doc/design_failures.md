@@ -214,7 +214,7 @@ A scratch deck of trigen alone on its schematic with ideal current sources into 
 
 ## Supply: the change over the supply stayed above 0.4%
 
-With the new vh comparator the carrier still moves 0.2 to 0.9% between 1.08 and 1.32 V (supply record), against the 0.4% share of the budget. The search ran on trigen alone (schematic, ideal input currents and window, ss, -40 C, where the change was largest at 0.99%), with each variant at both supply ends:
+With the new vh comparator the carrier still moves 0.39 to 0.91% between 1.08 and 1.32 V (supply record), against the 0.4% share of the budget. The search ran on trigen alone (schematic, ideal input currents and window, ss, -40 C, where the change was largest at 0.99%), with each variant at both supply ends:
 
 | Variant | Change over the supply | vh delay at 1.08 / 1.32 V |
 |---|---|---|
@@ -235,3 +235,7 @@ The last two rows locate the effect. The comparator's core does not cause it, an
 ## Slope: the carrier fell by 115 ppm/K after the supply work
 
 The new comparator and input mirror changed the delays' temperature behaviour, and the carrier at code 16 fell by about 115 ppm/K at every corner with the slope of the fourth mismatch attempt, which put the trimmed error at -2.40% at ss, 1.2 V and 125 C. The slope was raised from 134 to 249 ppm/K by M15 and M14 (slope record), which left typical and fast flat within 0.2% and slow rising 0.93% at 125 C.
+
+## Model: delays held at their code-16 values
+
+The first clean-clone CI run with the model at the trimmed code (commit f0cd4d1, before the slope change) ended SIGNOFF FAIL on model_agreement_trimmed alone: the model read 1.10% above the transistors at ss, 125 C (code 28), against 0.34% at code 16, and the error rose with the distance of the code from 16 at every corner (+0.18 to +1.10% at ss's codes 27 and 28, -0.42 to +0.18% at ff's codes 2 to 4). The DAC follows (46 + code) / 62 within 0.025% in the 32-code records, so the current was not the cause. A trigen transient at 1.19 times the code-16 current put td_h at 13.7 ns against 11.0 ns and td_l at 29.3 ns against 30.6 ns at ss, 125 C, because the comparators answer a steeper ramp in another time. The model bench now runs the trigen transient a second time at the trimmed code's current (code 31 where the code is 16), and the model takes each delay on the line through both values. At ss, 125 C the model then reads 0.78% high at code 27, and at ff, 125 C 0.005%.
