@@ -65,7 +65,7 @@ The figures below are from `.ci/run` on a clean clone of commit 6dbbd34 on 2026-
 | pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -0.69559 % | tt sample 2 | -0.69559 to -0.070479 | schematic | met |
 | model_agreement_trimmed | at least -1, at most 1 % | 0.7789 % | slow temp=125 | 0.0047 to 0.7789 | model against the whole circuit, trigen extracted | met |
 
-Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, pwmcomp and vtoi loop-gain rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us), and pwmcomp's nmos tail gate on vss by duty_linearity (2.74% at slow and -40 C). trimmed_frequency_supply runs the carrier at 1.08 and 1.32 V at every process corner at -40 and 125 C. signoff/pending holds three rows of the project's own and none of the specification: the carrier's change over the supply (0.39 to 0.91% against the 0.4% share of the budget, supply record in doc/crossings.md), the generated schematics, and the trigen layout that a program places.
+Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, pwmcomp and vtoi loop-gain rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us), and pwmcomp's nmos tail gate on vss by duty_linearity (2.74% at slow and -40 C). trimmed_frequency_supply runs the carrier at 1.08 and 1.32 V at every process corner at -40 and 125 C. signoff/pending holds four rows of the project's own and none of the specification: the carrier's change over the supply (0.39 to 0.91% against the 0.4% share of the budget, supply record in doc/crossings.md), the untrimmed carrier's mismatch spread (0.926% over 30 samples at typical against 0.65%, mismatch record), the generated schematics, and the trigen layout that a program places.
 
 Every command bench prints op_restarts (an operating point found again from a looser start) and first_order_runs (a transient run again with first-order integration after second order stalled) at every point. In this run the operating point was restarted at three carrier points (tt, -40 C, samples 2 and 4, and tt, -40 C, 1.32 V), and first order was used at four carrier points (fast, -40 C, sample 4; fast, 125 C, sample 3; slow, 125 C, sample 2; slow, 125 C, 1.32 V), at the startup bench at fast with code 31, the steps bench at fast and the top bench at fast and 27 C. Every other point ran second order from its first operating point.
 

@@ -49,7 +49,7 @@ pwm is high while vctrl is above vtri, so the duty cycle is (vctrl - vmin) / (vm
 
 The figures hold over vdd 1.08 to 1.32 V and -40 to 125 C at the corners named, with pwm and clk each loaded by a kit inverter and 20 fF, vctrl through 10 kohm, and the trim inputs through 1 kohm. The corners are tt (1.2 V), slow (ss transistors, worst-case resistor and capacitor, 1.08 V) and fast (ff transistors, best-case passives, 1.32 V), each at -40, 27 and 125 C. Samples are six fixed-seed mismatch draws at each of the three corners unless the table says otherwise.
 
-The source column says what was simulated. E: the whole circuit with trigen from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. S: schematic only. M: the real-number model (model/ricflat.sv) with its parameters from block simulations at the same corner and temperature. The run column names the run. CI: the clean-clone `.ci/run` named in the README's results. MR: `make model-records` (doc/model_records.md). MM: `make mismatch` (doc/mismatch.md). SF: `make steps-full` (doc/trim_steps.md). SU: `make supply` (doc/crossings.md). CR: `make crossings` (doc/crossings.md). The MR and MM lines and the model's records were made on the design of commit e8fb376, before the supply work, and were not run again on the present design.
+The source column says what was simulated. E: the whole circuit with trigen from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. S: schematic only. M: the real-number model (model/ricflat.sv) with its parameters from block simulations at the same corner and temperature. The run column names the run. CI: the clean-clone `.ci/run` named in the README's results. MR: `make model-records` (doc/model_records.md). MM: `make mismatch` (doc/mismatch.md). SF: `make steps-full` (doc/trim_steps.md). SU: `make supply` (doc/crossings.md). CR: `make crossings` (doc/crossings.md). The MR lines and the model's records were made on the design of commit e8fb376, before the supply work, and were not run again on the present design.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The source column says what was simulated. E: the whole circuit with trigen from
 | Carrier frequency before trim | code 16; typical at tt, 27 C | 0.850 | 1.023 | 1.246 | MHz | E | CI |
 | Carrier frequency before trim, samples | code 16, six samples at each corner | 0.837 | | 1.249 | MHz | E | CI |
 | Carrier change over the supply | code 16, 1.08 to 1.32 V, every corner and temperature | 0.39 | | 0.91 | % | E | SU |
-| Mismatch spread before trim | code 16, tt, 27 C, 30 samples, one sigma | | 0.507 | | % | E | MM |
+| Mismatch spread before trim | code 16, tt, 27 C, 30 samples, one sigma | | 0.926 | | % | E | MM |
 | Frequency error after trim | one trim at 27 C and 1.2 V, against 1 MHz | -1.25 | | +0.74 | % | E | CI |
 | Frequency error after trim, both supply ends | 1.08 and 1.32 V, every corner at -40 and 125 C | -1.25 | | +0.96 | % | E | CI |
 | Frequency error after trim, 1.08, 1.2 and 1.32 V | every corner at -40, 27 and 125 C | -1.30 | | +0.96 | % | E | SU |
@@ -89,7 +89,7 @@ The source column says what was simulated. E: the whole circuit with trigen from
 | Charge and discharge sources, change over 1.08 to 1.32 V | vtri at 0.55 V | | | 0.20, 0.05 | % | E | CI |
 | Discharge mirror ratio, change from 27 C | vtri at 0.55 V | -0.05 | | +0.08 | % | E | CI |
 
-The mismatch spread before trim is 0.507%, so three sigma (1.5%) stays inside 0.82 to 1.30 MHz at slow and fast, where the corners alone leave about 3.7% at each end. The six samples at each corner fall inside the window and meet the trimmed limit. On the model, no part of 1,000 at any corner is refused at trim, and every part stays within 2% from -40 to 125 C (MR).
+The mismatch spread before trim is 0.926% (MM), above the 0.65% that the budget of the untrimmed window allows, and this stands open in signoff/pending. The readings at 27 C and 1.2 V lie 4.1% above 0.82 MHz at slow (0.855 MHz) and 4.7% below 1.30 MHz at fast (1.241 MHz), 4.4 and 5.1 sigma of that spread (CI). The six samples at each corner fall inside the window and meet the trimmed limit. On the model of the earlier design (spread 0.507%), no part of 1,000 at any corner is refused at trim, and every part stays within 2% from -40 to 125 C (MR).
 
 At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -0.55 to +1.83% (CR).
 

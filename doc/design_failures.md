@@ -239,3 +239,7 @@ The new comparator and input mirror changed the delays' temperature behaviour, a
 ## Model: delays held at their code-16 values
 
 The first clean-clone CI run with the model at the trimmed code (commit f0cd4d1, before the slope change) ended SIGNOFF FAIL on model_agreement_trimmed alone: the model read 1.10% above the transistors at ss, 125 C (code 28), against 0.34% at code 16, and the error rose with the distance of the code from 16 at every corner (+0.18 to +1.10% at ss's codes 27 and 28, -0.42 to +0.18% at ff's codes 2 to 4). The DAC follows (46 + code) / 62 within 0.025% in the 32-code records, so the current was not the cause. A trigen transient at 1.19 times the code-16 current put td_h at 13.7 ns against 11.0 ns and td_l at 29.3 ns against 30.6 ns at ss, 125 C, because the comparators answer a steeper ramp in another time. The model bench now runs the trigen transient a second time at the trimmed code's current (code 31 where the code is 16), and the model takes each delay on the line through both values. At ss, 125 C the model then reads 0.78% high at code 27, and at ff, 125 C 0.005%.
+
+## Supply work: the mismatch spread rose
+
+The diode-loaded vh comparator brought three more matched pairs into the comparator's offset (M35 against M34, M39 against M33, M36 against M27). `make mismatch` then read 0.926% against 0.507% before, above the 0.65% that the trim window needs, and trigen alone read 1.06% against 0.76% (mismatch record). The sink mirror at 12/3 um took the schematic's spread from 0.87 to 0.77% but slowed the carrier by 0.7%, and it was not taken. The spread stands in signoff/pending as mismatch_sigma.

@@ -75,3 +75,9 @@ Each step was run with `make mismatch` (30 samples at tt and 27 C) in a scratch 
 | Q1 4, Q2 12 of 10 emitters (1:30), Q3 8, R1 333.5 um (landed) | 0.507% | 1.0209 |
 
 One carrier transient at tt and 27 C (the 27 C reading, `rusage all`, machine otherwise idle) takes 4,989 timepoints and 23.4 s of analysis on this design (matrix load 20.3 s, factor 1.8 s), against 4,821 timepoints and 21.0 s for the second attempt's design in the same minute. The third attempt's 48 instances had tripled the factor time. At slow and -40 C the carrier bench converged at the nominal point and all six samples (one transient fell back to first order).
+
+## After the supply work
+
+`make mismatch` on the design of commit 6dbbd34 (2026-12-25) reads 0.926% (30 samples, mean 1.0233 MHz, 1.0051 to 1.0402), against 0.507% on the fourth attempt's design, so the untrimmed spread is again above the 0.65% that the trim window needs. The CI's six samples at each corner stay inside the untrimmed window (0.837 MHz at slow, -40 C, sample 2) and meet every trimmed row.
+
+trigen alone shows the rise (trigen bench, extracted, tt, 27 C, 20 samples, fixed input currents and window): 0.762% on the landed design (19 samples ran, one stopped with 'timestep too small') against 1.064% on this one, which accounts for the whole circuit's rise in quadrature. On trigen's schematic the same bench reads 0.874%, and 0.765% with the vh comparator's NMOS sink mirror M27 and M36 at 12/3 um in place of 8/2 um, so the 16 um2 sink mirror of the new output stage is one share of it. That larger mirror also slowed the carrier by 0.7%, and it was not taken into the design. The rest of the rise was not split by group.
