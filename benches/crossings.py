@@ -82,7 +82,11 @@ def main():
     if TABLE not in text:
         sys.exit(f"crossings: {record} has no table to replace")
     rows = "\n".join(f"| {block} | {label} | {figure} |" for block, label, figure in table)
-    record.write_text(text[:text.index(TABLE)] + TABLE + rows + "\n")
+    start = text.index(TABLE) + len(TABLE)
+    # the table ends at the first blank line, and the sections after it are kept
+    end = text.find("\n\n", start - 1)
+    end = len(text) if end < 0 else end
+    record.write_text(text[:start] + rows + text[end:].rstrip("\n") + "\n")
 
 
 if __name__ == "__main__":

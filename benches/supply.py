@@ -1,5 +1,5 @@
 """Runs the carrier bench at both supply ends and 1.2 V at every corner and temperature, and with fixed-seed samples
-at the two worst supply crossings, outside ci, and writes the supply table of doc/crossings.md."""
+at the two worst supply crossings, outside ci, and writes the supply tables of doc/crossings.md."""
 
 import re
 import subprocess
@@ -31,6 +31,7 @@ def simulate(corner, temp, supplies, samples):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (FOLDER / f"{name}.txt").write_text(text)
+    # a sampled run exits non-zero when one sample misses a row, and its spread is still read below
     if done.returncode != 0 and samples == 0:
         sys.exit(f"supply: {' '.join(command)} failed; see {FOLDER / name}.txt")
     return text
@@ -59,21 +60,19 @@ def spread(text, corner, temp, vdd, key):
 
 def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
-    jobs = [(corner, temp, SUPPLIES, 0) for corner, _ in CORNERS for temp in TEMPS]
-    jobs += [(corner, temp, [vdd], SAMPLES) for corner, vdd, temp in SAMPLED]
+    nominal = [(corner, temp, SUPPLIES, 0) for corner, _ in CORNERS for temp in TEMPS]
+    sampled_jobs = [(corner, temp, [vdd], SAMPLES) for corner, vdd, temp in SAMPLED]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        texts = list(pool.map(lambda job: simulate(*job), jobs))
+        texts = list(pool.map(lambda job: simulate(*job), nominal + sampled_jobs))
     rows = []
-    for (corner, temp, _, _), text in zip(jobs, texts):
-        if (corner, temp) in [(c, t) for c, _ in CORNERS for t in TEMPS] and len(rows) < len(CORNERS) * len(TEMPS):
-            figures = [point(text, corner, temp, vdd) for vdd in SUPPLIES]
-            untrimmed = [value for value, _ in figures]
-            change = 100 * (max(untrimmed) - min(untrimmed)) / untrimmed[1]
-            process = dict(CORNERS)[corner]
-            rows.append(f"| {process} | {temp} C | {' / '.join(f'{value:.4f}' for value in untrimmed)} | "
-                        f"{change:.2f}% | {' / '.join(f'{error:+.2f}%' for _, error in figures)} |")
+    for (corner, temp, _, _), text in zip(nominal, texts):
+        figures = [point(text, corner, temp, vdd) for vdd in SUPPLIES]
+        untrimmed = [value for value, _ in figures]
+        change = 100 * (max(untrimmed) - min(untrimmed)) / untrimmed[1]
+        rows.append(f"| {dict(CORNERS)[corner]} | {temp} C | {' / '.join(f'{value:.4f}' for value in untrimmed)} | "
+                    f"{change:.2f}% | {' / '.join(f'{error:+.2f}%' for _, error in figures)} |")
     sampled = []
-    for (corner, temp, supplies, _), text in zip(jobs[len(rows):], texts[len(rows):]):
+    for (corner, temp, supplies, _), text in zip(sampled_jobs, texts[len(nominal):]):
         vdd = supplies[0]
         low, high = spread(text, corner, temp, vdd, "untrimmed_mhz")
         error_low, error_high = spread(text, corner, temp, vdd, "trimmed_error_pct")
