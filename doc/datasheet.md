@@ -91,7 +91,7 @@ The source column says what was simulated. E: the whole circuit with trigen from
 
 The mismatch spread before trim is 0.926% (MM), above the 0.65% that the budget of the untrimmed window allows, and this stands open in signoff/pending. The readings at 27 C and 1.2 V lie 4.1% above 0.82 MHz at slow (0.855 MHz) and 4.7% below 1.30 MHz at fast (1.241 MHz), 4.4 and 5.1 sigma of that spread (CI). The six samples at each corner fall inside the window and meet the trimmed limit. On the model of the earlier design (spread 0.507%), no part of 1,000 at any corner is refused at trim, and every part stays within 2% from -40 to 125 C (MR).
 
-At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -0.55 to +1.83% (CR).
+At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -0.72 to +0.96%, and -0.89 to +1.02% with both supply ends at the same temperatures (CR). Over 1.08, 1.2 and 1.32 V at every corner and temperature it reads -1.30 to +0.96%, and the untrimmed carrier moves 0.39 to 0.91% over the supply, more than the 0.4% that the design budget gives it (SU).
 
 ## Trim procedure
 
