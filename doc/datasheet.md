@@ -125,17 +125,17 @@ The model reads its parameters at time 0 from the file given by `+ricflat_parame
 | comparator | vctrl, offset, rise delay, fall delay at 17 levels over the triangle's span | dc sweeps of pwmcomp (offset) and a transient at the carrier's slopes (delays) |
 | fixed_units, untrimmed_code, trim_code | 46, 16, and the code that the trim procedure gives | the trim procedure |
 
-The model bench runs these block simulations at each corner and temperature of the sign-off, writes the file, runs the self-checking testbench model/tb_ricflat.sv on it, and runs the whole circuit at code 16 and at the trimmed code for the two frequencies that the model is compared with. At tt and 27 C the model runs at 1.0241 MHz against 1.0221 MHz on the transistors at code 16 (+0.20%), and at 1.0090 MHz against 1.0067 MHz at the trimmed code 15 (+0.22%). The testbench checks the model's frequency at code 16 and at the trimmed code against the period that it integrates from the file's tables, the duty at 25, 50 and 75% of the span against the duty integrated from the tables, and that pwm and clk are never unknown. `make model-test` runs it on tests/cases/model/parameters_tt_27.txt, a file that the model bench wrote at tt and 27 C. model/tb_yield.sv runs a list of model parts (current factor and trim code) in one simulation, for the yield record.
+The model bench runs these block simulations at each corner and temperature of the sign-off, writes the file, runs the self-checking testbench model/tb_ricflat.sv on it, and runs the whole circuit at code 16 and at the trimmed code for the two frequencies that the model is compared with. Each window comparator's delay is measured twice, from trigen transients at the code-16 current and at the trimmed code's current (code 31 where the trimmed code is 16), and the model places each delay on the line through the two against the trim current. At tt and 27 C the model runs at 1.0264 MHz against 1.0229 MHz on the transistors at code 16 (+0.35%), and at 0.9960 MHz against 0.9927 MHz at the trimmed code 14 (+0.33%) (CI). The testbench checks the model's frequency at code 16 and at the trimmed code against the period that it integrates from the file's tables, the duty at 25, 50 and 75% of the span against the duty integrated from the tables, and that pwm and clk are never unknown. `make model-test` runs it on tests/cases/model/parameters_tt_27.txt, a file that the model bench wrote at tt and 27 C. model/tb_yield.sv runs a list of model parts (current factor and trim code) in one simulation, for the yield record.
 
 ## Layout
 
-trigen is drawn by layout/trigen.py from the kit's PCells and is 117,980 um2. The charge and discharge mirrors and each comparator's input pair are placed in common-centroid groups with dummies, the ramp capacitor is one cap_cmim, and substrate ties meet LU.b. It has no DRC error in the kit's deck, matches its schematic in LVS, and carries 2,253 fF of wiring after capacitance extraction (signoff/trigen.toml, CI). Fed the code-16 current alone (4.75 uA), it runs at 0.927 to 1.121 MHz over the three corners.
+trigen is drawn by layout/trigen.py from the kit's PCells and is 119,412 um2. The charge and discharge mirrors and each comparator's input pair are placed in common-centroid groups with dummies, the ramp capacitor is one cap_cmim, and substrate ties meet LU.b. It has no DRC error in the kit's deck, matches its schematic in LVS, and carries 2,135 fF of wiring after capacitance extraction (signoff/trigen.toml, CI). Fed the code-16 current alone (4.75 uA), it runs at 0.890 to 1.106 MHz over the three corners. The script places and routes the block by program, and it is to be redrawn at explicit coordinates (signoff/pending).
 
 ![trigen layout](trigen_layout.png)
 
 ## Typical curves
 
-The curves are written by doc/plots.py (`make plots`) from the records named under each one and from the sign-off run of CI.
+The curves are written by doc/plots.py (`make plots`) from the records named under each one and from the sign-off run of CI. They were drawn on the design before the supply work (CI run of commit a59e6b3 and the records of that design) and were not drawn again for the present one, whose figures are in the table above.
 
 ![trimmed frequency error against temperature](plot_temperature.png)
 
