@@ -1,7 +1,7 @@
 # Carrier model records
 
 These records run the real-number carrier model (model/ricflat.sv) in Icarus on parameter files that the model bench
-wrote from block simulations at each corner and temperature. They are written by ricflat/records.py from make model-records of 2026-12-25 on commit a59e6b3.
+wrote from block simulations at each corner and temperature. They are written by ricflat/records.py from make model-records of 2026-12-25 on commit a59e6b3. That design predates the supply work (new vh comparator, stacked input diode, slope of 249 ppm/K, delays against the trim current in the model), and the records were not run again on the present design.
 The tables beside this file (model_duty.csv, model_temperature.csv, model_yield.csv) come from the same run.
 
 ## Duty against vctrl
