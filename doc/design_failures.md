@@ -243,3 +243,7 @@ The first clean-clone CI run with the model at the trimmed code (commit f0cd4d1,
 ## Supply work: the mismatch spread rose
 
 The diode-loaded vh comparator brought three more matched pairs into the comparator's offset (M35 against M34, M39 against M33, M36 against M27). `make mismatch` then read 0.926% against 0.507% before, above the 0.65% that the trim window needs, and trigen alone read 1.06% against 0.76% (mismatch record). The sink mirror at 12/3 um took the schematic's spread from 0.87 to 0.77% but slowed the carrier by 0.7%, and it was not taken. The spread stands in signoff/pending as mismatch_sigma.
+
+## CI time: the trimmed window cut short
+
+The second clean-clone run of the final design printed 206.4 CPU minutes, above the 200 of the budget. Sizing the carrier bench's trimmed segment for a part that runs no slower than 0.9 MHz shortened a fast point by 1.4 us, but the last two periods then fell 3.3 us after a step from code 16 to code 3, where the trim step had not settled, and the trimmed error at ff, 1.32 V, 125 C read +0.83% against +0.74%. The change was not kept, and the CPU budget stands in signoff/pending.
