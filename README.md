@@ -69,7 +69,7 @@ Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, p
 
 Every command bench prints op_restarts (an operating point found again from a looser start) and first_order_runs (a transient run again with first-order integration after second order stalled) at every point. In this run the operating point was restarted at three carrier points (tt, -40 C, samples 2 and 4, and tt, -40 C, 1.32 V), and first order was used at four carrier points (fast, -40 C, sample 4; fast, 125 C, sample 3; slow, 125 C, sample 2; slow, 125 C, 1.32 V), at the startup bench at fast with code 31, the steps bench at fast and the top bench at fast and 27 C. Every other point ran second order from its first operating point.
 
-Wall time a point in this run: carrier 57 points, 96 s mean and 225 s longest; steps 9, 170 s and 219 s; startup 9, 169 s and 433 s; top 10, 107 s and 330 s; model 9, 105 s and 149 s; duty 6, 83 s and 111 s; dac 15, 6 s; bandgap_step 9, 6 s; pwmcomp_duty 15, 5 s; trigen_sources 9, 3 s; vtoi_loop 15, 3 s; bandgap_startup 15, 1 s; bandgap_loop 27, under 1 s. The CPU time of single benches was not measured; the run's total is the 186.5 minutes above.
+Wall time a point in this run: carrier 57 points, 96 s mean and 225 s longest; steps 9, 170 s and 219 s; startup 9, 169 s and 433 s; top 10, 107 s and 330 s; model 9, 105 s and 149 s; duty 6, 83 s and 111 s; dac 15, 6 s; bandgap_step 9, 6 s; pwmcomp_duty 15, 5 s; trigen_sources 9, 3 s; vtoi_loop 15, 3 s; bandgap_startup 15, 1 s; bandgap_loop 27, under 1 s. The faults took 265 s. The CPU time of single benches was not measured; the run's total is the 206.4 minutes above.
 
 trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches (58 devices and 8 ports), the block is 119,412 um2 with 2,135 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.890 to 1.106 MHz over the three corners at -40, 27 and 125 C, fed 4.75 uA, in the same run.
 
