@@ -1,7 +1,11 @@
 """Runs the command benches' decks through ngspice with the sign-off header and netlist."""
 
+import fcntl
+import hashlib
 import os
 import re
+import resource
+import shutil
 import subprocess
 import threading
 from pathlib import Path
@@ -28,11 +32,11 @@ def header(temp=None, vdd=None):
     """The sign-off header, with the temperature or supply replaced where given."""
     text = Path(environment("SIGNOFF_HEADER")).read_text()
     if temp is not None:
-        text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
+        text, count = re.subn(r"(?m)^\.temp .*$", f".temp {float(temp):g}", text)
         if count != 1:
             raise SimulationError("the header has no single .temp line")
     if vdd is not None:
-        text, count = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+        text, count = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={float(vdd):g}", text)
         if count != 1:
             raise SimulationError("the header has no single .param vdd line")
     return text
@@ -58,26 +62,111 @@ def count_rerun(kind):
 
 
 def print_reruns():
-    """The bench point's rerun counts as figures, zero included; a bench calls it after its own figures."""
+    """The bench point's rerun counts as figures, zero included, and a note of the CPU time of its ngspice runs; a
+    bench calls it after its own figures."""
     with _reruns_lock:
         for kind, count in RERUNS.items():
             print(f"{kind} = {count}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"note: the ngspice runs of this point took {used.ru_utime + used.ru_stime:.1f} CPU seconds")
 
 
 def run(name, body, temp=None, vdd=None, minutes=20, fallback=True):
     """Run one deck in the bench's folder and return its log. Any ngspice error raises.
 
+    A deck that another point of the same sign-off run has already run (the same body but for its name, header,
+    netlist and start-up file: the trim reading at 27 C and 1.2 V that every carrier point of a corner or sample
+    repeats) is not run again: its log and files are taken from the run's deck store, and a note says so."""
+    entry = deck_store() / deck_key(name, body, temp, vdd, fallback)
+    entry.mkdir(parents=True, exist_ok=True)
+    with open(entry / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "done").exists():
+            return reused(name, entry)
+        folder = Path(environment("SIGNOFF_DIR"))
+        before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir() if own(path.name, name)}
+        counts = dict.fromkeys(RERUNS, 0)
+        try:
+            text = attempts(name, body, temp, vdd, minutes, fallback, counts)
+        finally:
+            for kind, count in counts.items():
+                for _ in range(count):
+                    count_rerun(kind)
+        written = [path for path in folder.iterdir()
+                   if own(path.name, name) and before.get(path.name) != path.stat().st_mtime_ns]
+        for path in written:
+            shutil.copyfile(path, entry / ("@" + path.name[len(name):]))
+        (entry / "log").write_text(text)
+        (entry / "reruns").write_text("".join(f"{kind} {count}\n" for kind, count in counts.items()))
+        (entry / "origin").write_text(f"{folder / name}.sp\n")
+        (entry / "done").write_text("")
+        return text
+
+
+def own(file, name):
+    """Whether a file of the bench's folder is one that the deck NAME or its reruns wrote."""
+    return file.startswith(f"{name}.") or file.startswith(f"{name}_")
+
+
+def deck_store():
+    """The sign-off run's store of decks already run, beside the benches' folders (RUN/spec/BENCH/POINT)."""
+    return Path(environment("SIGNOFF_DIR")).resolve().parents[1] / "decks"
+
+
+def deck_key(name, body, temp, vdd, fallback):
+    """A digest of all that decides a deck's results: its body with its own name taken out, the header without its
+    comments, the netlist, the top level, ngspice's start-up file and binary, and whether it may fall back."""
+    digest = hashlib.sha256()
+    lines = [line for line in header(temp, vdd).splitlines() if not line.startswith("*")]
+    parts = [re.sub(rf"\b{re.escape(name)}\b", "@", body), "\n".join(lines), f"fallback {fallback}"]
+    files = [environment("SIGNOFF_NETLIST"), ROOT / "circuit" / "ricflat.spice"]
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        files.append(Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit")
+    for path in files:
+        try:
+            parts.append(Path(path).read_text())
+        except OSError as error:
+            raise SimulationError(f"{path}: {error}") from None
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise SimulationError("ngspice is not on the path")
+    stat = Path(binary).stat()
+    parts.append(f"{binary} {stat.st_size} {stat.st_mtime_ns}")
+    for part in parts:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:32]
+
+
+def reused(name, entry):
+    """The log of a deck already run, its files copied into the bench's folder under this deck's name, and its reruns
+    counted again, since this point's results rest on them as well."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    for path in entry.iterdir():
+        if path.name.startswith("@"):
+            shutil.copyfile(path, folder / (name + path.name[1:]))
+    for line in (entry / "reruns").read_text().splitlines():
+        kind, count = line.split()
+        for _ in range(int(count)):
+            count_rerun(kind)
+    origin = (entry / "origin").read_text().strip()
+    print(f"note: {name}.sp is the deck that {origin} ran, and its results were reused")
+    return (entry / "log").read_text()
+
+
+def attempts(name, body, temp, vdd, minutes, fallback, counts):
+    """Run one deck, rerunning as below, and count each rerun in counts.
+
     Where no operating point is found, the deck is run again from the node voltages of a transient operating point
     solved at reltol 1e-2 (set as nodesets), and a note says so; the run itself keeps the configured tolerances.
     Second-order gear now and then stops on the bandgap npn with 'timestep too small'; with fallback such a run is
-    repeated once with first-order integration, which has not stalled there, and a note says so. Both reruns are
-    counted in RERUNS."""
+    repeated once with first-order integration, which has not stalled there, and a note says so."""
     try:
         return simulate(name, body, temp, vdd, minutes)
     except SimulationError as error:
         failed = error
     if OP_FAILED in str(failed):
-        count_rerun("op_restarts")
+        counts["op_restarts"] += 1
         body = started(name, body, temp, vdd, minutes)
         print(f"note: {name}.sp found no operating point and was run again from a looser operating point's nodes")
         try:
@@ -87,7 +176,7 @@ def run(name, body, temp=None, vdd=None, minutes=20, fallback=True):
     if not fallback or "Timestep too small" not in str(failed):
         raise failed
     print(f"note: {name}.sp stalled with second-order integration and was run again with first order")
-    count_rerun("first_order_runs")
+    counts["first_order_runs"] += 1
     # the body's wrdata keeps the first deck's file name, so the waveform is read as before
     return simulate(f"{name}_first_order", f".options method=gear maxord=1\n{body}", temp, vdd, minutes)
 

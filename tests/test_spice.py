@@ -8,6 +8,21 @@ def fresh_reruns(monkeypatch):
     monkeypatch.setattr(spice, "RERUNS", {"op_restarts": 0, "first_order_runs": 0})
 
 
+@pytest.fixture(autouse=True)
+def bench_point(tmp_path, monkeypatch):
+    """A bench point's environment as signoff sets it, with a deck store of the test's own."""
+    folder = tmp_path / "point"
+    folder.mkdir()
+    (tmp_path / "header.spice").write_text("* run at tt, 1.2 V, 27 C\n.temp 27\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setattr(spice, "deck_store", lambda: tmp_path / "decks")
+    return folder
+
+
 def netlist(tmp_path, monkeypatch, text):
     path = tmp_path / "cells.spice"
     path.write_text(text)
@@ -230,3 +245,70 @@ def test_restart_and_fallback_of_one_deck_count_once_each(tmp_path, monkeypatch,
     assert calls[-1] == "reading_first_order"
     spice.print_reruns()
     assert printed_reruns(capsys) == {"op_restarts": 1, "first_order_runs": 1}
+
+
+def writes_its_wave(calls):
+    """A fake ngspice that writes the deck's waveform file and returns a log naming the deck."""
+    def fake(name, body, temp, vdd, minutes):
+        calls.append(name)
+        folder = spice.Path(spice.environment("SIGNOFF_DIR"))
+        (folder / f"{name}.txt").write_text(f"wave of {name}\n")
+        return f"log of {name}"
+    return fake
+
+
+def another_point(tmp_path, monkeypatch, name="other"):
+    folder = tmp_path / name
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return folder
+
+
+def test_a_deck_already_run_is_reused_under_its_new_name(tmp_path, monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(spice, "simulate", writes_its_wave(calls))
+    assert spice.run("reading", "x\nwrdata reading.txt v(clk)", temp=27, vdd=1.2) == "log of reading"
+    folder = another_point(tmp_path, monkeypatch)
+    assert spice.run("transistors", "x\nwrdata transistors.txt v(clk)", temp=27.0, vdd=1.2) == "log of reading"
+    assert calls == ["reading"]
+    assert (folder / "transistors.txt").read_text() == "wave of reading\n"
+    assert "reading.sp ran, and its results were reused" in capsys.readouterr().out
+
+
+def test_a_deck_differing_in_body_header_or_netlist_runs(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "simulate", writes_its_wave(calls))
+    spice.run("reading", "x", temp=27)
+    spice.run("reading", "y", temp=27)
+    spice.run("reading", "x", temp=125)
+    (tmp_path / "cells.spice").write_text("* cells of another sample\n")
+    spice.run("reading", "x", temp=27)
+    assert calls == ["reading"] * 4
+
+
+def test_header_comments_do_not_part_decks(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "simulate", writes_its_wave(calls))
+    spice.run("reading", "x", temp=27, vdd=1.2)
+    (tmp_path / "header.spice").write_text("* run at tt, 1.2 V, -40 C\n.temp -40\n.param vdd=1.2\n")
+    another_point(tmp_path, monkeypatch)
+    spice.run("reading", "x", temp=27, vdd=1.2)
+    assert calls == ["reading"]
+
+
+def test_a_failed_deck_is_not_kept(monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "simulate", stalls_then_runs(calls, "x.sp failed (1): Error: unknown subckt"))
+    with pytest.raises(spice.SimulationError):
+        spice.run("reading", "body")
+    assert spice.run("reading", "body") == "log"
+    assert len(calls) == 2
+
+
+def test_a_reused_deck_counts_its_reruns_again(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "simulate", stalls_then_runs([], "x.sp failed (1): Timestep too small"))
+    spice.run("reading", "body")
+    another_point(tmp_path, monkeypatch)
+    spice.run("reading", "body")
+    spice.print_reruns()
+    assert printed_reruns(capsys) == {"op_restarts": 0, "first_order_runs": 2}

@@ -80,7 +80,7 @@ On a fresh machine with the tools below, from the project's root:
     make sim      # the whole circuit at typical: duty, supply current and carrier frequency
     make check    # pytest, the model's testbench, the layout rule script, then signoff run on every configuration in signoff/
 
-`make check` is the test command. `.ci/run` installs pytest and the klayout module, checks that every tool below is on the path, runs `make check`, prints the CPU minutes of the run and prints signoff/pending. `signoff` is a required tool, and only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
+`make check` is the test command. `.ci/run` installs pytest and the klayout module, checks that every tool below is on the path, runs `make check`, prints the CPU minutes of the run and of each command bench's ngspice runs (every point notes its own), and prints signoff/pending. Within one `signoff run` or `signoff sim`, a command bench's deck that another point has already run, the same in body (but for its name), header (but for its comments), netlist, top level and ngspice, is not run again: its log and files come from the run's deck store (spec/decks beside the benches' folders), its reruns are counted again, and the point notes which deck it reused. This is what spares the trim reading at 27 C and 1.2 V that every carrier point of a corner or sample repeats, and the points that two rows share. `signoff` is a required tool, and only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
 There are two configurations. signoff/ricflat.toml (kind models) holds every row of the specification and the project's own rows, and simulates trigen from its extracted layout and the other blocks from their schematics. signoff/trigen.toml (kind analog) holds the drawn trigen to DRC, LVS and capacitance extraction, and to its own row on trigen alone.
 
