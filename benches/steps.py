@@ -3,7 +3,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from ricflat import carrier, measure, spice
-from ricflat.carrier import PERIODS, SETTLE_S
 
 # the sign-off fits five transients; 'make steps-full' sets RICFLAT_STEPS=full and simulates every code
 FULL = os.environ.get("RICFLAT_STEPS") == "full"
@@ -55,12 +54,9 @@ def currents():
 
 
 def period(code):
-    stop = carrier.stop_time(code)
-    name = f"code{code}"
-    spice.run(name, CORE + ".ic v(vtri)=0.5\n" + spice.trim_sources(code) + f"\n.tran 2n {stop:.3e}\n.control\nrun\nwrdata {name}.txt v(clk)\n.endc\n")
-    wave = spice.waves(name, ["clk"])
-    vdd = spice.corner_value("VDD")
-    return 1 / measure.frequency(wave["time"], wave["clk"], vdd / 2, start=SETTLE_S, count=PERIODS)
+    """The carrier's period at a code, from the whole circuit as the carrier bench runs it (the same deck, so that a
+    point of the same run that has already run it lends its result)."""
+    return 1 / carrier.frequency(f"code{code}", code, spice.corner_value("TEMP"), spice.corner_value("VDD"))
 
 
 try:

@@ -114,19 +114,21 @@ def deck_store():
 
 
 def deck_key(name, body, temp, vdd, fallback):
-    """A digest of all that decides a deck's results: its body with its own name taken out, the header without its
-    comments, the netlist, the top level, ngspice's start-up file and binary, and whether it may fall back."""
+    """A digest of all that decides a deck's results: its body with its own name taken out, the header and the netlist
+    without their comment lines (which name the bench and the point), the top level, ngspice's start-up file and
+    binary, and whether it may fall back."""
     digest = hashlib.sha256()
     lines = [line for line in header(temp, vdd).splitlines() if not line.startswith("*")]
     parts = [re.sub(rf"\b{re.escape(name)}\b", "@", body), "\n".join(lines), f"fallback {fallback}"]
     files = [environment("SIGNOFF_NETLIST"), ROOT / "circuit" / "ricflat.spice"]
     if os.environ.get("SPICE_USERINIT_DIR"):
         files.append(Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit")
-    for path in files:
+    for index, path in enumerate(files):
         try:
-            parts.append(Path(path).read_text())
+            text = Path(path).read_text()
         except OSError as error:
             raise SimulationError(f"{path}: {error}") from None
+        parts.append(re.sub(r"(?m)^\*.*\n?", "", text) if index == 0 else text)
     binary = shutil.which("ngspice")
     if binary is None:
         raise SimulationError("ngspice is not on the path")

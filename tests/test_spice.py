@@ -281,7 +281,7 @@ def test_a_deck_differing_in_body_header_or_netlist_runs(tmp_path, monkeypatch):
     spice.run("reading", "x", temp=27)
     spice.run("reading", "y", temp=27)
     spice.run("reading", "x", temp=125)
-    (tmp_path / "cells.spice").write_text("* cells of another sample\n")
+    (tmp_path / "cells.spice").write_text("* cells\nr1 a b 2k\n")
     spice.run("reading", "x", temp=27)
     assert calls == ["reading"] * 4
 
@@ -293,6 +293,17 @@ def test_header_comments_do_not_part_decks(tmp_path, monkeypatch):
     (tmp_path / "header.spice").write_text("* run at tt, 1.2 V, -40 C\n.temp -40\n.param vdd=1.2\n")
     another_point(tmp_path, monkeypatch)
     spice.run("reading", "x", temp=27, vdd=1.2)
+    assert calls == ["reading"]
+
+
+def test_netlist_comments_do_not_part_decks(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "simulate", writes_its_wave(calls))
+    (tmp_path / "cells.spice").write_text("* The cells of bench carrier\nr1 a b 1k\n")
+    spice.run("reading", "x")
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\nr1 a b 1k\n")
+    another_point(tmp_path, monkeypatch)
+    spice.run("transistors", "x")
     assert calls == ["reading"]
 
 
