@@ -100,7 +100,7 @@ The plan was read against the specification before design work, and again later 
    * - 18
      - The first cut's sign-off took 139 CPU minutes, and the mismatch points at three corners and the extracted trigen add more, beyond what a 2-core machine finishes in 120 minutes.
      - CI times out
-     - Two measured periods in place of four, a 25 us window after the start-up ramp, second-order integration, and no repeated simulation inside a bench beyond the first-order fallback. .ci/run prints its CPU minutes.
+     - Two measured periods in place of four, a 25 us window after the start-up ramp, second-order integration, and no repeated simulation inside a bench beyond the first-order fallback. .ci/run prints its CPU minutes. With the supply row the run reached 206.4 CPU minutes; a deck that another point of the same sign-off run has already run (the 27 C reading of every carrier point, points shared by two rows) is now reused from the run's deck store, each point notes its ngspice CPU time, and .ci/run sums it by bench (163.3 minutes in all in the clean-clone run of 57f33cf).
      - CPU minutes in the CI log and the closing record of the run
    * - 19
      - The crossing list left out ff, 1.08 V, 125 C, where the untrimmed frequency and the trimmed error are highest.

@@ -19,7 +19,7 @@ The datasheet is doc/datasheet.md: pins, electrical characteristics with their s
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 6feb1aa on 2026-12-25, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 40 of 40 gating rows met and the stretch row met, both planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 2,052 s on 8 cores and the run printed 206.4 CPU minutes, above the budget of 200. An earlier clean-clone run of commit 6dbbd34, the same circuits and benches, gave every figure below to the last digit and printed 186.5 CPU minutes while other simulations shared the machine. The CPU budget stands in signoff/pending. In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own.
+The figures below are from `.ci/run` on a clean clone of commit 57f33cf on 2026-12-25, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 40 of 40 gating rows met and the stretch row met, both planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,757 s on 8 cores and the run printed 163.3 CPU minutes, within the budget of 200. The circuits are those of the run of 6feb1aa, which printed 206.4 CPU minutes; since then the command benches reuse a deck that another point of the same run has already run, and the steps bench runs its periods on the top level as the carrier bench does, which moved the largest trim step by up to 0.004 points (trim_step below; every other figure is that run's to the last digit). In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
@@ -35,8 +35,8 @@ The figures below are from `.ci/run` on a clean clone of commit 6feb1aa on 2026-
 | trim_span_up | at least 24 % | 24.1479 % | slow temp=125 | 24.148 to 24.176 | trigen extracted, other blocks schematic | met |
 | trim_span_down_mismatch | at least 24 % | 25.8059 % | tt sample 5 | 25.806 to 25.837 | trigen extracted, other blocks schematic | met |
 | trim_span_up_mismatch | at least 24 % | 24.1323 % | tt sample 2 | 24.132 to 24.231 | trigen extracted, other blocks schematic | met |
-| trim_step | at least 0, at most 2.2 % | 2.0387 % | slow | 1.954 to 2.0387 | trigen extracted, other blocks schematic | met |
-| trim_step_mismatch | at least 0, at most 2.2 % | 2.0222 % | tt sample 2 | 1.9974 to 2.0222 | trigen extracted, other blocks schematic | met |
+| trim_step | at least 0, at most 2.2 % | 2.0429 % | slow | 1.9548 to 2.0429 | trigen extracted, other blocks schematic | met |
+| trim_step_mismatch | at least 0, at most 2.2 % | 2.0243 % | tt sample 2 | 1.9976 to 2.0243 | trigen extracted, other blocks schematic | met |
 | duty_drift | at least -1.5, at most 1.5 % | 0.4993 % | slow temp=125 | -0.0375 to 0.4993 | trigen extracted, other blocks schematic | met |
 | supply_current | at least 0, at most 180 uA | 133.042 uA | tt | 133.042 to 133.042 | trigen extracted, other blocks schematic | met |
 | settling | at least 0, at most 20 us | 2.0163 us | fast | 2.0163 to 6.8682 | trigen extracted, other blocks schematic | met |
@@ -65,11 +65,11 @@ The figures below are from `.ci/run` on a clean clone of commit 6feb1aa on 2026-
 | pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -0.69559 % | tt sample 2 | -0.69559 to -0.070479 | schematic | met |
 | model_agreement_trimmed | at least -1, at most 1 % | 0.7789 % | slow temp=125 | 0.0047 to 0.7789 | model against the whole circuit, trigen extracted | met |
 
-Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, pwmcomp and vtoi loop-gain rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us), and pwmcomp's nmos tail gate on vss by duty_linearity (2.74% at slow and -40 C). trimmed_frequency_supply runs the carrier at 1.08 and 1.32 V at every process corner at -40 and 125 C. signoff/pending holds five rows of the project's own and none of the specification: CI's CPU minutes (206.4 against 200), the carrier's change over the supply (0.39 to 0.91% against the 0.4% share of the budget, supply record in doc/crossings.md), the untrimmed carrier's mismatch spread (0.926% over 30 samples at typical against 0.65%, mismatch record), the generated schematics, and the trigen layout that a program places.
+Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, pwmcomp and vtoi loop-gain rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us), and pwmcomp's nmos tail gate on vss by duty_linearity (2.74% at slow and -40 C). trimmed_frequency_supply runs the carrier at 1.08 and 1.32 V at every process corner at -40 and 125 C. signoff/pending holds four rows of the project's own and none of the specification: the carrier's change over the supply (0.39 to 0.91% against the 0.4% share of the budget, supply record in doc/crossings.md), the untrimmed carrier's mismatch spread (0.926% over 30 samples at typical against 0.65%, mismatch record), the generated schematics, and the trigen layout that a program places.
 
-Every command bench prints op_restarts (an operating point found again from a looser start) and first_order_runs (a transient run again with first-order integration after second order stalled) at every point. In this run the operating point was restarted at three carrier points (tt, -40 C, samples 2 and 4, and tt, -40 C, 1.32 V), and first order was used at four carrier points (fast, -40 C, sample 4; fast, 125 C, sample 3; slow, 125 C, sample 2; slow, 125 C, 1.32 V), at the startup bench at fast with code 31, the steps bench at fast and the top bench at fast and 27 C. Every other point ran second order from its first operating point.
+Every command bench prints op_restarts (an operating point found again from a looser start) and first_order_runs (a transient run again with first-order integration after second order stalled) at every point. In this run the operating point was restarted at three carrier points (tt, -40 C, samples 2 and 4, and tt, -40 C, 1.32 V), and first order was used at four carrier points (fast, -40 C, sample 4; fast, 125 C, sample 3; slow, 125 C, sample 2; slow, 125 C, 1.32 V), at the startup bench at fast with code 31, the steps bench at tt, sample 4 (code 15) and the top bench at fast and 27 C. Every other point ran second order from its first operating point.
 
-Wall time a point in this run: carrier 57 points, 96 s mean and 225 s longest; steps 9, 170 s and 219 s; startup 9, 169 s and 433 s; top 10, 107 s and 330 s; model 9, 105 s and 149 s; duty 6, 83 s and 111 s; dac 15, 6 s; bandgap_step 9, 6 s; pwmcomp_duty 15, 5 s; trigen_sources 9, 3 s; vtoi_loop 15, 3 s; bandgap_startup 15, 1 s; bandgap_loop 27, under 1 s. The faults took 265 s. The CPU time of single benches was not measured; the run's total is the 206.4 minutes above.
+CPU minutes of each command bench's ngspice runs in this run, summed from the points' notes: carrier 58.4 over 57 points, steps 21.3 over 9, startup 23.3 over 9, top 15.0 over 10, model 13.8 over 9, duty 5.6 over 6, bandgap_step 0.8 over 9; together 138.2 of the 163.3. The rest, about 25 minutes, is the deck benches (dac, pwmcomp_duty, trigen_sources, vtoi_loop, bandgap_startup, bandgap_loop, each a few seconds a point), the two planted-fault runs (290 s of wall time, the model bench at nine points for the pwmcomp fault), extraction, DRC and LVS, pytest and the model's testbench, whose CPU time was not measured one by one. The longest point, startup at fast with code 31, whose ramp ran again with first-order integration, took 7.0 CPU minutes.
 
 trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches (58 devices and 8 ports), the block is 119,412 um2 with 2,135 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.890 to 1.106 MHz over the three corners at -40, 27 and 125 C, fed 4.75 uA, in the same run.
 

@@ -247,3 +247,5 @@ The diode-loaded vh comparator brought three more matched pairs into the compara
 ## CI time: the trimmed window cut short
 
 The second clean-clone run of the final design printed 206.4 CPU minutes, above the 200 of the budget. Sizing the carrier bench's trimmed segment for a part that runs no slower than 0.9 MHz shortened a fast point by 1.4 us, but the last two periods then fell 3.3 us after a step from code 16 to code 3, where the trim step had not settled, and the trimmed error at ff, 1.32 V, 125 C read +0.83% against +0.74%. The change was not kept, and the CPU budget stands in signoff/pending.
+
+The budget was then met without shortening any window. A command bench's deck that another point of the same sign-off run has already run is now taken from the run's deck store, which spares the trim reading at 27 C and 1.2 V that every carrier point of a corner or sample repeats and the points that two rows share, and the steps bench runs its periods on the top level, so that its code-16 deck is the carrier bench's reading. The clean-clone run of commit 57f33cf printed 163.3 CPU minutes with every figure unchanged but the trim step's, which moved by up to 0.004 points with the deck (trim step record).

@@ -2,7 +2,7 @@
 
 `make steps-full` runs the steps bench with a transient at every code, in place of the five transients that the sign-off fits. Each code starts from the operating point at code 16 and is stepped to its value, and the period is the mean of two whole periods after 2 us. The records below were run on 2026-12-25 at tt, ss and ff, each at 27 C and 1.2 V (`make steps-full CORNER=C AT="--at vdd=1.2 --at temp=27"`, logs in build/signoff/steps-full-C), with trigen extracted and the other blocks from their schematics, on the design of the supply work (diode-loaded vh comparator, stacked input diode, slope of 249 ppm/K).
 
-Those records ran each code's period on a copy of the top level that the steps bench built with an ammeter in the itrim line. The bench now runs the periods on the top level itself, the same deck as the carrier bench's, so that a point of the same run lends its result. At tt the largest step then read 2.0174% against 2.0160% and the fit's delay term 87.971 against 87.945 ns (`signoff sim signoff/ricflat.toml carrier steps --corner tt --samples 0`, 2026-12-25); the records below were not run again.
+Those records ran each code's period on a copy of the top level that the steps bench built with an ammeter in the itrim line. The bench now runs the periods on the top level itself, the same deck as the carrier bench's, so that a point of the same run lends its result. At tt the largest step then read 2.0174% against 2.0160% and the fit's delay term 87.971 against 87.945 ns (`signoff sim signoff/ricflat.toml carrier steps --corner tt --samples 0`, 2026-12-25). In the clean-clone CI run of commit 57f33cf the sign-off's five-code fit read 2.0174% at tt, 2.0429% at slow and 1.9548% at fast, against 2.0160, 2.0387 and 1.9540% in the run of 6feb1aa with the former deck. The records below were not run again.
 
 The largest step between adjacent codes is 2.016% at tt, 2.024% at ss and 2.002% at ff, each between codes 0 and 1, against the limit of 2.2%. The fixed leg is 46 units, so the bottom step is 1/46 = 2.17% in current, and the delay term shortens it in frequency. Fitted through all 32 codes, T = a / I + b gives b = 87.6 ns at tt, 101.1 ns at ss and 78.2 ns at ff, and lies within 0.02, 0.02 and 0.04% of every simulated period. The comparators of the supply work are slower than the earlier ones, so b grew from the 72.9 ns of the last typical record, and it spreads by 23 ns over the corners.
 
