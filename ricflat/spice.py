@@ -56,9 +56,9 @@ RERUNS = {"op_restarts": 0, "first_order_runs": 0}
 _reruns_lock = threading.Lock()
 
 
-def count_rerun(kind):
+def count_rerun(kind, count):
     with _reruns_lock:
-        RERUNS[kind] += 1
+        RERUNS[kind] += count
 
 
 def print_reruns():
@@ -90,8 +90,7 @@ def run(name, body, temp=None, vdd=None, minutes=20, fallback=True):
             text = attempts(name, body, temp, vdd, minutes, fallback, counts)
         finally:
             for kind, count in counts.items():
-                for _ in range(count):
-                    count_rerun(kind)
+                count_rerun(kind, count)
         written = [path for path in folder.iterdir()
                    if own(path.name, name) and before.get(path.name) != path.stat().st_mtime_ns]
         for path in written:
@@ -149,8 +148,7 @@ def reused(name, entry):
             shutil.copyfile(path, folder / (name + path.name[1:]))
     for line in (entry / "reruns").read_text().splitlines():
         kind, count = line.split()
-        for _ in range(int(count)):
-            count_rerun(kind)
+        count_rerun(kind, int(count))
     origin = (entry / "origin").read_text().strip()
     print(f"note: {name}.sp is the deck that {origin} ran, and its results were reused")
     return (entry / "log").read_text()
