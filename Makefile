@@ -83,12 +83,12 @@ mismatch: netlists layout
 
 # each block's shortest bench and the carrier at the crossing corners, outside ci; writes doc/crossings.md
 crossings: netlists layout
-	python3 benches/crossings.py
+	PYTHONPATH=. python3 benches/crossings.py
 
 # the carrier at both supply ends and 1.2 v at every corner and temperature, with six samples at the two worst
 # supply crossings, outside ci; writes the supply tables of doc/crossings.md
 supply: netlists layout
-	python3 benches/supply.py --write
+	PYTHONPATH=. python3 benches/supply.py --write
 
 # the carrier model's self-checking testbench in icarus, on parameters that the model bench wrote at tt and 27 c
 MODEL_PARAMETERS := tests/cases/model/parameters_tt_27.txt

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ricflat.records import RecordError, replace_table
+
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "crossings"
 BENCHES = ["bandgap_loop", "bandgap_startup", "vtoi_loop", "trigen_sources", "pwmcomp_duty", "carrier"]
@@ -78,15 +80,12 @@ def main():
         table += [(block, label, figure) for block, figure in lines(label, text)]
     # the text above the table is written by hand from the table, so only the table is replaced
     record = ROOT / "doc" / "crossings.md"
-    text = record.read_text()
-    if TABLE not in text:
-        sys.exit(f"crossings: {record} has no table to replace")
-    rows = "\n".join(f"| {block} | {label} | {figure} |" for block, label, figure in table)
-    start = text.index(TABLE) + len(TABLE)
-    # the table ends at the first blank line, and the sections after it are kept
-    end = text.find("\n\n", start - 1)
-    end = len(text) if end < 0 else end
-    record.write_text(text[:start] + rows + text[end:].rstrip("\n") + "\n")
+    rows = [f"| {block} | {label} | {figure} |" for block, label, figure in table]
+    try:
+        text = replace_table(record.read_text(), TABLE, rows)
+    except RecordError as error:
+        sys.exit(f"crossings: {record}: {error}")
+    record.write_text(text.rstrip("\n") + "\n")
 
 
 if __name__ == "__main__":

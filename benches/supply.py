@@ -7,6 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ricflat.records import RecordError, replace_table
+
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "supply"
 CORNERS = [("tt", "tt"), ("slow", "ss"), ("fast", "ff")]
@@ -87,13 +89,10 @@ def main():
     record = ROOT / "doc" / "crossings.md"
     text = record.read_text()
     for heading, body in ((TABLE, rows), (SAMPLE_TABLE, sampled)):
-        if heading not in text:
-            sys.exit(f"supply: {record} has no table to replace")
-        start = text.index(heading) + len(heading)
-        # from the heading's own line end, so that an empty table ends at once
-        end = text.find("\n\n", start - 1)
-        end = len(text) if end < 0 else end
-        text = text[:start] + "\n".join(body) + text[end:]
+        try:
+            text = replace_table(text, heading, body)
+        except RecordError as error:
+            sys.exit(f"supply: {record}: {error}")
     record.write_text(text if text.endswith("\n") else text + "\n")
 
 

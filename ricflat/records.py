@@ -28,6 +28,17 @@ class RecordError(RuntimeError):
     pass
 
 
+def replace_table(text, heading, rows):
+    """text with the rows of the table under heading (its header lines) replaced by rows. The table ends at the first
+    blank line, counted from the heading's own line end so that an empty table ends at once; what follows is kept."""
+    if heading not in text:
+        raise RecordError("no table to replace")
+    start = text.index(heading) + len(heading)
+    end = text.find("\n\n", start - 1)
+    end = len(text) if end < 0 else end
+    return text[:start] + "\n".join(rows) + text[end:]
+
+
 def points(folder):
     """{(corner, vdd, temp): parameter file} of every run under folder."""
     found = {}

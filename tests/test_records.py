@@ -1,6 +1,6 @@
 import pytest
 
-from ricflat.records import RecordError, nonlinearity, part_frequencies, points
+from ricflat.records import RecordError, nonlinearity, part_frequencies, points, replace_table
 
 HEADING = "# ricflat carrier model parameters\n# point corner={corner} process=ss vdd={vdd} temp={temp}\n"
 
@@ -42,3 +42,23 @@ def test_nonlinearity_over_the_chosen_range():
     rows = [(share, 0.35 + 0.004 * share, share + (3.0 if share > 95 else 0.0)) for share in range(101)]
     assert nonlinearity(rows) == pytest.approx(0.0, abs=1e-9)
     assert nonlinearity(rows, 0, 100) > 2.5
+
+
+TABLE_HEADING = "| A | B |\n|---|---|\n"
+
+
+def test_replace_table_keeps_what_follows_the_table():
+    text = "intro\n\n" + TABLE_HEADING + "| 1 | 2 |\n| 3 | 4 |\n\nafter\n"
+    assert replace_table(text, TABLE_HEADING, ["| 5 | 6 |"]) == "intro\n\n" + TABLE_HEADING + "| 5 | 6 |\n\nafter\n"
+
+
+def test_replace_table_fills_an_empty_table_and_one_at_the_end():
+    empty = TABLE_HEADING + "\nafter\n"
+    assert replace_table(empty, TABLE_HEADING, ["| 1 | 2 |"]) == TABLE_HEADING + "| 1 | 2 |\n\nafter\n"
+    last = TABLE_HEADING + "| 1 | 2 |"
+    assert replace_table(last, TABLE_HEADING, ["| 3 | 4 |", "| 5 | 6 |"]) == TABLE_HEADING + "| 3 | 4 |\n| 5 | 6 |"
+
+
+def test_replace_table_without_its_heading_fails():
+    with pytest.raises(RecordError):
+        replace_table("no table here\n", TABLE_HEADING, ["| 1 | 2 |"])
