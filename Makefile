@@ -1,9 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bandgap startup vtoi trigen pwmcomp
+CELLS := bandgap startup vtoi trigen pwmcomp pwmlatch
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists views symbols schematics sim check test signoff steps-full mismatch crossings supply delay-term clean model-test model-parameters model-records plots
+.PHONY: all netlists views symbols sim check test signoff steps-full mismatch crossings supply delay-term clean model-test model-parameters model-records plots
 
 all: netlists
 
@@ -15,17 +15,11 @@ build/%.spice: circuit/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 
-GENERATED := vtoi trigen pwmcomp
-
-schematics:
-	cd circuit/generators && for cell in $(GENERATED); do python3 $$cell.py ../$$cell.sch; done
-
-# the same generators and make_symbol into build/, which the sign-off compares with the committed files;
-# make_symbol saves the schematic again in its own order, so it works on a copy
+# make_symbol into build/, which the sign-off compares with the committed symbols; make_symbol saves the schematic
+# again in its own order, so it works on a copy
 views:
-	@mkdir -p build/generated build/symbols $(HOME)/.xschem
-	cd circuit/generators && for cell in $(GENERATED); do python3 $$cell.py ../../build/generated/$$cell.sch; done
-	for cell in $(CELLS); do cp circuit/$$cell.sch build/symbols/ && \
+	@mkdir -p build/symbols $(HOME)/.xschem
+	for cell in $(CELLS); do rm -f build/symbols/$$cell.sym && cp circuit/$$cell.sch build/symbols/ && \
 		xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/symbols --command 'xschem make_symbol' build/symbols/$$cell.sch; done
 
 symbols: views
@@ -60,12 +54,12 @@ steps-full: netlists layout
 delay-term:
 	python3 -m ricflat.delay_term build/signoff/steps-full-tt build/signoff/steps-full-slow build/signoff/steps-full-fast
 
-.PHONY: layout layout-picture rules
+.PHONY: layout layout-picture rules bounce-corners
 
-# the trigen layout from the kit's pcells, sized by its schematic generator
-build/layout/trigen.gds: layout/trigen.py circuit/generators/trigen.py circuit/generators/schematic.py
+# the trigen layout from the kit's pcells, with every device, size and net read from the schematic's netlist
+build/layout/trigen.gds: layout/trigen.py build/trigen.spice
 	@mkdir -p build/layout
-	$${PYTHON_EXE:-python3} layout/trigen.py $@
+	$${PYTHON_EXE:-python3} layout/trigen.py build/trigen.spice $@
 
 layout: build/layout/trigen.gds
 
@@ -120,3 +114,7 @@ model-records: model-parameters
 plots: layout-picture
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 doc/plots.py build/signoff/ricflat
+
+# the ground-bounce bench with latch low at every corner, outside ci, where it runs at typical only
+bounce-corners: netlists layout
+	signoff sim signoff/ricflat.toml bounce_continuous --corner tt,slow,fast --samples 0 --out build/signoff/bounce-corners

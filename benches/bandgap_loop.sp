@@ -4,8 +4,9 @@ vsup nsup 0 {vdd}
 rsup nsup vdd 2
 vbg vdd vddbg 0
 
-xbg vddbg 0 vamp vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
-xst vdd 0 vg sense startup
+* enabled
+xbg vddbg 0 vamp vg vslope vh vl sense ibvtoi ibtri ibpwm vdd 0 bandgap
+xst vdd 0 vg sense 0 up startup
 
 * bias input diodes of vtoi, trigen and pwmcomp, as drawn
 xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1

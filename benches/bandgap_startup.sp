@@ -7,8 +7,9 @@ vsup nsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup nsup vdd 2
 vramp nramp 0 {tramp}
 
-xbg vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
-xst vdd 0 vg sense startup
+* enabled, en on the ramping supply
+xbg vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm vdd 0 bandgap
+xst vdd 0 vg sense 0 up startup
 
 * bias input diodes of vtoi, trigen and pwmcomp, as drawn
 xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1

@@ -6,8 +6,8 @@ STEP_AT_S = 5e-6
 STEP_A = 100e-9
 
 # a current step into the amplifier output moves the loop itself; a supply step only carries vg along through C1
-body = f"""xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
-xstartup vdd 0 vg sense startup
+body = f"""xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm vdd 0 bandgap
+xstartup vdd 0 vg sense 0 up startup
 xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=4u l=2u ng=2 m=1
 xdtri ibtri ibtri 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1

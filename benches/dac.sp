@@ -3,14 +3,15 @@
 vsup nsup 0 {vdd}
 rsup nsup vdd 1
 
-xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
-xstartup vdd 0 vg sense startup
-xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
+* every block enabled
+xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm vdd 0 bandgap
+xstartup vdd 0 vg sense 0 up startup
+xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vdd 0 vtoi
 
 * next stages as the loads
 vitrim itrim itrimin 0
-xtrigen vdd 0 itrimin ibtri vh vl vtri clk trigen
-xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
+xtrigen vdd 0 itrimin ibtri vh vl vtri clk vdd 0 trigen
+xpwmcomp vdd 0 vctrl vtri ibpwm cmp vdd 0 pwmcomp
 vctrl nctrl 0 0.55
 rctrl nctrl vctrl 10k
 * the oscillator's balanced operating point shifts itrim by half a unit at some codes,

@@ -15,8 +15,8 @@ RAMP_SETTLE_S = 1.0e-6
 # references and bias as at the top level, code 16 from cmos levels
 CORE = """vsup nsup 0 {vdd}
 rsup nsup vdd 1
-xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
-xstartup vdd 0 vg sense startup
+xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm vdd 0 bandgap
+xstartup vdd 0 vg sense 0 up startup
 cwvslope vslope 0 30f
 cwibvtoi ibvtoi 0 20f
 cwibpwm ibpwm 0 40f
@@ -32,14 +32,14 @@ NODESET = (f"{CORE_NODESET} v(xvtoi.gate)=0.7 v(vr)=0.55 v(itrim)=0.5\n"
 
 def sources():
     """Thresholds, input currents and the charge and discharge currents against vtri at code 16."""
-    body = CORE + """xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
+    body = CORE + """xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vdd 0 vtoi
 rtrim4 vdd trim4 1k
 rtrim3 0 trim3 1k
 rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 vitrim itrim itrimin 0
-xtrigen vdd 0 itrimin ibtri forcehigh forcelow vtri clk trigen
+xtrigen vdd 0 itrimin ibtri forcehigh forcelow vtri clk vdd 0 trigen
 xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
 vctrl vctrl 0 0.55
 vramp vtri 0 0.55
@@ -83,7 +83,7 @@ def ramp(itrim_a, name="ramp", reference_a=None):
     source gave a narrower triangle. Below reference_a the transient is longer in proportion, so that it still holds
     two whole periods after the settling time."""
     reference_a = itrim_a if reference_a is None else reference_a
-    body = CORE + f"""xdut vdd 0 itrimin ibtri vh vl vtri clk trigen
+    body = CORE + f"""xdut vdd 0 itrimin ibtri vh vl vtri clk vdd 0 trigen
 iref_trim ntrim 0 {abs(itrim_a):.6e}
 xmref_trim ntrim ntrim vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 xmout_trim itrim ntrim vdd vdd sg13_lv_pmos w=4u l=2u ng=1
@@ -169,7 +169,7 @@ def comparator(peaks, rise_s, period_s):
     delay_levels = [low + span * share for share in DELAY_LEVELS]
 
     # dc: vtri is vctrl plus the swept difference, so each trip point reads as an offset
-    lines = [CORE, "xdut vdd 0 vctrl vtri ibpwm pwm pwmcomp",
+    lines = [CORE, "xdut vdd 0 vctrl vtri ibpwm pwm vdd 0 pwmcomp",
              "vcontrol nctrl 0 0.55", "rctrl nctrl vctrl 10k", "vdifference vtri nctrl 0",
              "vload vddload 0 {vdd}", "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1", CORE_NODESET, ".control"]
     for index, level in enumerate(levels):
@@ -199,7 +199,7 @@ def comparator(peaks, rise_s, period_s):
         control.append(f"{index * period_s:.6e} {delay_levels[index - 2]:.6f}")
         control.append(f"{index * period_s + 20e-9:.6e} {level:.6f}")
     body = "\n".join([
-        CORE, "xdut vdd 0 vctrl vtri ibpwm pwm pwmcomp",
+        CORE, "xdut vdd 0 vctrl vtri ibpwm pwm vdd 0 pwmcomp",
         f"vtri ntri 0 pwl({' '.join(corners)})", "rtri ntri vtri 2k", "cwtri vtri 0 30f",
         f"vcontrol nctrl 0 pwl({' '.join(control)})", "rctrl nctrl vctrl 10k", "cwctrl vctrl 0 20f",
         "vload vddload 0 {vdd}", "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1", "cwpwm pwm 0 20f",

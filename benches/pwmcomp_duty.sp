@@ -4,15 +4,15 @@ vsup nsup 0 {vdd}
 rsup nsup vdd 1
 
 * references and bias from the bandgap
-xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
-xstartup vdd 0 vg sense startup
+xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm vdd 0 bandgap
+xstartup vdd 0 vg sense 0 up startup
 xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
 xdtri ibtri ibtri 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 cwibpwm ibpwm 0 40f
 
-* the dut's supply through an ammeter of the bench
+* the dut's supply through an ammeter of the bench, enabled
 vidd vdd vddcomp 0
-xdut vddcomp 0 vctrl vtri ibpwm pwm pwmcomp
+xdut vddcomp 0 vctrl vtri ibpwm pwm vddcomp 0 pwmcomp
 
 * triangle 0.35 to 0.75 V, minima on whole microseconds, through the ramp capacitor's lead and wire
 vtri ntri 0 pwl(0 0.35 0.5u 0.75 1u 0.35 1.5u 0.75 2u 0.35 2.5u 0.75 3u 0.35 3.5u 0.75 4u 0.35 4.5u 0.75

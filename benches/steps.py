@@ -8,11 +8,11 @@ from ricflat import carrier, measure, spice
 FULL = os.environ.get("RICFLAT_STEPS") == "full"
 SIMULATED = tuple(range(32)) if FULL else (0, 1, 15, 16, 31)
 CODE_S = 2e-6
-CORE = """xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
-xstartup vdd 0 vg sense startup
-xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
+CORE = """xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm vdd 0 bandgap
+xstartup vdd 0 vg sense 0 up startup
+xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vdd 0 vtoi
 vitrim itrim itrimin 0
-xtrigen vdd 0 itrimin ibtri vh vl vtri clk trigen
+xtrigen vdd 0 itrimin ibtri vh vl vtri clk vdd 0 trigen
 xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
 vctrl nctrl 0 0.55
 rctrl nctrl vctrl 10k

@@ -2,7 +2,9 @@
 vsup nsup 0 {vdd}
 rsup nsup vdd 1
 
-xdut vdd 0 itrim ibias vh vl vtri clk trigen
+xdut vdd 0 itrim ibias vh vl vtri clk en enb trigen
+ven en vdd 0
+venb enb 0 0
 
 * input currents from kit pmos mirrors; 4.75 uA is itrim at code 16, typical, 27 C, from the third mismatch attempt's
 * 32-code record (4.74 uA in the present one)

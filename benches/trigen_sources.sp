@@ -7,7 +7,9 @@ ibias vdd ibias 1u
 vhigh vh 0 1.2
 vlow vl 0 1.2
 vramp vtri 0 0.55
-xdut vdd vss itrim ibias vh vl vtri clk trigen
+xdut vdd vss itrim ibias vh vl vtri clk en enb trigen
+ven en vdd 0
+venb enb vss 0
 
 .control
 * thresholds above vtri hold the latch in charge, below it in discharge

@@ -3,16 +3,16 @@
 vsup nsup 0 {vdd}
 rsup nsup vdd 1
 
-* references and bias from the bandgap
-xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
-xstartup vdd 0 vg sense startup
+* references and bias from the bandgap, every block enabled
+xbandgap vdd 0 vg vg vslope vh vl sense ibvtoi ibtri ibpwm vdd 0 bandgap
+xstartup vdd 0 vg sense 0 up startup
 xdpwm ibpwm ibpwm 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
 
 vmeter vdd vddvtoi 0
-xdut vddvtoi 0 vslope fb vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
+xdut vddvtoi 0 vslope fb vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vdd 0 vtoi
 
 * trigen as the itrim and ibtri load, held in charge by thresholds above vtri
-xtrigen vdd 0 itrim ibtri forcehigh forcelow vtri clk trigen
+xtrigen vdd 0 itrim ibtri forcehigh forcelow vtri clk vdd 0 trigen
 vforcehigh forcehigh 0 {vdd}
 vforcelow forcelow 0 {vdd}
 vramp vtri 0 0.55

@@ -39,3 +39,9 @@ T {ibtri} 125 66 0 1 0.2 0.2 {}
 B 5 147.5 87.5 152.5 92.5 {name=ibpwm dir=out}
 L 4 130 90 150 90 {}
 T {ibpwm} 125 86 0 1 0.2 0.2 {}
+B 5 -152.5 -72.5 -147.5 -67.5 {name=en dir=in}
+L 4 -150 -70 -130 -70 {}
+T {en} -125 -74 0 0 0.2 0.2 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=enb dir=in}
+L 4 -150 -50 -130 -50 {}
+T {enb} -125 -54 0 0 0.2 0.2 {}

@@ -4,23 +4,29 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -49.5 -6 0 0 0.3 0.3 {}
-T {@name} 135 -42 0 0 0.2 0.2 {}
-P 4 5 130 -30 -130 -30 -130 30 130 30 130 -30 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=vdd dir=inout}
+T {@name} 135 -62 0 0 0.2 0.2 {}
+P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=vdd dir=inout}
+L 7 130 -40 150 -40 {}
+T {vdd} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=vss dir=inout}
 L 7 130 -20 150 -20 {}
-T {vdd} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=vss dir=inout}
-L 7 130 0 150 0 {}
-T {vss} 125 -4 0 1 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=vctrl dir=in}
+T {vss} 125 -24 0 1 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=vctrl dir=in}
+L 4 -150 -40 -130 -40 {}
+T {vctrl} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=vtri dir=in}
 L 4 -150 -20 -130 -20 {}
-T {vctrl} -125 -24 0 0 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=vtri dir=in}
+T {vtri} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=ibias dir=in}
 L 4 -150 0 -130 0 {}
-T {vtri} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=ibias dir=in}
+T {ibias} -125 -4 0 0 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=cmp dir=out}
+L 4 130 0 150 0 {}
+T {cmp} 125 -4 0 1 0.2 0.2 {}
+B 5 -152.5 17.5 -147.5 22.5 {name=en dir=in}
 L 4 -150 20 -130 20 {}
-T {ibias} -125 16 0 0 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=pwm dir=out}
-L 4 130 20 150 20 {}
-T {pwm} 125 16 0 1 0.2 0.2 {}
+T {en} -125 16 0 0 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=enb dir=in}
+L 4 -150 40 -130 40 {}
+T {enb} -125 36 0 0 0.2 0.2 {}

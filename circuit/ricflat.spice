@@ -1,17 +1,20 @@
 * ricflat top level
 
-.subckt ricflat vdd vss vctrl trim4 trim3 trim2 trim1 trim0 pwm clk
+.subckt ricflat vdd vss en latch vctrl trim4 trim3 trim2 trim1 trim0 pwm clk
 
 * references and bias
-xbandgap vdd vss vg vg vslope vh vl sense ibvtoi ibtri ibpwm bandgap
-xstartup vdd vss vg sense startup
+xbandgap vdd vss vg vg vslope vh vl sense ibvtoi ibtri ibpwm on onb bandgap
+xstartup vdd vss vg sense onb up startup
 
 * charge current and trim
-xvtoi vdd vss vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vtoi
+xvtoi vdd vss vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim on onb vtoi
 
 * carrier and modulator
-xtrigen vdd vss itrim ibtri vh vl vtri clk trigen
-xpwmcomp vdd vss vctrl vtri ibpwm pwm pwmcomp
+xtrigen vdd vss itrim ibtri vh vl vtri carrier on onb trigen
+xpwmcomp vdd vss vctrl vtri ibpwm cmp on onb pwmcomp
+
+* latch, wake counter and enable; clk leaves through it, held low until pwm is enabled
+xpwmlatch vdd vss en latch cmp carrier up pwm on onb clk pwmlatch
 
 * estimated wire loads between the blocks, about 0.2 fF/um; the nets into trigen are routed to its ports inside
 * the drawn block, and its extraction carries them

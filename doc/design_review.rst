@@ -172,3 +172,73 @@ The signed-off design was run at the supply ends that CI did not run, its leaf n
      - model hard to read
      - The reader is model/ricflat_parameters.svh, included by the model; the testbench keeps a reader of its own.
      - ``make model-test`` figures unchanged before and after the move
+
+Review of the modes plan
+------------------------
+
+The modes plan was read against the specification, the architecture and today's leaf netlists, and its wake-up, leakage and held nodes were simulated on an emulation of the plan: today's leaf netlists with minimum switches (0.3/0.13 um) added at the nodes that the plan names, the start-up's inverter made a NOR with onb, on and onb buffered from en by two sg13g2_inv_1, no pwmlatch, and ready taken as the second clk fall after up. Each wake run (deck ``build/review/wake_CORNER_CODE.sp``, not committed) holds en low for 2 us with the supply up, raises it, and runs to 26 us at vctrl 0.55 V. Runs marked slow are ss, 1.08 V, -40 C and fast are ff, 1.32 V, 125 C. Findings without a run were worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 28 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 30
+     - Waking from en with vtoi's gate line held at vdd. The amplifier must slew the gate of M7, M10 and the DAC legs (about 4,200 um2 of gate) and the 12 pF of C1, which was charged to the whole supply, so itrim stays near zero and the first real clk fall comes 8.4 us (tt, code 16), 12.3 us (slow, code 31) and 12.9 us (slow, code 16) after en (simulated, wake runs). ready then enables pwm on a carrier whose first periods are 81%, 33% and 13% long (tt), and the first pulses are 852 ns wide against 473 ns once settled. The carrier is within 3% only 15.1 us (tt), 19.2 us (slow, code 16) and 19.6 us (slow, code 31) after en.
+     - wake-up fails or has no margin, wrong duty at wake
+     - vtoi's output stage is cut by one PMOS switch between vdd and the common source of M7, M10 and the DAC legs, inside the loop so that its drop cancels in the mirror ratio, and the gate line and C1 are no longer forced, so the loop wakes near its running state. ready waits for a number of clk falls set by the wake bench, so that the first enabled period is within 3% of the settled one. Wake-up within 20 us means settled within 3%. With the cut at the source (one 10/0.13 um switch of four fingers) the tt wake run settles within 3% 5.1 us after en instead of 15.1 us (simulated, ``build/review/src_tt_16.sp``), and the second clk fall after up then comes at 1.4 us, when vh is still 13% low, which is why the count is set by the bench. The slow run of the same deck stopped at its first time point (timestep too small on the core's npn with the gate line and the cut source floating), so slow is open.
+     - wake bench at codes 0 and 31, every corner (wake_time, rewake_time). The count was set at three clk falls after the counter is armed, and the bench's settling time counts from en rising to the end of the last period outside 3%, no sooner than the first whole period at the pin
+   * - 31
+     - trigen makes short clk pulses while vh and vl rise from vss, and up rises among them. At tt a 31 ns pulse ends 17 ns after up (0.41 to 0.44 us after en), and at fast with code 0 two pulses end at 0.29 and 0.43 us with up at 0.40 us (simulated, wake runs). The counter counts the last of them, so at fast ready came after one real period, 3.8 us after en, and the first enabled pulse was 1,461 ns wide against 517 ns settled. The same pulses reach the clk pin, which clocks the spread logic.
+     - early ready, runt on clk
+     - The counter's reset is released by a flip-flop clocked on the first clk rise after up, and the clk pin is gated by ready as pwm is. ready changes only at a clk fall, so the gate adds no edge.
+     - the runt counts of the wake and startup benches cover clk as well as pwm (wake_runt_pulses, powerup_runt_pulses); clk edges before ready are not counted on their own
+   * - 32
+     - The counter is reset only while up is low. up falls only after the start-up's node ny has been discharged by M2, whose current is 0.16 to 0.22 uA (simulated, M2 alone at tt, slow and fast), so up falls about 0.1 us after on (by hand, with about 10 fF on ny). An en low pulse that spans a clk fall and ends within that time turns the core off and on again, but ready stays high, so pwm is enabled during the restart, while pwmcomp's output was high for 7.3 us in the tt wake run.
+     - long pwm pulse after a short en low pulse
+     - The counter and ready are reset while onb is high or up is low.
+     - pwmlatch clears the counter while on and up are not both high. The model testbench checks that an en low pulse shorter than the time to the next clk fall is not seen. The en low pulses that span a clk fall were not run on the transistors
+   * - 33
+     - The flip-flop that holds on over until the next clk fall has no reset. Powered up set with en low, it turns the IP on until a clk fall, which comes only 8 to 13 us after the blocks wake (finding 30), so the IP draws its running current then, and would stay on if the carrier did not start.
+     - en low not obeyed at power-up
+     - The holding flip-flop is reset while up is low, which is at every power-up and while the core is down. With en low the IP then stays off, and en falling while the bandgap starts turns the blocks off at once.
+     - powerdown bench, a run stopped by en and a run powered up with en low (powerdown_current, powerdown_current_typical, powerdown_outputs_low)
+   * - 34
+     - vtoi's sink-mirror gate (shifted) is a bias gate, and pulling it to vss leaves M76 driven by the floating node mirror, which holds its running 0.70 V. vtoi alone then draws 4.9 uA 1 us after power-down, 0.49 uA after 20 us and 0.27 uA after 200 us at tt, 27 C, against 0.1 uA for the whole IP, and 16 nA after 20 us with mirror also pulled to vss (simulated, ``build/review/vtoi_off_tt.sp`` and ``vtoi_off_fixed_tt.sp``). An operating point with en low finds mirror at vss and hides the fault.
+     - standby current 5 to 50 times the limit
+     - mirror is pulled to vss with shifted. The supply-current bench starts from the running state and measures after en falls, never from an operating point with en low.
+     - powerdown bench, read 19 to 24 us after en falls in a transient from the running state, every corner and temperature; 200 us was not run
+   * - 35
+     - The plan pulls bias gates "to their off rails" without naming the rail of each node. trigen's cascode_p is fed by the NMOS M25, but pulled to vss it draws (vdd - Vsg of M26) / R2 through the diode M26 and R2, about 7 uA (by hand).
+     - standby current
+     - doc/modes.md lists every held node of every block with its rail.
+     - supply current with en low
+   * - 36
+     - Hot leakage with minimum switches, pwmlatch not included, is 2.83 uA at fast against 3 uA (simulated, operating point with en low, deck ``build/review/off_fast.sp``): pwmcomp 1.27, trigen 0.98, vtoi 0.23, startup 0.17 and bandgap 0.14 uA. Most of it is the subthreshold current of wide devices held at zero gate drive (pwmcomp's tails M4 and M5, trigen's sources and comparator tails). A longer switch does not help, because a 0.3/1 um NMOS leaks 15 nA at 0.8 V where a 0.3/0.13 um one leaks 1.5 nA (fast). At tt, 27 C the total is 37 nA.
+     - standby limit when hot has no room for the logic
+     - A narrow switch is placed in series at the rail end of pwmcomp's tails and bias and of trigen's comparator tails, so that two off devices share each leak. pwmlatch is budgeted at 0.5 uA at fast.
+     - powerdown_current at every corner and temperature; the shares of the blocks come from block runs while designing (design failure notes), and the bench does not print them
+   * - 37
+     - en falls just after a clk fall. on stays high to the next clk fall, so a whole pulse starts after en has fallen and ends (1 + x) T / 2 later, where x is vctrl's place in the span. This passes the planned limit of 1 us above x = 0.94 on a part trimmed 3% low (T = 1.03 us) and above x = 0.70 untrimmed at 0.85 MHz, with no fault in the circuit (by hand).
+     - planned row fails by design
+     - The plan gives the bound as one carrier period, and the datasheet states it. The row keeps the 1 us that the requirement asks, with vctrl at mid-scale.
+     - en_off_time in the wake bench, vctrl 0.55 V; the case of en falling just after a clk fall with vctrl at 98% of the span was not run
+   * - 38
+     - With latch high, a vctrl so close to vh that pwmcomp's output falls after clk has fallen misses the reset window, and pwm stays high, while the comparator alone gives a short low pulse. Near vl the set window is missed and no pulse leaves. The band is the difference of the comparator delays times the ramp slope (about 0.8 mV/ns), a few mV (by hand).
+     - latch saturates near the rails of the window
+     - None in the circuit, since a missed pulse is no runt. The plan states that exactly two edges leave per period for vctrl inside the window by more than that band.
+     - the datasheet states the band. The ground-bounce bench runs at vctrl 0.55 V only; 10 and 90% were not run
+   * - 39
+     - Headroom of the new switches. Every switch in the plan is a shunt at a gate, off at zero gate drive while running, except the series PMOS of the start-up's NOR, which drives only M5's gate. The switch on vtri leaks 1.5 nA at fast against the 4.75 uA ramp current, which adds to one ramp and takes from the other, so the period moves by the square of that 0.03% and the duty by 0.03 points (simulated leak, rest by hand).
+     - none found
+     - The series switches of findings 30 and 36 are sized for less than 10 mV of drop at slow.
+     - vtoi_sink_margin, vtoi_loop_gain and the carrier rows with the switches in place
+   * - 40
+     - Start-up from en with the supply up, power-down while the bandgap starts, latch changing while running, and the pins. up rose 0.40 to 0.50 us after en in every wake run (simulated). With finding 33 the blocks turn off at once when en falls before up. latch is sampled at a clk fall, where both sources are low for vctrl inside the window and high above it. vctrl and the trim pins reach gates only, and the trim inverters stay powered, so they draw no current as long as the pins are held at the rails while en is low. pwm and clk are driven by static gates in every state (by hand).
+     - none found
+     - The datasheet states that the trim pins must be held at the rails while en is low.
+     - bandgap wake bench, wake-up bench, the latch's duty bench

@@ -2,9 +2,6 @@ import math
 import os
 import sys
 
-sys.path.insert(0, 'circuit/generators')
-import trigen
-
 kit = os.environ.get('PDK_ROOT', '/opt/pdk') + '/ihp-sg13g2/libs.tech/klayout/python'
 sys.path[:0] = [kit, kit + '/pycell4klayout-api/source/python']
 import pya
@@ -20,16 +17,16 @@ MATCHED = [('M1', 'M3', 'M5'), ('M2', 'M4', 'M6'), ('M7', 'M9'), ('M8', 'M10'), 
 
 # each comparator's nmos and pmos rows lie next to the latch, to keep its slow nodes short
 PLAN = [
-    ('n', [('M1', 'M3', 'M5')]),
-    ('n', [('M2', 'M4', 'M6')]),
-    ('n', ['bias', 'switches']),
+    ('n', [('M1', 'M3', 'M5'), 'tail switch']),
+    ('n', [('M2', 'M4', 'M6'), 'mirror off']),
+    ('n', ['ramp off', 'bias', 'switches', 'bias off']),
     ('n', [('M31', 'M32'), 'high comparator']),
     ('p', ['high comparator', 'latch']),
     ('n', ['latch', 'low comparator']),
     ('p', [('M41', 'M42'), 'low comparator']),
-    ('p', ['switches', 'bias']),
+    ('p', ['switches', 'bias', 'bias off']),
     ('p', [('M7', 'M9')]),
-    ('p', [('M8', 'M10')]),
+    ('p', [('M8', 'M10'), 'mirror off']),
 ]
 ROW_WIDTH = 80.0
 TRACK_PITCH = 0.7
@@ -225,7 +222,62 @@ def capacitor(drawing, size, nets, x, y):
     return [(top, tap, y - 3.0), (bottom, plate, y + 1.0)], x + w + 0.6, y + length + 0.6
 
 
-DEVICES = {name: (kind, nets, size) for _, devices in trigen.groups for kind, name, nets, size, _ in devices}
+# the row groups of the plan, each in its order along the row; every device of the netlist must be in one
+# the power-down switches sit beside a device on the same net or close rows that already hold their nets, and the
+# tail switch goes to the first row, because every fF on the vh comparator's out2 slows the carrier by about 0.04%
+# (0.016% on vtri) and each new track in a row lengthens the stubs of every device in it
+GROUP_NAMES = {
+    'sources': 'M1 M2 M3 M4 M5 M6 M7 M8 M9 M10',
+    'switches': 'M11 M12 M13 M14 R3 C1',
+    'ramp off': 'M15',
+    'bias': 'M20 M21 M22 M25 R2 M26',
+    'high comparator': 'M30 M31 M32 M33 M18 M34 M19 M35 M39 M27 M36 M29 MN37 MP37 MN38 MP38',
+    'low comparator': 'M40 M41 M42 M43 M44 M45 M49 M46 MN47 MP47 MN48 MP48',
+    'latch': 'MN50A MN50B MN50C MP50A MP50B MP50C MN51A MN51B MP51A MP51B MN52 MP52 MN53 MP53',
+    'mirror off': 'M16 M17 M28',
+    'bias off': 'M23 M24',
+    'tail switch': 'M30B',
+}
+PINS = {'sg13_lv_nmos': ('n', 'D G S B'), 'sg13_lv_pmos': ('p', 'D G S B'), 'rppd': ('r', 'P M body'),
+        'cap_cmim': ('c', 'c0 c1')}
+
+
+def read_netlist(path):
+    ports, devices = [], []
+    for line in open(path):
+        words = line.split()
+        if not words or words[0].startswith('*'):
+            continue
+        if words[0] == '.subckt':
+            ports = words[2:]
+            continue
+        if not words[0].startswith('X'):
+            continue
+        values = dict(word.split('=', 1) for word in words if '=' in word)
+        nodes = [word for word in words[1:] if '=' not in word]
+        model = nodes.pop()
+        kind, names = PINS[model]
+        nets = dict(zip(names.split(), nodes))
+        nets.pop('body', None)
+        size = {key: values[key] for key in ('w', 'l', 'ng') if key in values}
+        if 'ng' in size:
+            size['ng'] = int(size['ng'])
+        devices.append((kind, words[0][1:], nets, size))
+    return ports, devices
+
+
+def grouped(devices):
+    by_name = {device[1]: device for device in devices}
+    listed = [name for names in GROUP_NAMES.values() for name in names.split()]
+    loose = set(by_name) - set(listed)
+    assert not loose, f'devices in no group of the plan: {sorted(loose)}'
+    return [(group, [by_name[name] for name in names.split() if name in by_name]) for group, names in GROUP_NAMES.items()]
+
+
+NETLIST = sys.argv[1] if len(sys.argv) > 1 else 'build/trigen.spice'
+PORTS, NETLIST_DEVICES = read_netlist(NETLIST)
+GROUPS = grouped(NETLIST_DEVICES)
+DEVICES = {name: (kind, nets, size) for kind, name, nets, size in NETLIST_DEVICES}
 
 
 def rows(drawing):
@@ -242,8 +294,8 @@ def rows(drawing):
                     placed.append(extra)
                 row.blocks.append(last)
                 continue
-            devices = dict(trigen.groups)[part]
-            row.blocks += [[(name, size)] for k, name, _, size, _ in devices if k == kind and name not in taken]
+            devices = dict(GROUPS)[part]
+            row.blocks += [[(name, size)] for k, name, _, size in devices if k == kind and name not in taken]
         placed.append(row)
     drawn = [name for row in placed for block in row.blocks for name, _ in block if name]
     expected = [name for name, (kind, _, _) in DEVICES.items() if kind in 'np']
@@ -353,7 +405,7 @@ def route(drawing, placed):
     for net, x in column.items():
         low, high, _ = reach[net]
         drawing.box(METAL5, x - 0.15, low - 0.2, x + 0.15, high + 0.2)
-    ports = {name for _, name in trigen.ports}
+    ports = set(PORTS)
     labelled = set()
     for (net, ty), xs in sorted(spans.items(), key=lambda item: item[0][1]):
         if net in ports and net not in labelled:
@@ -364,7 +416,7 @@ def route(drawing, placed):
 
 def build(path):
     drawing = Drawing('trigen')
-    passive = [(kind, name, nets, size) for _, devices in trigen.groups for kind, name, nets, size, _ in devices if kind in 'rc']
+    passive = [device for device in NETLIST_DEVICES if device[0] in 'rc']
     resistors = Row('r')
     resistors.blocks = [block for block in passive if block[0] == 'r']
     capacitors = Row('c')
@@ -382,4 +434,4 @@ def build(path):
 
 
 if __name__ == '__main__':
-    build(sys.argv[1] if len(sys.argv) > 1 else 'build/layout/trigen.gds')
+    build(sys.argv[2] if len(sys.argv) > 2 else 'build/layout/trigen.gds')

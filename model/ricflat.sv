@@ -3,10 +3,12 @@
 module ricflat #(
   parameter real time_step = 1e-9
 ) (
+  input logic en,
+  input logic latch,
   input logic [4:0] trim,
   input real vctrl,
   output logic pwm = 1'b0,
-  output logic clk = 1'b1,
+  output logic clk = 1'b0,
   output real vtri
 );
 
@@ -20,6 +22,10 @@ module ricflat #(
   real reversal_time, output_time;
   bit output_value;
   real trip, rise_delay, fall_delay, last_vctrl;
+
+  // modes: the comparator's own output, the wake counter clocked on clk falling, the latch mode sampled there, and
+  // the set-reset latch
+  bit comparator, awake_first, awake_second, latch_mode, latched;
 
   // events closer than this are taken as simultaneous
   localparam real resolution = 1e-15;
@@ -104,6 +110,47 @@ module ricflat #(
       turn_delay = 0;
   endfunction
 
+  function bit ready();
+    return awake_first && awake_second;
+  endfunction
+
+  function void clock_fall();
+    awake_second = awake_first;
+    awake_first = en === 1'b1;
+    latch_mode = latch === 1'b1;
+  endfunction
+
+  function void outputs_update();
+    if (!clk && comparator)
+      latched = 1;
+    if (clk && !comparator)
+      latched = 0;
+    pwm = ready() && (latch_mode ? latched : comparator);
+  endfunction
+
+  // outputs low and the counter reset until en rises; the ramp then restarts at vl, charging
+  task sleep();
+    pwm = 0;
+    clk = 0;
+    vtri = 0;
+    comparator = 0;
+    latched = 0;
+    awake_first = 0;
+    awake_second = 0;
+    reversal_pending = 0;
+    output_pending = 0;
+    wait (en === 1'b1);
+
+    vtri = threshold_low;
+    charging = 1;
+    clk = 1;
+    find_source_row(vtri);
+    comparator_update();
+    comparator_high = vtri < trip;
+    comparator = comparator_high;
+    outputs_update();
+  endtask
+
   // one segment, up to the grid point or the next output event
   task advance(input real grid);
     real now, stop, span, scale, slope, next, threshold, crossing, reversal, change, earliest;
@@ -173,11 +220,14 @@ module ricflat #(
       reversal_pending = 0;
       charging = !charging;
       clk = charging;
+      if (!clk)
+        clock_fall();
     end
     if (output_pending && $realtime >= output_time - resolution) begin
       output_pending = 0;
-      pwm = output_value;
+      comparator = output_value;
     end
+    outputs_update();
   endtask
 
   initial begin
@@ -186,17 +236,13 @@ module ricflat #(
     if (!$value$plusargs("ricflat_parameters=%s", path))
       $fatal(1, "ricflat: no parameter file, give +ricflat_parameters=PATH");
     load(path);
-    find_source_row(threshold_low);
-
-    vtri = threshold_low;
-    charging = 1;
-    clk = 1;
-    comparator_update();
-    comparator_high = vtri < trip;
-    pwm = comparator_high;
     wait (!$isunknown(trim));
+    sleep();
 
     forever begin
+      // on is en or ready, so a running carrier stops at the clk fall after en falls
+      if (!(en === 1'b1 || ready()))
+        sleep();
       grid = $realtime + time_step;
       do
         advance(grid);

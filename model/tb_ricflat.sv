@@ -2,12 +2,13 @@
 
 module tb_ricflat;
 
+  logic en = 1'b0, latch = 1'b0;
   logic [4:0] trim;
   real vctrl = 0;
   logic pwm, clk;
   real vtri;
 
-  ricflat dut (.trim(trim), .vctrl(vctrl), .pwm(pwm), .clk(clk), .vtri(vtri));
+  ricflat dut (.en(en), .latch(latch), .trim(trim), .vctrl(vctrl), .pwm(pwm), .clk(clk), .vtri(vtri));
 
   // parameter file, read here on its own
   real capacitance, threshold_high, threshold_low, delay_high, delay_low, fixed_units;
@@ -226,6 +227,44 @@ module tb_ricflat;
     duty = 100 * (pwm_high_until($realtime) - high_start) / ($realtime - start);
   endtask
 
+  // pwm edges between consecutive clk rises
+  integer edges_now = 0;
+  always @(pwm)
+    edges_now++;
+
+  task automatic count_edges(input int periods, output int fewest, output int most);
+    @(posedge clk);
+    fewest = 1000;
+    most = 0;
+    repeat (periods) begin
+      edges_now = 0;
+      @(posedge clk);
+      if (edges_now < fewest)
+        fewest = edges_now;
+      if (edges_now > most)
+        most = edges_now;
+    end
+  endtask
+
+  // comparator chatter as a shared ground gives it: once a period, just after pwm falls, vctrl is lifted above the
+  // ramp for 50 ns
+  bit chatter = 0, chatter_armed = 0;
+  always @(posedge clk)
+    chatter_armed = chatter;
+  always @(negedge pwm)
+    if (chatter_armed) begin
+      real saved;
+      chatter_armed = 0;
+      saved = vctrl;
+      #5e-9 vctrl = vtri + 0.02;
+      #50e-9 vctrl = saved;
+    end
+
+  // clk falls counted from en rising until pwm first rises
+  integer falls_since_wake = 0;
+  always @(negedge clk)
+    falls_since_wake++;
+
   string duty_names[3] = '{"duty_quarter", "duty_mid", "duty_three_quarter"};
 
   integer failures = 0;
@@ -245,6 +284,8 @@ module tb_ricflat;
     string path;
     real period, high, untrimmed_period, duty, span;
     real duty_points[3];
+    real latched_duty, pulse_start, off_start, wake_start;
+    int fewest, most;
     integer sweep_from, sweep_to, sweep_step;
 
     if (!$value$plusargs("ricflat_parameters=%s", path))
@@ -261,9 +302,10 @@ module tb_ricflat;
       end
     join_none
 
-    // untrimmed frequency
+    // untrimmed frequency, from power-up with en rising
     trim = untrimmed_code;
     #1e-12;
+    en = 1'b1;
     watching = 1;
     if (^{clk, pwm} === 1'bx)
       unknown_count++;
@@ -320,6 +362,60 @@ module tb_ricflat;
       measure_duty(sweep_periods, duty);
       $display("sweep %0d %.7g %.7g", percent, vctrl, duty);
     end
+
+    // latch: exactly two edges a period through comparator chatter, the same duty without it
+    vctrl = vtri_min + 0.5 * span;
+    repeat (2) @(posedge clk);
+    measure_duty(measured_periods, duty);
+    latch = 1'b1;
+    repeat (2) @(negedge clk);
+    measure_duty(measured_periods, latched_duty);
+    check("latch_duty_pp", latched_duty - duty, 0, 0.01);
+    chatter = 1;
+    count_edges(5, fewest, most);
+    check("latch_edges_fewest", fewest, 2, 0);
+    check("latch_edges_most", most, 2, 0);
+    latch = 1'b0;
+    repeat (2) @(negedge clk);
+    count_edges(5, fewest, most);
+    $display("continuous_edges_most = %0d", most);
+    check("continuous_chatter_seen", most > 2, 1, 0);
+    chatter = 0;
+    repeat (2) @(posedge clk);
+
+    // en falling while pwm is high: the pulse ends at its own crossing, then outputs stay low
+    @(posedge pwm);
+    pulse_start = $realtime;
+    #20e-9 en = 1'b0;
+    off_start = $realtime;
+    @(negedge pwm);
+    check("en_off_within_period", $realtime - off_start <= untrimmed_period, 1, 0);
+    check("en_off_pulse_whole", $realtime - pulse_start, expected_duty(vctrl, vtri_min, untrimmed_period)
+          * untrimmed_period / 100, 2e-9);
+    edges_now = 0;
+    #(3 * untrimmed_period);
+    check("off_pwm_edges", edges_now, 0, 0);
+    check("off_outputs_low", pwm === 1'b0 && clk === 1'b0, 1, 0);
+
+    // wake: pwm waits for two clk falls, and the first period is whole
+    falls_since_wake = 0;
+    en = 1'b1;
+    wake_start = $realtime;
+    @(negedge clk);
+    // the restart at vl skips the undershoot below vl that a running ramp has
+    check("wake_first_charge", $realtime - wake_start, expected_charge_time(untrimmed_code)
+          - delay_at(untrimmed_code, delay_low, delay_low_at_ratio) * source_current(threshold_low, 0)
+          / source_current(threshold_low, 1), frequency_tolerance * untrimmed_period);
+    @(posedge pwm);
+    check("wake_pwm_after_two_falls", falls_since_wake, 2, 0);
+
+    // en low for one period's part, shorter than the time to the next clk fall, is not seen
+    @(posedge clk);
+    en = 1'b0;
+    #(0.2 * untrimmed_period) en = 1'b1;
+    edges_now = 0;
+    repeat (3) @(posedge clk);
+    check("short_en_low_ignored", edges_now, 6, 0);
 
     check("outputs_known", unknown_count, 0, 0);
 

@@ -45,6 +45,47 @@ def periods(time, value, level, start=0.0):
     return [(later, later - earlier) for earlier, later in zip(edges, edges[1:])]
 
 
+def pulses(time, value, level, start=0.0, stop=math.inf):
+    """(rise, width) of each high pulse that both starts and ends between start and stop."""
+    rises = [moment for moment in crossings(time, value, level, "rise") if start <= moment <= stop]
+    falls = [moment for moment in crossings(time, value, level, "fall") if start <= moment <= stop]
+    found = []
+    for rise in rises:
+        fall = next((moment for moment in falls if moment > rise), None)
+        if fall is not None:
+            found.append((rise, fall - rise))
+    return found
+
+
+def runts(time, value, level, shortest, start=0.0, stop=math.inf):
+    """Number of high pulses between start and stop narrower than shortest, and of low gaps narrower than it."""
+    narrow = sum(1 for _, width in pulses(time, value, level, start, stop) if width < shortest)
+    inverted = [2 * level - number for number in value]
+    return narrow + sum(1 for _, width in pulses(time, inverted, level, start, stop) if width < shortest)
+
+
+def edges_per_period(time, value, level, period_ends):
+    """Edges of value in each interval between consecutive period_ends, in order."""
+    edges = sorted(crossings(time, value, level, "rise") + crossings(time, value, level, "fall"))
+    if len(period_ends) < 2:
+        raise MeasurementError("edges per period need two period ends at least")
+    return [sum(1 for moment in edges if earlier <= moment < later)
+            for earlier, later in zip(period_ends, period_ends[1:])]
+
+
+def last_fall(time, value, level, start, stop):
+    """Time after start at which value falls below level for the last time before stop; start when it stays low
+    from start, and an error when it is high at stop."""
+    time, value = _checked(time, value)
+    inside = [(moment, number) for moment, number in zip(time, value) if start <= moment <= stop]
+    if not inside:
+        raise MeasurementError(f"no waveform between {start} and {stop} s")
+    if inside[-1][1] >= level:
+        raise MeasurementError(f"still high at {inside[-1][0]} s")
+    falls = [moment for moment in crossings(time, value, level, "fall") if start <= moment <= stop]
+    return falls[-1] if falls else start
+
+
 def frequency(time, value, level, start=0.0, count=None):
     """Mean frequency over the last count whole periods after start (all of them without count)."""
     found = periods(time, value, level, start)

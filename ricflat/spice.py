@@ -286,11 +286,14 @@ def trim_sequence(steps, supply="{vdd}"):
     return "\n".join(lines)
 
 
-def stimulus(code, vctrl, supply="{vdd}", ramp=None, steps=None):
+def stimulus(code, vctrl, supply="{vdd}", ramp=None, steps=None, en=None, latch=False, ground="0", start=None):
     """Supply, trim code and control of the whole circuit, with real source impedance and kit loads; steps, where
-    given, is the trim sequence after the operating point at code 16 in place of the one step to code."""
+    given, is the trim sequence after the operating point at code 16 in place of the one step to code. en is tied
+    to the supply through 1 kohm unless a source is given for it (a pwl text); latch is tied to vdd or to ground.
+    ground is the node of the circuit's vss pin and of its loads. start, true by default where en is tied high and
+    there is no ramp, starts the operating point in the running state."""
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
-    lines = ["xdut vdd 0 vctrl trim4 trim3 trim2 trim1 trim0 pwm clk ricflat"]
+    lines = [f"xdut vdd {ground} en latch vctrl trim4 trim3 trim2 trim1 trim0 pwm clk ricflat"]
     if ramp is None:
         lines.append(f"vsup nsup 0 {supply}")
     else:
@@ -301,16 +304,48 @@ def stimulus(code, vctrl, supply="{vdd}", ramp=None, steps=None):
     else:
         for bit, level in zip(range(4, -1, -1), bits):
             lines.append(f"rtrim{bit} {'nsup' if level else 0} trim{bit} 1k")
+    if en is None:
+        lines.append("ren nsup en 1k")
+    else:
+        lines += [f"ven nen 0 {en}", "ren nen en 1k"]
+    lines.append(f"rlatch {'nsup' if latch else 0} latch 1k")
     lines += [f"vctrl nctrl 0 {vctrl}", "rctrl nctrl vctrl 10k",
               "vload vddload 0 {vdd}" if ramp is None else f"vload vddload 0 dc {supply} pwl(0 0 {ramp} {supply})",
-              "xloadpwm pwmb pwm vddload 0 sg13g2_inv_1", "cwpwm pwm 0 20f",
-              "xloadclk clkb clk vddload 0 sg13g2_inv_1", "cwclk clk 0 20f"]
-    if ramp is None:
+              f"xloadpwm pwmb pwm vddload {ground} sg13g2_inv_1", f"cwpwm pwm {ground} 20f",
+              f"xloadclk clkb clk vddload {ground} sg13g2_inv_1", f"cwclk clk {ground} 20f"]
+    if start is None:
+        start = ramp is None and en is None
+    if start:
         # start the ramp inside the window, away from the balanced operating point
         lines.append(".ic v(xdut.vtri)=0.5")
         # without a start near the running core the operating point fails at -40 C for some mismatch samples
         lines.append(".nodeset v(xdut.vg)=0.7 v(xdut.xbandgap.na)=0.67 v(xdut.xbandgap.nb)=0.67 v(xdut.sense)=0.75")
+        lines.append(running_flops(latch))
     return "\n".join(lines) + "\n"
+
+
+# storage nodes of the kit's sg13g2_dfrbp_1 that hold q (slave net5, its complement net2) and the master's copy
+FLOP_NODES = {"net5": True, "net4": True, "net2": False, "net6": False}
+
+
+def running_flops(latch):
+    """Nodesets that start pwmlatch's flip-flops as they stand while running: every flop set, but the one that
+    samples latch at the latch level. Without them the operating point may leave pwm and clk held until the wake
+    counter has counted, or a flop balanced between its states."""
+    text = Path(environment("SIGNOFF_NETLIST")).read_text()
+    cell = re.search(r"(?msi)^\.subckt pwmlatch\b.*?^\.ends", text)
+    if not cell:
+        raise SimulationError("the netlist has no pwmlatch")
+    settings = []
+    for line in cell[0].splitlines():
+        words = line.lower().split()
+        if len(words) == 9 and words[0].startswith("x") and words[-1] == "sg13g2_dfrbp_1":
+            high = bool(latch) if words[4] == "latch" else True
+            settings += [f"v(xdut.xpwmlatch.{words[0]}.{node})={1.0 if high == level else 0.0:g}"
+                         for node, level in FLOP_NODES.items()]
+    if not settings:
+        raise SimulationError("pwmlatch has no sg13g2_dfrbp_1 flip-flops")
+    return ".nodeset " + " ".join(settings)
 
 
 def every_value(text, names):

@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from ricflat import measure
 from ricflat.measure import (MeasurementError, crossings, duty, fit_period, frequency, periods, read_columns,
                              ringing, settling, worst)
 
@@ -164,3 +165,46 @@ def test_ringing_without_overshoot_is_zero():
 def test_ringing_of_a_flat_wave_fails():
     with pytest.raises(MeasurementError):
         ringing([0.0, 1.0, 2.0, 3.0], [1.0, 1.0, 1.0, 1.0], 0.0)
+
+
+def square(edges, stop, step=1e-9):
+    """A 0/1 wave that toggles at each edge, sampled every step with 0.1 ns edges."""
+    time, value, level, moment = [], [], 0.0, 0.0
+    pending = list(edges)
+    while moment <= stop:
+        if pending and moment >= pending[0]:
+            time.append(moment)
+            value.append(level)
+            level = 1.0 - level
+            pending.pop(0)
+            moment += 1e-10
+            continue
+        time.append(moment)
+        value.append(level)
+        moment += step
+    return time, value
+
+
+def test_pulses_and_runts():
+    time, value = square([100e-9, 600e-9, 650e-9, 655e-9], 1e-6)
+    widths = [width for _, width in measure.pulses(time, value, 0.5)]
+    assert widths == pytest.approx([500e-9, 5e-9], abs=2e-9)
+    assert measure.runts(time, value, 0.5, 20e-9) == 1
+
+
+def test_a_narrow_gap_is_a_runt():
+    time, value = square([100e-9, 600e-9, 605e-9, 900e-9], 1e-6)
+    assert measure.runts(time, value, 0.5, 20e-9) == 1
+
+
+def test_edges_per_period():
+    time, value = square([100e-9, 600e-9, 1100e-9, 1600e-9, 1605e-9, 1610e-9], 2e-6)
+    assert measure.edges_per_period(time, value, 0.5, [0, 1e-6, 2e-6]) == [2, 4]
+
+
+def test_last_fall():
+    time, value = square([100e-9, 600e-9], 1e-6)
+    assert abs(measure.last_fall(time, value, 0.5, 200e-9, 1e-6) - 600e-9) < 1e-9
+    assert measure.last_fall(time, value, 0.5, 700e-9, 1e-6) == 700e-9
+    with pytest.raises(measure.MeasurementError):
+        measure.last_fall(time, value, 0.5, 0, 300e-9)

@@ -4,18 +4,18 @@ Ricflat is a 1 MHz triangle carrier and PWM comparator for the on-chip buck conv
 
 ```
                   vslope               itrim                  vtri
-  +-----------+ ---------> +------+ ---------> +--------+ ---------> +---------+
-  |  bandgap  |            | vtoi |            | trigen |            | pwmcomp | --> pwm
-  +-----------+            +------+            +--------+            +---------+
-     ^    |  vh, vl                                ^  |                   ^
-     |    +----------------------------------------+  +--> clk            +---- vctrl
-     |    |  bias currents to vtoi, trigen and pwmcomp
-  +---------+              trim[4:0] --> vtoi
-  | startup |
+  +-----------+ ---------> +------+ ---------> +--------+ ---------> +---------+  cmp   +----------+
+  |  bandgap  |            | vtoi |            | trigen |            | pwmcomp | -----> | pwmlatch | --> pwm
+  +-----------+            +------+            +--------+            +---------+        |          | --> clk
+     ^    |  vh, vl                                ^  |  carrier        ^               |          | <-- en, latch
+     |    +----------------------------------------+  +-----------------|-------------> |          |
+     |    |  bias currents to vtoi, trigen and pwmcomp                  +---- vctrl     +----------+
+  +---------+              trim[4:0] --> vtoi                                  on, onb to every block
+  | startup | --> up
   +---------+
 ```
 
-The datasheet is doc/datasheet.md: pins, electrical characteristics with their sources, the trim procedure, the carrier model and the layout. The real-number carrier model is model/ricflat.sv, with its testbenches beside it, and benches/model.py writes its parameters from block simulations.
+The datasheet is doc/datasheet.md: pins, modes, electrical characteristics with their sources, the trim procedure, the carrier model and the layout. The modes (en and latch) are planned in doc/modes.md. The real-number carrier model is model/ricflat.sv, with its testbenches beside it, and benches/model.py writes its parameters from block simulations.
 
 ## Results
 
@@ -84,7 +84,7 @@ On a fresh machine with the tools below, from the project's root:
 
 There are two configurations. signoff/ricflat.toml (kind models) holds every row of the specification and the project's own rows, and simulates trigen from its extracted layout and the other blocks from their schematics. signoff/trigen.toml (kind analog) holds the drawn trigen to DRC, LVS and capacitance extraction, and to its own row on trigen alone.
 
-Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make schematics` (rewrites the generated schematics from circuit/generators/), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the generated schematics and symbols into build/, which signoff run compares with the committed ones). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient at a corner, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record), `make model-records` (the model bench's block simulations at every corner from -40 to 125 C in 5 C steps, then duty against vctrl, trimmed frequency against temperature and the trim yield over 1,000 model parts, model record). `make model-test` runs the model's self-checking testbench in Icarus, and `make plots` installs matplotlib and writes the datasheet's curves from the records and the last `signoff run` of ricflat.toml. `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record. `make supply` runs the carrier at 1.08, 1.2 and 1.32 V at every corner and temperature, with six samples at the two worst supply crossings, and writes the supply tables of the crossings record. `make steps-full CORNER=slow AT="--at vdd=1.2 --at temp=27"` runs the 32-code record at another corner, and `make delay-term` reads the records of tt, slow and fast and tabulates the trim's delay term against the worst trimmed error (trim step record).
+Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the symbols into build/, which signoff run compares with the committed ones), `make bounce-corners` (the ground-bounce bench with latch low at every corner, whose edge counts CI prints at typical only). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient at a corner, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record), `make model-records` (the model bench's block simulations at every corner from -40 to 125 C in 5 C steps, then duty against vctrl, trimmed frequency against temperature and the trim yield over 1,000 model parts, model record). `make model-test` runs the model's self-checking testbench in Icarus, and `make plots` installs matplotlib and writes the datasheet's curves from the records and the last `signoff run` of ricflat.toml. `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record. `make supply` runs the carrier at 1.08, 1.2 and 1.32 V at every corner and temperature, with six samples at the two worst supply crossings, and writes the supply tables of the crossings record. `make steps-full CORNER=slow AT="--at vdd=1.2 --at temp=27"` runs the 32-code record at another corner, and `make delay-term` reads the records of tt, slow and fast and tabulates the trim's delay term against the worst trimmed error (trim step record).
 
 ## Tools
 
@@ -95,7 +95,7 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | xschem | netlists the leaf schematics, with the kit's xschemrc |
 | KLayout (Python module) | draws the trigen layout from the kit's PCells, the rule script and the layout picture |
 | Magic and Netgen | extraction and LVS, run by signoff |
-| IHP SG13G2 kit under $PDK_ROOT | models, PCells, DRC deck, xschem symbols and the sg13g2_inv_1 load cell |
+| IHP SG13G2 kit under $PDK_ROOT | models, PCells, DRC deck, xschem symbols, and the standard cells of pwmlatch and of the benches' loads |
 | Python 3 with pytest | trim procedure, measurements, command benches and their tests |
 | Icarus Verilog 13 | the carrier model and its testbenches (`iverilog -g2012`, `vvp`) |
 | matplotlib | the datasheet's curves, installed by `make plots` only |
@@ -105,8 +105,8 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 
 | Folder | Contents |
 |---|---|
-| circuit/ | leaf schematics and symbols (bandgap, startup, vtoi, trigen, pwmcomp) and the hand-written top level ricflat.spice |
-| circuit/generators/ | the scripts that write vtoi.sch, trigen.sch and pwmcomp.sch as columns of devices joined by net labels, and the npn unit rows of bandgap.sch |
+| circuit/ | leaf schematics and symbols (bandgap, startup, vtoi, trigen, pwmcomp, pwmlatch) and the hand-written top level ricflat.spice |
+| circuit/generators/ | bandgap_units.py, which types out the npn unit rows of bandgap.sch |
 | layout/ | the trigen layout script, the rule script and the layout picture script |
 | benches/ | ngspice decks and the command benches, among them the model bench |
 | model/ | the real-number carrier model and its testbenches |
@@ -115,4 +115,4 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | tests/ | pytest cases, the rule script's test shapes and the model's parameter file (tests/cases/), and the planted faults (tests/faults/) |
 | doc/ | datasheet and its plot script, design review, design failures, crossings, mismatch, slope, trim step and model records, and the pictures |
 
-startup.sch is hand-written, and so is bandgap.sch except its rows of npn unit instances, a regular array that circuit/generators/bandgap_units.py types out. vtoi.sch, trigen.sch and pwmcomp.sch are written by the scripts in circuit/generators/, and each says so in a text line. They are not regular arrays, which is all that the specification lets a script write, so they stand in signoff/pending until they are redrawn by hand. The symbols are written by xschem from the schematics. layout/trigen.py takes every device, size and net of trigen from its generator, so a change of size needs no edit of the layout script.
+Every leaf schematic is drawn with wires, signal left to right and supplies at top and bottom, with the reason for each size beside the device. The one regular array typed by a script is the bandgap's rows of npn unit instances, written by circuit/generators/bandgap_units.py. pwmlatch instances the kit's standard cells. The symbols are written by xschem from the schematics. layout/trigen.py reads every device, size and net of trigen from its netlist (build/trigen.spice), so a change of size needs no edit of the layout script, and places them by program until trigen is drawn by hand.

@@ -4,14 +4,14 @@ Ricflat generates the 1 MHz triangle carrier of an on-chip buck converter and co
 
 ```
                   vslope               itrim                  vtri
-  +-----------+ ---------> +------+ ---------> +--------+ ---------> +---------+
-  |  bandgap  |            | vtoi |            | trigen |            | pwmcomp | --> pwm
-  +-----------+            +------+            +--------+            +---------+
-     ^    |  vh, vl                                ^  |                   ^
-     |    +----------------------------------------+  +--> clk            +---- vctrl
-     |    |  bias currents to vtoi, trigen and pwmcomp
-  +---------+              trim[4:0] --> vtoi
-  | startup |
+  +-----------+ ---------> +------+ ---------> +--------+ ---------> +---------+  cmp   +----------+
+  |  bandgap  |            | vtoi |            | trigen |            | pwmcomp | -----> | pwmlatch | --> pwm
+  +-----------+            +------+            +--------+            +---------+        |          | --> clk
+     ^    |  vh, vl                                ^  |  carrier        ^               |          | <-- en, latch
+     |    +----------------------------------------+  +-----------------|-------------> |          |
+     |    |  bias currents to vtoi, trigen and pwmcomp                  +---- vctrl     +----------+
+  +---------+              trim[4:0] --> vtoi                                  on, onb to every block
+  | startup | --> up
   +---------+
 ```
 
@@ -22,18 +22,21 @@ Ricflat generates the 1 MHz triangle carrier of an on-chip buck converter and co
 | vtoi | two-stage Miller op-amp that forces vslope across an rppd resistor; PMOS legs on its gate line form the 5-bit trim DAC, which sources itrim |
 | trigen | ramp capacitor (one cap_cmim), matched charge and discharge sources mirrored from itrim, window comparators at vh (NMOS input) and vl (PMOS input), SR latch and clk buffer |
 | pwmcomp | continuous-time comparator with complementary input pairs, gain stage and output buffer |
+| pwmlatch | the kit's standard cells: the set-reset latch and the mode select behind pwmcomp, the flip-flop that holds en over to the next clk fall, the wake counter, and the output gates of pwm and clk |
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
+| en | digital input | high runs the IP, low turns it off (see Modes); CMOS levels |
+| latch | digital input | low gives the comparator's pwm, high one rise and one fall of pwm in each period (see Modes); sampled at each clk fall |
 | vctrl | analog input | control voltage from the error amplifier; the useful range is the triangle's span, about 0.35 to 0.75 V |
 | trim4 to trim0 | digital input | static trim code, CMOS levels, trim4 the most significant bit; 16 (10000b) is the code before trim |
-| pwm | digital output | high while vctrl is above vtri; rated for a kit inverter (sg13g2_inv_1) and 20 fF of wire |
-| clk | digital output | carrier clock, high while the ramp capacitor charges; rated for a kit inverter and 20 fF of wire |
+| pwm | digital output | high while vctrl is above vtri; low while asleep and until the wake counter has counted; rated for a kit inverter (sg13g2_inv_1) and 20 fF of wire |
+| clk | digital output | carrier clock, high while the ramp capacitor charges; held low as pwm is; rated for a kit inverter and 20 fF of wire |
 
-The top level is circuit/ricflat.spice (subcircuit ricflat, pins in the order vdd, vss, vctrl, trim4 to trim0, pwm, clk).
+The top level is circuit/ricflat.spice (subcircuit ricflat, pins in the order vdd, vss, en, latch, vctrl, trim4 to trim0, pwm, clk). The trim inputs drive CMOS gates only and must be held at the rails, also while en is low.
 
 ## Operation
 
@@ -44,6 +47,26 @@ The charge current I charges the ramp capacitor C from vl to vh, and an equal cu
 which is 2 C (vh - vl) / I + 2 (td_h + td_l) for equal currents. vh and vl are a resistor ratio times the bandgap's flat voltage. I = vslope / R, with R of rppd, and vslope rises with temperature by about as much as R, so the first term stays flat. The trim code scales I through itrim = I_unit (46 + code).
 
 pwm is high while vctrl is above vtri, so the duty cycle is (vctrl - vmin) / (vmax - vmin) to first order, where vmin and vmax are the triangle's peaks. pwmcomp's offset and its rise and fall delays move the duty by a few tenths of a point.
+
+## Modes
+
+| en | latch | Mode | pwm | clk |
+|---|---|---|---|---|
+| low | either | asleep: every branch off, supply current @@PD_TT@@ uA at tt and 27 C | low | low |
+| high | low | running, continuous-time: pwm follows the comparator | comparator output | carrier clock |
+| high | high | running, latched: one rise while clk is low and one fall while clk is high | latch output | carrier clock |
+
+While en is low every block is off: the bandgap's mirror gates are held at vdd, each bias gate is held at its off rail, trigen rests in the discharge state with vtri at vss, and every node that drives a CMOS gate is held at a rail. pwm and clk are driven low by static gates, and vctrl and the trim inputs draw no current. Inside the IP the blocks are enabled by on, which is en held over to the carrier's next clk fall.
+
+When en rises with the supply up, the start-up circuit starts the bandgap core exactly as after a supply ramp. A wake counter in pwmlatch is released on the first clk rise after the core runs and then counts three clk falls, so pwm and clk leave the IP from a clk fall after the carrier has run whole periods, and no pulse shorter than a period's share of vctrl reaches the pins. The carrier is within 3% of its final period @@WAKE@@ us after en rises (worst over the corners at codes 0 and 31, CI).
+
+When en falls while the carrier runs, a pwm pulse in progress ends at its own vctrl crossing, en is sampled at the next clk fall, and pwm and clk then stay low while the blocks turn off. pwm is low @@ENOFF@@ us after en falls with vctrl at mid-scale (CI). The bound is one carrier period, which exceeds 1 us only with vctrl near the top of the triangle on a part trimmed low. An en low pulse shorter than the time to the next clk fall is not seen.
+
+latch is sampled with the wake counter at each clk fall, so the mode changes only where both outputs are low. In latched mode the latch is set only while clk is low and the comparator is high, and reset only while clk is high and the comparator is low, so comparator chatter in between cannot reach pwm. Within a few millivolts of vh (the comparator delays times the ramp slope) pwm stays high through a period, and as close to vl no pulse leaves.
+
+### Grounds
+
+A buck converter's switch current returning through a pad that the IP shares moves the IP's vss at each pwm edge, and vtri, referred to that vss, crosses a vctrl referred to the board back and forth. With a 1.2 ohm shared pad, a switch sinking about 25 mA and 30 mV of bounce, the continuous-time pwm makes @@CONT_EDGES@@ edges in each carrier period at tt (bounce_continuous, CI), with runt pulses a power stage would follow. With latch high the same bench gives exactly two edges in every period at every corner (bounce, CI). The IP's vss should have a pad of its own, away from the power ground, and latch should be high wherever the grounds share a pad or a bond wire.
 
 ## Electrical characteristics
 

@@ -249,3 +249,27 @@ The diode-loaded vh comparator brought three more matched pairs into the compara
 The second clean-clone run of the final design printed 206.4 CPU minutes, above the 200 of the budget. Sizing the carrier bench's trimmed segment for a part that runs no slower than 0.9 MHz shortened a fast point by 1.4 us, but the last two periods then fell 3.3 us after a step from code 16 to code 3, where the trim step had not settled, and the trimmed error at ff, 1.32 V, 125 C read +0.83% against +0.74%. The change was not kept, and the CPU budget stands in signoff/pending.
 
 The budget was then met without shortening any window. A command bench's deck that another point of the same sign-off run has already run is now taken from the run's deck store, which spares the trim reading at 27 C and 1.2 V that every carrier point of a corner or sample repeats and the points that two rows share, and the steps bench runs its periods on the top level, so that its code-16 deck is the carrier bench's reading. The clean-clone run of commit 57f33cf printed 163.3 CPU minutes with every figure unchanged but the trim step's, which moved by up to 0.004 points with the deck (trim step record).
+
+## Modes: vtoi's gate line held at vdd woke slowly
+
+The first plan of power-down held vtoi's output gate line at vdd. That charges the compensation capacitor C1 to the whole supply, and after en rises the amplifier must slew it and some 4,200 um2 of gate back, so itrim stayed near zero for 8 to 13 us. In the review's emulation of the plan (build/review wake runs, today's leaf netlists with the planned switches, tt and slow) the carrier came within 3% only 15.1 to 19.6 us after en. The output stage is now cut by one PMOS (M84) between vdd and the common source of M7, M10 and the DAC legs, inside the loop, and the gate line is left free, so the loop wakes near its running state. The same emulation then settled in 5.1 us at tt. The switch costs about 1.2 degrees of the vtoi loop's phase margin (vtoi_loop at tt).
+
+## Modes: floating gates that conduct while asleep
+
+Three nodes held at a rail chosen by the device that feeds them, not by the gates they drive, drew current while asleep. vtoi's sink-mirror gate pulled to vss left M76 driven by the floating node mirror, which kept its running level and drew 4.9 uA just after a stop and still 0.49 uA 20 us later (review run at tt). mirror is now pulled to vss as well (16 nA). trigen's cascode_p pulled to vss would draw about 7 uA through M26 and R2 (worked by hand), so it is held at vdd. trigen's low_out2 at vdd would let M45 leak 82 nA at ff and 125 C, against 17.6 nA for M46 with the node at vss, so it is held at vss. An operating point with en low finds such nodes at a rail and hides all of this, so the powerdown bench measures after a stop from the running state as well as after a ramp with en low.
+
+## Modes: leakage of parts that were thought off
+
+The start-up's weak pull-down M2 (0.15/100 um) has its gate at vdd and leaked 6.4 nA through it at tt while off. Its gate now follows en through a minimum inverter, and a minimum NMOS holds ny low while asleep. The bandgap amplifier's branch leaked 1.1 nA at tt and 82 nA at ff and 125 C with its tail gate at vss; a series switch M22 in M7's drain takes it to the leak of two stacked devices for 2 to 4.7 mV of drain room. pwmcomp's tails are its largest leak when hot, and series switches at their rail ends cut it from 1.27 to 0.26 uA at ff and 125 C, but switches in the tails alone cut the running tail current by 13% (9.62 to 8.37 uA at tt), because the mirror's reference had none; matching switches under the reference devices restore the ratio. A longer pull-down leaks more on this process when hot (a 0.3/1 um NMOS 15 nA against 1.5 nA for 0.3/0.13 um at 0.8 V, ff, 125 C), so the switches are of minimum length.
+
+## Modes: pwmlatch over its leakage share
+
+The plan gave pwmlatch 0.5 uA at ff, 1.32 V and 125 C. Its five sg13g2_dfrbp_1 leak 74 nA each there, and the leaf draws 0.60 uA. The counter was cut from four flip-flops to a two-bit count of three clk falls to save one. The whole IP stays within its 3 uA (powerdown bench).
+
+## Modes: the latch flipped between time points
+
+At the project's 2 ns maximum step, ngspice moved the latch's cross-coupled NAND pair to its other state between two time points while both its inputs were high, which read as a duty change of 0.27 points at tt and -40 C. The latch's duty bench runs at 0.5 ns steps.
+
+## Modes: the solver stalled on the core's npn at wake-up
+
+With second-order integration the wake bench stopped with "timestep too small" on the bandgap's Q2A in the nanoseconds after en rises, where the core leaves exactly zero current, and the ground-bounce bench stopped at a switch edge. Both fell back to first-order integration, which took 9 to 11 CPU minutes a wake point. A smaller iteration limit, a smaller gmin, a looser or tighter relative tolerance and a 2 ns step ceiling each moved the stall or left it where it was (scratch decks of the wake bench at tt, code 0). A truncation error tolerance of 1 (trtol, 7 by default) ran the same deck through in 245 CPU seconds with second order, so the wake and ground-bounce benches set it.
