@@ -273,3 +273,7 @@ At the project's 2 ns maximum step, ngspice moved the latch's cross-coupled NAND
 ## Modes: the solver stalled on the core's npn at wake-up
 
 With second-order integration the wake bench stopped with "timestep too small" on the bandgap's Q2A in the nanoseconds after en rises, where the core leaves exactly zero current, and the ground-bounce bench stopped at a switch edge. Both fell back to first-order integration, which took 9 to 11 CPU minutes a wake point. A smaller iteration limit, a smaller gmin, a looser or tighter relative tolerance and a 2 ns step ceiling each moved the stall or left it where it was (scratch decks of the wake bench at tt, code 0). A truncation error tolerance of 1 (trtol, 7 by default) ran the same deck through in 245 CPU seconds with second order, so the wake and ground-bounce benches set it.
+
+## Modes: the whole-circuit transients cost three to ten times the CPU
+
+With the modes in, the IP has 561 MOS devices against 279 before, 238 of them in pwmlatch's standard cells (five sg13g2_dfrbp_1 of 34 transistors each). The top bench's deck at tt and 27 C, run to 5 us on both designs on the same machine, took 4,539 time points and 16,975 iterations in 62.7 s against 4,228 and 14,263 in 20.7 s, so the cost is in each iteration, not in the step control. Second-order runs also stall far more often on the bandgap's Q2A and fall back to first order. Bench points at tt while designing (signoff sim at tt, extracted trigen, 2026-12-26), in CPU seconds against the last CI run's average: carrier 106 to 119 without a stall and 502 with one (61), top 536 to 644, each with a first-order rerun (94), startup 724 to 919, each with a first-order rerun (150), duty 140 to 185 (56); the new benches took powerdown 163 to 235, wake 304 and 424 (trtol 1), bounce 196 and bounce_continuous 349. Over the points of CI that comes to about 600 CPU minutes against the budget of 200, so the modes were not landed. The next steps are a transistor-level pwmlatch of about a hundred devices and the cause of the stalls.
