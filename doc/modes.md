@@ -57,3 +57,20 @@ The latch is a set-reset latch of standard cells behind the comparator. It is se
 | pwmlatch (new) | vdd, vss, en, latch, cmp, clk, up, pwm, on, onb, gated_clk |
 
 pwmcomp's output is renamed cmp, and pwmlatch drives the pin pwm. trigen's clk output becomes an internal net into pwmlatch, and gated_clk drives the pin clk.
+
+## Results while designing
+
+These come from `signoff sim` runs of the first cut on 2026-12-26 (extracted trigen, other blocks schematic), not from a sign-off run.
+
+| Bench | Where | Figure |
+|---|---|---|
+| powerdown | tt at -40, 27 and 125 C | 0.0037, 0.017 and 0.68 uA asleep |
+| powerdown | slow and fast at -40, 27 and 125 C | 0.0019 to 0.25 uA (slow), 0.013 to 1.71 uA (fast, 1.71 at 125 C) |
+| powerdown | all of the above | pwm and clk at most 18 uV while asleep |
+| wake | tt, codes 0 and 31 | wake 7.48 and 5.47 us, wake after 2 us asleep 7.79 and 5.06 us, no pulse or gap under 20 ns, pwm low 0 and 0.24 us after en falls, 13 nA asleep, 0.15 to 0.22 nA from vctrl and the trim pins |
+| bounce | tt, latch high, 1.2 ohm shared pad | 2 pwm edges in each of 6 periods, 30.0 mV of bounce |
+| bounce_continuous | tt, latch low, the same pad | 14 pwm edges in each of 6 periods, 78 pulses or gaps under 20 ns, 30.0 mV of bounce |
+| latch_duty | tt, slow and fast at -40, 27 and 125 C | latch mode less comparator mode 0.006 to 0.014 points at 25, 50 and 75%, 2 edges a period |
+| bandgap_wake | tt, slow, fast | vh settled 3.83, 4.05 and 3.46 us after en, 0.74, 0.29 and 85.7 nA asleep |
+
+None of the rows has been run at every corner in one sign-off run. The whole-circuit benches cost three to ten times their former CPU (design failure notes), which keeps this cut out of CI.
