@@ -36,8 +36,8 @@ cwlatched pwmlatched 0 20f
 
 .control
 save v(vdd) v(vtri) v(vctrl) v(cmp) v(pwmdirect) v(pwmlatched)
-* steps of at most 0.5 ns, because at 2 ns ngspice can flip the cross-coupled pair between two time points while
-* both its inputs are high
+* steps of at most 0.5 ns, because at 1 and 2 ns the transient stops with 'timestep too small' on the comparator's
+* nodes at some corners (xcomp.sum at tt with 1 ns, ibias at tt and -40 C with 2 ns)
 tran 0.5n 13u 0 0.5n
 let finish = time[length(time) - 1]
 if finish < 12.99u

@@ -324,28 +324,25 @@ def stimulus(code, vctrl, supply="{vdd}", ramp=None, steps=None, en=None, latch=
     return "\n".join(lines) + "\n"
 
 
-# storage nodes of the kit's sg13g2_dfrbp_1 that hold q (slave net5, its complement net2) and the master's copy
-FLOP_NODES = {"net5": True, "net4": True, "net2": False, "net6": False}
+# pwmlatch's storage nets as they stand while running, but mode, which follows latch
+RUNNING_NETS = {"en_held": True, "en_held_b": False, "awake": True, "awake_b": False, "armed": True, "fall1": True,
+                "rise2": True, "fall2": True, "rise3": True, "ready": True, "ready_b": False}
 
 
 def running_flops(latch):
-    """Nodesets that start pwmlatch's flip-flops as they stand while running: every flop set, but the one that
-    samples latch at the latch level. Without them the operating point may leave pwm and clk held until the wake
-    counter has counted, or a flop balanced between its states."""
+    """Nodesets that start pwmlatch's flip-flops and wake counter as they stand while running. Without them the
+    operating point may leave pwm and clk held until the wake counter has counted, or a flip-flop balanced between
+    its states."""
     text = Path(environment("SIGNOFF_NETLIST")).read_text()
     cell = re.search(r"(?msi)^\.subckt pwmlatch\b.*?^\.ends", text)
     if not cell:
         raise SimulationError("the netlist has no pwmlatch")
-    settings = []
-    for line in cell[0].splitlines():
-        words = line.lower().split()
-        if len(words) == 9 and words[0].startswith("x") and words[-1] == "sg13g2_dfrbp_1":
-            high = bool(latch) if words[4] == "latch" else True
-            settings += [f"v(xdut.xpwmlatch.{words[0]}.{node})={1.0 if high == level else 0.0:g}"
-                         for node, level in FLOP_NODES.items()]
-    if not settings:
-        raise SimulationError("pwmlatch has no sg13g2_dfrbp_1 flip-flops")
-    return ".nodeset " + " ".join(settings)
+    nets = set(cell[0].lower().split())
+    levels = dict(RUNNING_NETS, mode=bool(latch), mode_b=not latch)
+    missing = [net for net in levels if net not in nets]
+    if missing:
+        raise SimulationError(f"pwmlatch has no net {', '.join(missing)}")
+    return ".nodeset " + " ".join(f"v(xdut.xpwmlatch.{net})={1.0 if high else 0.0:g}" for net, high in levels.items())
 
 
 def every_value(text, names):

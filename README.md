@@ -95,7 +95,7 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | xschem | netlists the leaf schematics, with the kit's xschemrc |
 | KLayout (Python module) | draws the trigen layout from the kit's PCells, the rule script and the layout picture |
 | Magic and Netgen | extraction and LVS, run by signoff |
-| IHP SG13G2 kit under $PDK_ROOT | models, PCells, DRC deck, xschem symbols, and the standard cells of pwmlatch and of the benches' loads |
+| IHP SG13G2 kit under $PDK_ROOT | models, PCells, DRC deck, xschem symbols, and the standard cells of the benches' loads |
 | Python 3 with pytest | trim procedure, measurements, command benches and their tests |
 | Icarus Verilog 13 | the carrier model and its testbenches (`iverilog -g2012`, `vvp`) |
 | matplotlib | the datasheet's curves, installed by `make plots` only |
@@ -115,4 +115,4 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | tests/ | pytest cases, the rule script's test shapes and the model's parameter file (tests/cases/), and the planted faults (tests/faults/) |
 | doc/ | datasheet and its plot script, design review, design failures, crossings, mismatch, slope, trim step and model records, and the pictures |
 
-Every leaf schematic is drawn with wires, signal left to right and supplies at top and bottom, with the reason for each size beside the device. The one regular array typed by a script is the bandgap's rows of npn unit instances, written by circuit/generators/bandgap_units.py. pwmlatch instances the kit's standard cells. The symbols are written by xschem from the schematics. layout/trigen.py reads every device, size and net of trigen from its netlist (build/trigen.spice), so a change of size needs no edit of the layout script, and places them by program until trigen is drawn by hand.
+Every leaf schematic is drawn with wires, signal left to right and supplies at top and bottom, with the reason for each size beside the device. The one regular array typed by a script is the bandgap's rows of npn unit instances, written by circuit/generators/bandgap_units.py. The symbols are written by xschem from the schematics. layout/trigen.py reads every device, size and net of trigen from its netlist (build/trigen.spice), so a change of size needs no edit of the layout script, and places them by program until trigen is drawn by hand.

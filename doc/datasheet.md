@@ -22,7 +22,7 @@ Ricflat generates the 1 MHz triangle carrier of an on-chip buck converter and co
 | vtoi | two-stage Miller op-amp that forces vslope across an rppd resistor; PMOS legs on its gate line form the 5-bit trim DAC, which sources itrim |
 | trigen | ramp capacitor (one cap_cmim), matched charge and discharge sources mirrored from itrim, window comparators at vh (NMOS input) and vl (PMOS input), SR latch and clk buffer |
 | pwmcomp | continuous-time comparator with complementary input pairs, gain stage and output buffer |
-| pwmlatch | the kit's standard cells: the set-reset latch and the mode select behind pwmcomp, the flip-flop that holds en over to the next clk fall, the wake counter, and the output gates of pwm and clk |
+| pwmlatch | 130 transistors of static CMOS: the latch and mode select behind pwmcomp, the flip-flops that hold en and latch over to the next clk fall, the wake counter, and the output gates of pwm and clk |
 
 ## Pins
 

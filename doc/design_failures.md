@@ -264,11 +264,11 @@ The start-up's weak pull-down M2 (0.15/100 um) has its gate at vdd and leaked 6.
 
 ## Modes: pwmlatch over its leakage share
 
-The plan gave pwmlatch 0.5 uA at ff, 1.32 V and 125 C. Its five sg13g2_dfrbp_1 leak 74 nA each there, and the leaf draws 0.60 uA. The counter was cut from four flip-flops to a two-bit count of three clk falls to save one. The whole IP stays within its 3 uA (powerdown bench).
+The plan gave pwmlatch 0.5 uA at ff, 1.32 V and 125 C. The first cut, drawn from the kit's standard cells, drew 0.60 uA there, 74 nA for each of its five sg13g2_dfrbp_1. The leaf was redrawn at transistor level with static master-slave flip-flops and a chain of set-only latch cells for the wake counter (130 transistors against 238), which draws 98 nA there and 0.35 nA at tt, 27 C (transient after a stop, scratch runs of the leaf).
 
 ## Modes: the latch flipped between time points
 
-At the project's 2 ns maximum step, ngspice moved the latch's cross-coupled NAND pair to its other state between two time points while both its inputs were high, which read as a duty change of 0.27 points at tt and -40 C. The latch's duty bench runs at 0.5 ns steps.
+At the project's 2 ns maximum step, ngspice moved the standard-cell latch's cross-coupled NAND pair to its other state between two time points while both its inputs were high, which read as a duty change of 0.27 points at tt and -40 C. The transistor-level latch gives the same figures at 2 ns as at 0.5 ns, but at 2 ns and at 1 ns the comparator's nodes then stall the solver, so the latch's duty bench keeps 0.5 ns steps.
 
 ## Modes: the solver stalled on the core's npn at wake-up
 
@@ -279,4 +279,6 @@ With second-order integration the wake bench stopped with "timestep too small" o
 With the modes in, the IP has 561 MOS devices against 279 before, 238 of them in pwmlatch's standard cells (five sg13g2_dfrbp_1 of 34 transistors each). The top bench's deck at tt and 27 C, run to 5 us on both designs on the same machine, took 4,539 time points and 16,975 iterations in 62.7 s against 4,228 and 14,263 in 20.7 s, so the cost is in each iteration, not in the step control. Second-order runs also stall far more often on the bandgap's Q2A and fall back to first order. Bench points at tt while designing (signoff sim at tt, extracted trigen, 2026-12-26), in CPU seconds against the last CI run's average: carrier 106 to 119 without a stall and 502 with one (61), top 536 to 644, each with a first-order rerun (94), startup 724 to 919, each with a first-order rerun (150), duty 140 to 185 (56); the new benches took powerdown 163 to 235, wake 304 and 424 (trtol 1), bounce 196 and bounce_continuous 349. Over the points of CI that comes to about 600 CPU minutes against the budget of 200, so the modes were not landed. The next steps are a transistor-level pwmlatch of about a hundred devices and the cause of the stalls.
 
 The stalls were traced in scratch decks (three reproducers at tt and 27 C: the wake, top and startup decks). The npn that the error names is not what fails. On the first try of the failing step, internal nodes of pwmlatch's standard-cell flip-flops go some 4.5 V below vss, their junctions carry tenths of an ampere, the Newton iterate runs away and the kit's MOS model returns NaN; every shorter retry starts from that iterate, so the step shrinks to its minimum and ngspice names the last device that had failed its own test earlier in the step. With pwmlatch replaced by the former direct wiring, the wake, top and startup decks ran through with second order (76, 117 and 131 CPU s). Self-heating on or off, the npn's non-quasi-static switch, a Gummel-Poon stand-in, linear resistors, extra capacitance on the core, the old device order, KLU, bypass off and vntol 1e-10 each left the stall where it was. A pwmlatch of fewer and simpler flip-flops drawn at transistor level is the next attempt.
+
+The transistor-level pwmlatch cut the MOS count to 453 and the cost of each iteration by about 20% (the top bench's deck at tt, 27 C, first order to 5 us: 109 against 141 CPU s), but the top bench's second-order run still stalled, so the stalls are not the standard cells' alone.
 

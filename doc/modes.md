@@ -33,7 +33,7 @@ Every block takes on and its complement onb from the modes leaf. Each branch is 
 | vtoi | one PMOS switch between vdd and the common source of M7, M10 and the DAC legs cuts the output stage, and the gate line and C1 are left unforced, so the loop wakes near its running state. Pulling the gate line to vdd instead charges C1 to the whole supply and holds itrim near zero for 8 to 13 us after en. ibias, vnc, shifted and mirror are pulled to vss (mirror as well, or M76 conducts from its floating gate into shifted), vbp and vpc to vdd. The trim inputs drive static CMOS gates only and must be held at the rails while en is low. |
 | trigen | ibias is pulled to vss, bias_p and cascode_p to vdd (cascode_p at vss would draw about 7 uA through M26 and R2), low_out1 and high_out2 to vss and low_out2 to vdd, so the control logic rests in the discharge state (clk low), and vtri is pulled to vss. Narrow series switches at the rail end of the comparator tails carry their leak. |
 | pwmcomp | ibias is pulled to vss, bias_p to vdd and the summing node to vss, so the comparator output is low. The tails M4 and M5 are the largest leak when hot (1.27 uA of the 2.83 uA) and each gets a narrow series switch at its rail end. |
-| pwmlatch | static CMOS, with ready low, so pwm and clk are low. It was budgeted 0.5 uA at ff, 1.32 V, 125 C and draws 0.60 uA there, 74 nA for each of its five flip-flops. |
+| pwmlatch | static CMOS, with ready low, so pwm and clk are low. It draws 98 nA at ff, 1.32 V, 125 C and 0.35 nA at tt, 27 C. |
 
 ## Start-up from en
 
@@ -41,7 +41,7 @@ With the supply up and on low, sense sits at vdd, so the start-up's sense transi
 
 ## Latch
 
-The latch is a set-reset latch of standard cells behind the comparator. It is set only while clk is low and the comparator is high, and reset only while clk is high and the comparator is low. Once reset during a charge, nothing can set it before clk falls, and once set during a discharge, nothing can reset it before clk rises, so exactly one rise and one fall leave in each period while vctrl is inside the triangle by more than a few mV. Closer to vh than the difference of the comparator delays times the ramp slope, pwmcomp's output falls after clk and pwm stays high, and as close to vl no pulse leaves. latch is sampled on the clk fall, with ready, so a change of latch while running takes effect at a point where both outputs are low.
+The latch is one complex gate with its loop inverter behind the comparator, which also serves as the mode select. It is set only while clk is low and the comparator is high, and reset only while clk is high and the comparator is low. Once reset during a charge, nothing can set it before clk falls, and once set during a discharge, nothing can reset it before clk rises, so exactly one rise and one fall leave in each period while vctrl is inside the triangle by more than a few mV. Closer to vh than the difference of the comparator delays times the ramp slope, pwmcomp's output falls after clk and pwm stays high, and as close to vl no pulse leaves. latch is sampled on the clk fall, with ready, so a change of latch while running takes effect at a point where both outputs are low.
 
 | latch | pwm |
 |---|---|
