@@ -61,7 +61,12 @@ build/layout/trigen.gds: layout/trigen.py build/trigen.spice
 	@mkdir -p build/layout
 	$${PYTHON_EXE:-python3} layout/trigen.py build/trigen.spice $@
 
-layout: build/layout/trigen.gds
+# Magic's extraction, with the units of each matched group as one instance for the whole-circuit benches
+build/layout/trigen_combined.spice: build/layout/trigen.gds layout/combine.py
+	signoff extract signoff/trigen.toml trigen
+	python3 layout/combine.py build/extracted/trigen.spice $@
+
+layout: build/layout/trigen.gds build/layout/trigen_combined.spice
 
 layout-picture: build/layout/trigen.gds
 	$${PYTHON_EXE:-python3} layout/picture.py $< doc/trigen_layout.png

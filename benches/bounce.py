@@ -20,8 +20,7 @@ STOP_S = 9e-6
 
 def run(latch):
     mode = "latched" if latch else "continuous"
-    # a tighter truncation error: with the default, second-order integration stalls on the core's npn at the edges
-    body = ".options trtol=1\n" + spice.stimulus(UNTRIMMED_CODE, 0.55, latch=latch, ground="gnd_ip") + LOAD.replace(
+    body = spice.stimulus(UNTRIMMED_CODE, 0.55, latch=latch, ground="gnd_ip") + LOAD.replace(
         "{pad}", f"{PAD_OHM:g}") + (f".tran 2n {STOP_S:.3e}\n.control\nrun\n"
                                     f"wrdata {mode}.txt v(clk)-v(gnd_ip) v(pwm)-v(gnd_ip) v(gnd_ip)\n.endc\n")
     spice.run(mode, body)

@@ -11,7 +11,7 @@ def run(name, vctrl, temp):
     """Duty cycle and triangle peaks over whole periods, whole circuit at code 16."""
     stop = carrier.stop_time(UNTRIMMED_CODE)
     body = spice.stimulus(UNTRIMMED_CODE, vctrl) + (
-        f".tran 2n {stop:.3e}\n.control\nrun\nwrdata {name}.txt v(pwm) v(xdut.vtri)\n.endc\n")
+        f".tran 2n {stop:.3e}\n.control\nrun\nwrdata {name}.txt v(pwm) v(xdut.xanalog.vtri)\n.endc\n")
     spice.run(name, body, temp=temp)
     wave = spice.waves(name, ["pwm", "vtri"])
     vdd = spice.corner_value("VDD")

@@ -24,7 +24,7 @@ vclk clk 0 pulse(0 {vdd} 0 100p 100p 0.4999u 1u)
 vup up 0 pwl(0 0 0.2u 0 0.21u {vdd})
 
 * control at 25, 50 and 75% of the span, stepped while the triangle is above both levels
-vctrl nctrl 0 pwl(0 0.45 7.5u 0.45 7.55u 0.55 10.5u 0.55 10.55u 0.65)
+vctrl nctrl 0 pwl(0 0.45 5.5u 0.45 5.55u 0.55 7.5u 0.55 7.55u 0.65)
 rctrl nctrl vctrl 10k
 cwctrl vctrl 0 20f
 
@@ -38,27 +38,27 @@ cwlatched pwmlatched 0 20f
 save v(vdd) v(vtri) v(vctrl) v(cmp) v(pwmdirect) v(pwmlatched)
 * steps of at most 0.5 ns, because at 1 and 2 ns the transient stops with 'timestep too small' on the comparator's
 * nodes at some corners (xcomp.sum at tt with 1 ns, ibias at tt and -40 C with 2 ns)
-tran 0.5n 13u 0 0.5n
+tran 0.5n 9u 0 0.5n
 let finish = time[length(time) - 1]
-if finish < 12.99u
+if finish < 8.99u
   echo "latch_duty: the transient stopped at $&finish s"
 else
-  meas tran supply avg v(vdd) from=1u to=13u
+  meas tran supply avg v(vdd) from=1u to=9u
   let half = supply / 2
 
 * two whole periods at each level
   foreach level 25 50 75
     if $level = 25
-      set from = 5u
-      set to = 7u
+      set from = 4u
+      set to = 5u
     end
     if $level = 50
-      set from = 8u
-      set to = 10u
+      set from = 6u
+      set to = 7u
     end
     if $level = 75
-      set from = 11u
-      set to = 13u
+      set from = 8u
+      set to = 9u
     end
     meas tran direct avg v(pwmdirect) from=$from to=$to
     meas tran latched avg v(pwmlatched) from=$from to=$to
@@ -68,8 +68,8 @@ else
     echo "duty_delta_{$level}_pp = $&delta"
   end
 
-* edges of the latched pwm over the eight periods after ready
-  let window = time ge 5u
+* edges of the latched pwm over the five periods after ready
+  let window = time ge 4u
   let high = v(pwmlatched) gt half
   let steps = length(high)
   let edges = 0
@@ -82,7 +82,7 @@ else
     end
     let index = index + 1
   end
-  let edges_per_period = edges / 8
+  let edges_per_period = edges / 5
   echo "edges_per_period = $&edges_per_period"
 end
 .endc

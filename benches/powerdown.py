@@ -10,10 +10,11 @@ EDGE_S = 50e-9
 
 # supply current with en low, from a transient, never from an operating point with en low: that finds floating
 # nodes at a rail and hides what they conduct after a stop
+# nothing times a period here, so the steps may grow to 10 ns while asleep
 
 
 def measure(start):
-    return (f".control\ntran 2n {STOP_S:.3e}\n"
+    return (f".control\ntran 2n {STOP_S:.3e} 0 10n\n"
             f"meas tran asleep avg i(vsup) from={STOP_S - 5e-6:.3e} to={STOP_S:.3e}\n"
             f"meas tran clock_high max v(clk) from={start:.3e} to={STOP_S:.3e}\n"
             f"meas tran output_high max v(pwm) from={start:.3e} to={STOP_S:.3e}\n"

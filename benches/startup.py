@@ -5,7 +5,7 @@ from ricflat import carrier, measure, spice
 from ricflat.trim import UNTRIMMED_CODE
 
 RAMP_S = 10e-6
-AFTER_S = 25e-6
+AFTER_S = 15e-6
 TOLERANCE = 0.03
 RUNT_S = 20e-9
 

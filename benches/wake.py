@@ -37,8 +37,7 @@ def settled(ends, lengths, start, stop, final=None):
 
 
 try:
-    # a tighter truncation error: with the default, second-order integration stalls on the core's npn as en rises
-    text = spice.run("wake", ".options trtol=1\n" + spice.stimulus(code, 0.55, en=en) +
+    text = spice.run("wake", spice.stimulus(code, 0.55, en=en) +
                      f".tran 2n {stop:.4e}\n.control\nrun\n" +
                      "".join(f"meas tran {name} avg i({source}) from=1u to={WAKE_S:.3e}\n"
                              f"echo \"{name}_a = $&{name}\"\n" for name, source in SOURCES) +

@@ -16,19 +16,22 @@ def stop_time(code):
 
 
 def frequency(name, code, temp, vdd, vctrl=0.55):
-    """Carrier frequency in Hz at a code, from the whole circuit started at its operating point."""
+    """Carrier frequency in Hz at a code, from the analog blocks started at their operating point."""
     return frequencies(name, [code], temp, vdd, vctrl)[0]
 
 
 def frequencies(name, codes, temp, vdd, vctrl=0.55):
-    """Carrier frequency in Hz at each code in turn, from one transient started at its operating point at code 16.
+    """Carrier frequency in Hz at each code in turn, from one transient of the analog blocks started at their
+    operating point at code 16.
 
-    Each code holds for stop_time(code), and its periods are taken from SETTLE_S after its step."""
+    Each code holds for stop_time(code), and its periods are taken from SETTLE_S after its step. pwmlatch only gates
+    clk, so the carrier is run without it, with kit inverters for its inputs; the top bench holds the whole circuit's
+    carrier as well."""
     starts, stop = [], 0.0
     for code in codes:
         starts.append(stop)
         stop += stop_time(code)
-    body = spice.stimulus(codes[0], vctrl, steps=list(zip(starts, codes))) + (
+    body = spice.stimulus(codes[0], vctrl, steps=list(zip(starts, codes)), analog=True) + (
         f".tran 2n {stop:.3e}\n"
         ".control\nrun\n"
         f"wrdata {name}.txt v(clk)\n"

@@ -286,14 +286,25 @@ def trim_sequence(steps, supply="{vdd}"):
     return "\n".join(lines)
 
 
-def stimulus(code, vctrl, supply="{vdd}", ramp=None, steps=None, en=None, latch=False, ground="0", start=None):
+def stimulus(code, vctrl, supply="{vdd}", ramp=None, steps=None, en=None, latch=False, ground="0", start=None,
+             analog=False):
     """Supply, trim code and control of the whole circuit, with real source impedance and kit loads; steps, where
     given, is the trim sequence after the operating point at code 16 in place of the one step to code. en is tied
     to the supply through 1 kohm unless a source is given for it (a pwl text); latch is tied to vdd or to ground.
     ground is the node of the circuit's vss pin and of its loads. start, true by default where en is tied high and
-    there is no ramp, starts the operating point in the running state."""
+    there is no ramp, starts the operating point in the running state.
+
+    analog runs the analog blocks alone (ricflat_analog) for a carrier that runs throughout: on and onb sit at the
+    rails, clk is the carrier itself, and kit inverters stand for pwmlatch's inputs on clk, cmp and up."""
+    if analog and (en is not None or latch):
+        raise ValueError("the analog blocks alone have no en or latch")
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
-    lines = [f"xdut vdd {ground} en latch vctrl trim4 trim3 trim2 trim1 trim0 pwm clk ricflat"]
+    if analog:
+        lines = [f"xdut vdd {ground} vdd {ground} vctrl trim4 trim3 trim2 trim1 trim0 cmp clk up ricflat_analog"]
+        core = "xdut"
+    else:
+        lines = [f"xdut vdd {ground} en latch vctrl trim4 trim3 trim2 trim1 trim0 pwm clk ricflat"]
+        core = "xdut.xanalog"
     if ramp is None:
         lines.append(f"vsup nsup 0 {supply}")
     else:
@@ -304,23 +315,28 @@ def stimulus(code, vctrl, supply="{vdd}", ramp=None, steps=None, en=None, latch=
     else:
         for bit, level in zip(range(4, -1, -1), bits):
             lines.append(f"rtrim{bit} {'nsup' if level else 0} trim{bit} 1k")
-    if en is None:
-        lines.append("ren nsup en 1k")
-    else:
-        lines += [f"ven nen 0 {en}", "ren nen en 1k"]
-    lines.append(f"rlatch {'nsup' if latch else 0} latch 1k")
+    if not analog:
+        lines += ["ren nsup en 1k"] if en is None else [f"ven nen 0 {en}", "ren nen en 1k"]
+        lines.append(f"rlatch {'nsup' if latch else 0} latch 1k")
     lines += [f"vctrl nctrl 0 {vctrl}", "rctrl nctrl vctrl 10k",
               "vload vddload 0 {vdd}" if ramp is None else f"vload vddload 0 dc {supply} pwl(0 0 {ramp} {supply})",
-              f"xloadpwm pwmb pwm vddload {ground} sg13g2_inv_1", f"cwpwm pwm {ground} 20f",
               f"xloadclk clkb clk vddload {ground} sg13g2_inv_1", f"cwclk clk {ground} 20f"]
+    if analog:
+        lines += [f"xloadcmp cmpb cmp vddload {ground} sg13g2_inv_1", f"xloadup upb up vddload {ground} sg13g2_inv_1"]
+    else:
+        lines += [f"xloadpwm pwmb pwm vddload {ground} sg13g2_inv_1", f"cwpwm pwm {ground} 20f",
+                  # pwmlatch's fast edges stall second-order steps at the default truncation error tolerance
+                  ".options trtol=3"]
     if start is None:
         start = ramp is None and en is None
     if start:
         # start the ramp inside the window, away from the balanced operating point
-        lines.append(".ic v(xdut.vtri)=0.5")
+        lines.append(f".ic v({core}.vtri)=0.5")
         # without a start near the running core the operating point fails at -40 C for some mismatch samples
-        lines.append(".nodeset v(xdut.vg)=0.7 v(xdut.xbandgap.na)=0.67 v(xdut.xbandgap.nb)=0.67 v(xdut.sense)=0.75")
-        lines.append(running_flops(latch))
+        lines.append(f".nodeset v({core}.vg)=0.7 v({core}.xbandgap.na)=0.67 v({core}.xbandgap.nb)=0.67 "
+                     f"v({core}.sense)=0.75")
+        if not analog:
+            lines.append(running_flops(latch))
     return "\n".join(lines) + "\n"
 
 
