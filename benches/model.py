@@ -40,7 +40,7 @@ rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 vitrim itrim itrimin 0
 xtrigen vdd 0 itrimin ibtri forcehigh forcelow vtri clk vdd 0 trigen
-xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
+xpwmcomp vdd 0 vctrl vtri ibpwm pwm vdd 0 pwmcomp
 vctrl vctrl 0 0.55
 vramp vtri 0 0.55
 * thresholds above vtri hold the latch in charge, at ground in discharge
@@ -90,7 +90,7 @@ xmout_trim itrim ntrim vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 vitrim itrim itrimin 0
 xdvtoi ibvtoi ibvtoi 0 0 sg13_lv_nmos w=4u l=2u ng=1
 * next stages: pwmcomp at mid-scale, and the clk and pwm inverters
-xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
+xpwmcomp vdd 0 vctrl vtri ibpwm pwm vdd 0 pwmcomp
 vctrl nctrl 0 0.55
 rctrl nctrl vctrl 10k
 vload vddload 0 {{vdd}}

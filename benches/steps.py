@@ -13,7 +13,7 @@ xstartup vdd 0 vg sense 0 up startup
 xvtoi vdd 0 vslope vr vr ibvtoi trim4 trim3 trim2 trim1 trim0 itrim vdd 0 vtoi
 vitrim itrim itrimin 0
 xtrigen vdd 0 itrimin ibtri vh vl vtri clk vdd 0 trigen
-xpwmcomp vdd 0 vctrl vtri ibpwm pwm pwmcomp
+xpwmcomp vdd 0 vctrl vtri ibpwm pwm vdd 0 pwmcomp
 vctrl nctrl 0 0.55
 rctrl nctrl vctrl 10k
 * estimated wire loads, as in the top level

@@ -52,21 +52,21 @@ pwm is high while vctrl is above vtri, so the duty cycle is (vctrl - vmin) / (vm
 
 | en | latch | Mode | pwm | clk |
 |---|---|---|---|---|
-| low | either | asleep: every branch off, supply current @@PD_TT@@ uA at tt and 27 C | low | low |
+| low | either | asleep: every branch off, supply current 0.014 uA at tt and 27 C | low | low |
 | high | low | running, continuous-time: pwm follows the comparator | comparator output | carrier clock |
 | high | high | running, latched: one rise while clk is low and one fall while clk is high | latch output | carrier clock |
 
 While en is low every block is off: the bandgap's mirror gates are held at vdd, each bias gate is held at its off rail, trigen rests in the discharge state with vtri at vss, and every node that drives a CMOS gate is held at a rail. pwm and clk are driven low by static gates, and vctrl and the trim inputs draw no current. Inside the IP the blocks are enabled by on, which is en held over to the carrier's next clk fall.
 
-When en rises with the supply up, the start-up circuit starts the bandgap core exactly as after a supply ramp. A wake counter in pwmlatch is released on the first clk rise after the core runs and then counts three clk falls, so pwm and clk leave the IP from a clk fall after the carrier has run whole periods, and no pulse shorter than a period's share of vctrl reaches the pins. The carrier is within 3% of its final period @@WAKE@@ us after en rises (worst over the corners at codes 0 and 31, CI).
+When en rises with the supply up, the start-up circuit starts the bandgap core exactly as after a supply ramp. A wake counter in pwmlatch is released on the first clk rise after the core runs and then counts three clk falls, so pwm and clk leave the IP from a clk fall after the carrier has run whole periods, and no pulse shorter than a period's share of vctrl reaches the pins. The carrier is within 3% of its final period 10.9 us after en rises at worst (slow, code 0), 5.5 us at tt with code 31, and 4.3 to 7.8 us after an en low of 2 us, over the three corners at codes 0 and 31 (CI).
 
-When en falls while the carrier runs, a pwm pulse in progress ends at its own vctrl crossing, en is sampled at the next clk fall, and pwm and clk then stay low while the blocks turn off. pwm is low @@ENOFF@@ us after en falls with vctrl at mid-scale (CI). The bound is one carrier period, which exceeds 1 us only with vctrl near the top of the triangle on a part trimmed low. An en low pulse shorter than the time to the next clk fall is not seen.
+When en falls while the carrier runs, a pwm pulse in progress ends at its own vctrl crossing, en is sampled at the next clk fall, and pwm and clk then stay low while the blocks turn off. pwm is low at most 0.26 us after en falls with vctrl at mid-scale (CI). The bound is one carrier period, which exceeds 1 us only with vctrl near the top of the triangle on a part trimmed low. An en low pulse shorter than the time to the next clk fall is not seen.
 
 latch is sampled with the wake counter at each clk fall, so the mode changes only where both outputs are low. In latched mode the latch is set only while clk is low and the comparator is high, and reset only while clk is high and the comparator is low, so comparator chatter in between cannot reach pwm. Within a few millivolts of vh (the comparator delays times the ramp slope) pwm stays high through a period, and as close to vl no pulse leaves.
 
 ### Grounds
 
-A buck converter's switch current returning through a pad that the IP shares moves the IP's vss at each pwm edge, and vtri, referred to that vss, crosses a vctrl referred to the board back and forth. With a 1.2 ohm shared pad, a switch sinking about 25 mA and 30 mV of bounce, the continuous-time pwm makes @@CONT_EDGES@@ edges in each carrier period at tt (bounce_continuous, CI), with runt pulses a power stage would follow. With latch high the same bench gives exactly two edges in every period at every corner (bounce, CI). The IP's vss should have a pad of its own, away from the power ground, and latch should be high wherever the grounds share a pad or a bond wire.
+A buck converter's switch current returning through a pad that the IP shares moves the IP's vss at each pwm edge, and vtri, referred to that vss, crosses a vctrl referred to the board back and forth. With a 1.2 ohm shared pad, a switch sinking about 25 mA and 30 mV of bounce, the continuous-time pwm makes 14 edges in each carrier period at tt, 84 of them pulses or gaps shorter than 20 ns over six periods (bounce_continuous, CI), which a power stage would follow. With latch high the same bench gives exactly two edges in every period at every corner (bounce, CI). The IP's vss should have a pad of its own, away from the power ground, and latch should be high wherever the grounds share a pad or a bond wire.
 
 ## Electrical characteristics
 

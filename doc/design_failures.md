@@ -282,3 +282,11 @@ The stalls were traced in scratch decks (three reproducers at tt and 27 C: the w
 
 The transistor-level pwmlatch cut the MOS count to 453 and the cost of each iteration by about 20% (the top bench's deck at tt, 27 C, first order to 5 us: 109 against 141 CPU s), but the top bench's second-order run still stalled, so the stalls are not the standard cells' alone.
 
+
+## Modes: the CPU brought back, and the stalls
+
+Scratch runs of the top bench's deck to 6 us at tt and 27 C, with ngspice's accounting, split the cost of each Newton iteration: 44.9 s for the deck as it stood, 27.2 s with trigen's schematic in place of its extraction, and 31.8 s with pwmlatch replaced by kit inverters, at the same 17,800 iterations. Magic's extraction holds every unit of trigen's matched groups and every dummy as a device of its own, 200 MOS against 71 in the schematic. layout/combine.py now writes that extraction with the units of each group as one instance with m and their mean junction areas, and leaves out the dummies whose terminals all sit on one net, 68 instances in all. The kit spreads an instance by 1 / sqrt(m w l), as it spreads the sum of m separate units, so the mismatch runs keep their statistics, though not their draws. The same deck then took 31.7 s, and the top bench's full deck moved by at most 0.05% (carrier 1.02191 against 1.02141 MHz, duty span 48.009 against 47.989 points).
+
+pwmlatch then took 37% of each iteration, and it only gates clk. The carrier, steps and model benches' frequency decks therefore run the analog blocks alone (ricflat_analog, the top level less pwmlatch), with on and onb at the rails and kit inverters standing for pwmlatch's inputs on clk, cmp and up. The top bench runs the whole circuit at every corner and temperature and prints its carrier frequency there as well (1.0213 MHz at tt and 27 C against 1.0214 MHz on the analog blocks, signoff sim at tt while designing).
+
+The stalls were traced with a diagnostic wrapper around the kit's MOS model in a scratch deck. In the step that stalled, the first Newton iterates put the whole circuit's nodes near 1e6 V before the model returned NaN. In many earlier steps at pwm edges the first iterates had put pwm, its load inverter and the stack nodes of pwmlatch's latch gate 3 to 9 V outside the rails and recovered. Estimated wire loads of 0.5 fF on pwmlatch's routed nets, which its schematic now carries, moved one deck's stall but not the others. Eight decks that stalled in a scratch run at every corner all ran through with a truncation error tolerance of 1 or of 3, at about 1.2 times the CPU of a deck that does not stall, so the whole-circuit decks set trtol 3, and the first-order rerun stays as the last resort. One deck of the powerdown bench (a supply ramp with en low at tt and -40 C) then stalled with steps of up to 20 ns while asleep, in second and in first order, and ran through with 10 ns and with 2 ns, so its steps are held to 10 ns.
