@@ -82,9 +82,9 @@ On a fresh machine with the tools below, from the project's root:
 
 `make check` is the test command. `.ci/run` installs pytest and the klayout module, checks that every tool below is on the path, runs `make check`, prints the CPU minutes of the run and of each command bench's ngspice runs (every point notes its own), and prints signoff/pending. Within one `signoff run` or `signoff sim`, a command bench's deck that another point has already run, the same in body (but for its name), header (but for its comments), netlist, top level and ngspice, is not run again: its log and files come from the run's deck store (spec/decks beside the benches' folders), its reruns are counted again, and the point notes which deck it reused. This is what spares the trim reading at 27 C and 1.2 V that every carrier point of a corner or sample repeats, and the points that two rows share. `signoff` is a required tool, and only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
 
-There are two configurations. signoff/ricflat.toml (kind models) holds every row of the specification and the project's own rows, and simulates trigen from its extracted layout and the other blocks from their schematics. signoff/trigen.toml (kind analog) holds the drawn trigen to DRC, LVS and capacitance extraction, and to its own row on trigen alone.
+There are two configurations. signoff/ricflat.toml (kind models) holds every row of the specification and the project's own rows, and simulates trigen from its extracted layout and the other blocks from their schematics. There trigen is Magic's extraction with the units of each matched group as one instance with m and the shorted dummies left out (layout/combine.py, build/layout/trigen_combined.spice), which signoff matches against the schematic. The carrier, steps and model benches run their frequency decks on the analog blocks alone (ricflat_analog in circuit/ricflat.spice, on and onb at the rails, kit inverters for pwmlatch's inputs), because pwmlatch only gates clk; every other whole-circuit bench runs the whole top level. signoff/trigen.toml (kind analog) holds the drawn trigen to DRC, LVS and capacitance extraction, and to its own row on trigen alone.
 
-Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the symbols into build/, which signoff run compares with the committed ones), `make bounce-corners` (the ground-bounce bench with latch low at every corner, whose edge counts CI prints at typical only). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient at a corner, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record), `make model-records` (the model bench's block simulations at every corner from -40 to 125 C in 5 C steps, then duty against vctrl, trimmed frequency against temperature and the trim yield over 1,000 model parts, model record). `make model-test` runs the model's self-checking testbench in Icarus, and `make plots` installs matplotlib and writes the datasheet's curves from the records and the last `signoff run` of ricflat.toml. `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record. `make supply` runs the carrier at 1.08, 1.2 and 1.32 V at every corner and temperature, with six samples at the two worst supply crossings, and writes the supply tables of the crossings record. `make steps-full CORNER=slow AT="--at vdd=1.2 --at temp=27"` runs the 32-code record at another corner, and `make delay-term` reads the records of tt, slow and fast and tabulates the trim's delay term against the worst trimmed error (trim step record).
+Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells, then `signoff extract` and layout/combine.py), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the symbols into build/, which signoff run compares with the committed ones), `make bounce-corners` (the ground-bounce bench with latch low at every corner, whose edge counts CI prints at typical only). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient at a corner, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record), `make model-records` (the model bench's block simulations at every corner from -40 to 125 C in 5 C steps, then duty against vctrl, trimmed frequency against temperature and the trim yield over 1,000 model parts, model record). `make model-test` runs the model's self-checking testbench in Icarus, and `make plots` installs matplotlib and writes the datasheet's curves from the records and the last `signoff run` of ricflat.toml. `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record. `make supply` runs the carrier at 1.08, 1.2 and 1.32 V at every corner and temperature, with six samples at the two worst supply crossings, and writes the supply tables of the crossings record. `make steps-full CORNER=slow AT="--at vdd=1.2 --at temp=27"` runs the 32-code record at another corner, and `make delay-term` reads the records of tt, slow and fast and tabulates the trim's delay term against the worst trimmed error (trim step record).
 
 ## Tools
 
@@ -107,7 +107,7 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 |---|---|
 | circuit/ | leaf schematics and symbols (bandgap, startup, vtoi, trigen, pwmcomp, pwmlatch) and the hand-written top level ricflat.spice |
 | circuit/generators/ | bandgap_units.py, which types out the npn unit rows of bandgap.sch |
-| layout/ | the trigen layout script, the rule script and the layout picture script |
+| layout/ | the trigen layout script, the script that combines parallel units of its extraction for the whole-circuit benches, the rule script and the layout picture script |
 | benches/ | ngspice decks and the command benches, among them the model bench |
 | model/ | the real-number carrier model and its testbenches |
 | ricflat/ | the trim procedure, waveform measurements, the spread of sampled figures and the command benches' helpers |
