@@ -19,59 +19,82 @@ The datasheet is doc/datasheet.md: pins, modes, electrical characteristics with 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit 57f33cf on 2026-12-25, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 40 of 40 gating rows met and the stretch row met, both planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,757 s on 8 cores and the run printed 163.3 CPU minutes, within the budget of 200. The circuits are those of the run of 6feb1aa, which printed 206.4 CPU minutes; since then the command benches reuse a deck that another point of the same run has already run, and the steps bench runs its periods on the top level as the carrier bench does, which moved the largest trim step by up to 0.004 points (trim_step below; every other figure is that run's to the last digit). In the whole-circuit benches trigen is its extracted layout (capacitance only) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own.
+The figures below are from `.ci/run` on a clean clone of commit a643bc4 on 2026-12-26, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 63 of 63 items passed, the stretch row met, the three planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,968 s on 8 cores and the run printed 190.0 CPU minutes, within the budget of 200. The carrier, trim-step and model rows come from the analog blocks alone (ricflat_analog), and the function, duty, supply, settling and mode rows from the whole circuit with pwmlatch. In both, trigen is its extracted layout (capacitance only, parallel units combined) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own, those from powerdown_current_typical down of the modes.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 45, at most 55 % | 48.0942 % | tt | 48.0942 to 48.0942 | trigen extracted, other blocks schematic | met |
-| function | at least 45, at most 55 % | 47.5178 % | fast temp=125 | 47.518 to 48.441 | trigen extracted, other blocks schematic | met |
-| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.850108 MHz | slow temp=-40 | 0.85011 to 1.2463 | trigen extracted, other blocks schematic | met |
-| untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.836966 MHz | slow temp=-40 sample 2 | 0.83697 to 1.2488 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency | at least -3, at most 3 % | -1.2462 % | slow temp=-40 | -1.2462 to 0.7401 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency_mismatch | at least -3, at most 3 % | -1.3719 % | slow temp=-40 sample 6 | -1.3719 to 1.2976 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency_supply | at least -3, at most 3 % | -1.2462 % | slow temp=-40 vdd=1.08 | -1.2462 to 0.9645 | trigen extracted, other blocks schematic | met |
-| trimmed_frequency_stretch | at least -2, at most 2 % | -1.2462 % | slow temp=-40 | -1.2462 to 0.7401 | trigen extracted, other blocks schematic | met (stretch) |
-| trim_span_down | at least 24 % | 25.7767 % | slow temp=125 | 25.777 to 25.795 | trigen extracted, other blocks schematic | met |
-| trim_span_up | at least 24 % | 24.1479 % | slow temp=125 | 24.148 to 24.176 | trigen extracted, other blocks schematic | met |
-| trim_span_down_mismatch | at least 24 % | 25.8059 % | tt sample 5 | 25.806 to 25.837 | trigen extracted, other blocks schematic | met |
-| trim_span_up_mismatch | at least 24 % | 24.1323 % | tt sample 2 | 24.132 to 24.231 | trigen extracted, other blocks schematic | met |
-| trim_step | at least 0, at most 2.2 % | 2.0429 % | slow | 1.9548 to 2.0429 | trigen extracted, other blocks schematic | met |
-| trim_step_mismatch | at least 0, at most 2.2 % | 2.0243 % | tt sample 2 | 1.9976 to 2.0243 | trigen extracted, other blocks schematic | met |
-| duty_drift | at least -1.5, at most 1.5 % | 0.4993 % | slow temp=125 | -0.0375 to 0.4993 | trigen extracted, other blocks schematic | met |
-| supply_current | at least 0, at most 180 uA | 133.042 uA | tt | 133.042 to 133.042 | trigen extracted, other blocks schematic | met |
-| settling | at least 0, at most 20 us | 2.0163 us | fast | 2.0163 to 6.8682 | trigen extracted, other blocks schematic | met |
-| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 4.0034 | schematic | met |
-| vtoi_phase_margin | at least 55 deg | 68.1398 deg | fast temp=125 | 68.14 to 79.486 | schematic | met |
-| bandgap_phase_margin | at least 45 deg | 61.5905 deg | slow temp=-40 | 61.59 to 73.945 | schematic | met |
-| duty_linearity | at least 0, at most 2 % | 0.0049 % | tt temp=-40 | 0.0049 to 0.0733 | model, parameters from block runs with trigen extracted | met |
-| model_agreement | at least -1, at most 1 % | 0.4385 % | slow temp=-40 | 0.2391 to 0.4385 | model against the whole circuit, trigen extracted | met |
-| bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=125 | 0 to 8.045 | schematic | met |
-| bandgap_loop_gain | at least 30 dB | 30.7314 dB | slow temp=125 | 30.731 to 37.103 | schematic | met |
-| bandgap_pair_margin | at least 50 mV | 76.078 mV | slow temp=-40 vdd=1.08 | 76.078 to 416.52 | schematic | met |
+| function_typical | at least 45, at most 55 % | 47.981 % | tt | 47.981 to 47.981 | whole circuit, trigen extracted, other blocks schematic | met |
+| function | at least 45, at most 55 % | 47.4 % | fast temp=125 | 47.4 to 48.333 | whole circuit, trigen extracted, other blocks schematic | met |
+| untrimmed_frequency | at least 0.82, at most 1.3 MHz | 0.84876 MHz | slow temp=-40 | 0.84876 to 1.2447 | analog blocks, trigen extracted, other blocks schematic | met |
+| untrimmed_frequency_mismatch | at least 0.82, at most 1.3 MHz | 0.84207 MHz | slow temp=-40 sample 3 | 0.84207 to 1.2447 | analog blocks, trigen extracted, other blocks schematic | met |
+| trimmed_frequency | at least -3, at most 3 % | 0.6961 % | tt temp=-40 | -0.1951 to 0.6961 | analog blocks, trigen extracted, other blocks schematic | met |
+| trimmed_frequency_mismatch | at least -3, at most 3 % | -1.4729 % | slow temp=-40 sample 6 | -1.4729 to 0.7461 | analog blocks, trigen extracted, other blocks schematic | met |
+| trimmed_frequency_supply | at least -3, at most 3 % | 1.116 % | tt temp=125 vdd=1.08 | -0.1951 to 1.116 | analog blocks, trigen extracted, other blocks schematic | met |
+| trimmed_frequency_stretch | at least -2, at most 2 % | 0.6961 % | tt temp=-40 | -0.1951 to 0.6961 | analog blocks, trigen extracted, other blocks schematic | met (stretch) |
+| trim_span_down | at least 24 % | 25.776 % | slow temp=125 | 25.776 to 25.795 | trigen extracted, other blocks schematic | met |
+| trim_span_up | at least 24 % | 24.147 % | slow temp=125 | 24.147 to 24.176 | trigen extracted, other blocks schematic | met |
+| trim_span_down_mismatch | at least 24 % | 25.758 % | tt sample 2 | 25.758 to 25.822 | trigen extracted, other blocks schematic | met |
+| trim_span_up_mismatch | at least 24 % | 24.104 % | tt sample 2 | 24.104 to 24.201 | trigen extracted, other blocks schematic | met |
+| trim_step | at least 0, at most 2.2 % | 2.0383 % | slow | 1.958 to 2.0383 | analog blocks, trigen extracted, other blocks schematic | met |
+| trim_step_mismatch | at least 0, at most 2.2 % | 2.0241 % | tt sample 4 | 1.9988 to 2.0241 | analog blocks, trigen extracted, other blocks schematic | met |
+| duty_drift | at least -1.5, at most 1.5 % | 0.4745 % | slow temp=125 | -0.036 to 0.4745 | whole circuit, trigen extracted, other blocks schematic | met |
+| supply_current | at least 0, at most 180 uA | 132.74 uA | tt | 132.74 to 132.74 | whole circuit, trigen extracted, other blocks schematic | met |
+| settling | at least 0, at most 20 us | 2.8851 us | fast | 2.8851 to 8.1003 | whole circuit, trigen extracted, other blocks schematic | met |
+| bandgap_startup | at least 0, at most 10 us | 0 us | tt tramp=10u | 0 to 4.0351 | schematic | met |
+| vtoi_phase_margin | at least 55 deg | 67.391 deg | fast temp=125 | 67.391 to 77.935 | schematic | met |
+| bandgap_phase_margin | at least 45 deg | 61.649 deg | slow temp=-40 | 61.649 to 73.96 | schematic | met |
+| duty_linearity | at least 0, at most 2 % | 0.0049 % | tt temp=27 | 0.0049 to 0.0758 | model, parameters from block runs with trigen extracted | met |
+| model_agreement | at least -1, at most 1 % | 0.4465 % | slow temp=-40 | 0.2449 to 0.4465 | model against the analog blocks, trigen extracted | met |
+| bandgap_supply_step_ringing | at least 0, at most 23 % | 0 % | tt temp=125 | 0 to 7.973 | schematic | met |
+| bandgap_loop_gain | at least 30 dB | 30.731 dB | slow temp=125 | 30.731 to 37.103 | schematic | met |
+| bandgap_pair_margin | at least 50 mV | 76.031 mV | slow temp=-40 vdd=1.08 | 76.031 to 416.62 | schematic | met |
 | bandgap_startup_mismatch | at least 0, at most 10 us | 0 us | tt tramp=10u sample 1 | 0 to 0 | schematic | met |
-| vtoi_loop_gain | at least 60 dB | 62.8491 dB | fast temp=125 | 62.849 to 79.181 | schematic | met |
-| vtoi_error | at least -0.1, at most 0.1 % | -0.039095 % | fast temp=125 | -0.039095 to -0.010251 | schematic | met |
-| vtoi_loop_gain_mismatch | at least 60 dB | 71.8117 dB | tt sample 1 | 71.812 to 72.595 | schematic | met |
-| vtoi_sink_margin | at least 50 mV | 70.2548 mV | slow temp=-40 | 70.255 to 145.36 | schematic | met |
-| charge_source_span | at least 0, at most 1 % | 0.0143039 % | slow temp=-40 | 0.014304 to 0.14893 | trigen extracted | met |
-| discharge_source_span | at least 0, at most 1 % | 0.258254 % | fast temp=27 | 0.25825 to 0.47119 | trigen extracted | met |
-| charge_source_supply | at least 0, at most 1 % | 0.123693 % | tt temp=27 | 0.12369 to 0.20457 | trigen extracted | met |
-| discharge_source_supply | at least 0, at most 1 % | 0.00908767 % | fast temp=125 | 0.0090877 to 0.054436 | trigen extracted | met |
-| discharge_mirror_drift | at least -0.2, at most 0.2 % | 0.0814345 % | fast temp=125 | -0.045743 to 0.081435 | trigen extracted | met |
-| settling_trimmed_codes | at least 0, at most 20 us | 1.9263 us | fast code=31 | 1.9263 to 7.4277 | trigen extracted, other blocks schematic | met |
-| pwmcomp_duty_error_10 | at least -0.5, at most 0.5 % | -0.253025 % | tt temp=-40 | -0.25302 to -0.046397 | schematic | met |
-| pwmcomp_duty_error_50 | at least -0.5, at most 0.5 % | -0.195595 % | tt temp=-40 | -0.19559 to -0.012891 | schematic | met |
-| pwmcomp_duty_error_90 | at least -0.5, at most 0.5 % | -0.213148 % | tt temp=-40 | -0.21315 to -0.041339 | schematic | met |
-| pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -0.69559 % | tt sample 2 | -0.69559 to -0.070479 | schematic | met |
-| model_agreement_trimmed | at least -1, at most 1 % | 0.7789 % | slow temp=125 | 0.0047 to 0.7789 | model against the whole circuit, trigen extracted | met |
+| vtoi_loop_gain | at least 60 dB | 62.8 dB | fast temp=125 | 62.8 to 78.874 | schematic | met |
+| vtoi_error | at least -0.1, at most 0.1 % | -0.051682 % | fast temp=125 | -0.051682 to -0.010508 | schematic | met |
+| vtoi_loop_gain_mismatch | at least 60 dB | 71.781 dB | tt sample 2 | 71.781 to 72.349 | schematic | met |
+| vtoi_sink_margin | at least 50 mV | 70.077 mV | slow temp=-40 | 70.077 to 145.33 | schematic | met |
+| charge_source_span | at least 0, at most 1 % | 0.014302 % | slow temp=-40 | 0.014302 to 0.1491 | trigen extracted | met |
+| discharge_source_span | at least 0, at most 1 % | 0.25848 % | fast temp=27 | 0.25848 to 0.47119 | trigen extracted | met |
+| charge_source_supply | at least 0, at most 1 % | 0.12369 % | tt temp=27 | 0.12369 to 0.20465 | trigen extracted | met |
+| discharge_source_supply | at least 0, at most 1 % | 0.0090852 % | fast temp=125 | 0.0090852 to 0.054437 | trigen extracted | met |
+| discharge_mirror_drift | at least -0.2, at most 0.2 % | 0.089238 % | fast temp=125 | -0.045743 to 0.089238 | trigen extracted | met |
+| settling_trimmed_codes | at least 0, at most 20 us | 1.9754 us | fast code=31 | 1.9754 to 10.596 | whole circuit, trigen extracted, other blocks schematic | met |
+| pwmcomp_duty_error_10 | at least -0.5, at most 0.5 % | -0.21558 % | slow temp=-40 | -0.21558 to -0.0098059 | schematic | met |
+| pwmcomp_duty_error_50 | at least -0.5, at most 0.5 % | -0.19518 % | tt temp=-40 | -0.19518 to -0.013545 | schematic | met |
+| pwmcomp_duty_error_90 | at least -0.5, at most 0.5 % | -0.21316 % | tt temp=-40 | -0.21316 to -0.042312 | schematic | met |
+| pwmcomp_duty_error_mismatch | at least -1.5, at most 1.5 % | -1.1432 % | tt sample 1 | -1.1432 to 0.43169 | schematic | met |
+| model_agreement_trimmed | at least -1, at most 1 % | 0.6086 % | slow temp=-40 | 0.0835 to 0.6086 | model against the analog blocks, trigen extracted | met |
+| powerdown_current_typical | at least -0.01, at most 0.1 uA | 0.013897 uA | tt temp=27 | 0.013897 to 0.013897 | whole circuit, trigen extracted, other blocks schematic | met |
+| powerdown_current | at least -0.01, at most 3 uA | 0.0018023 uA | slow temp=-40 | 0.0018023 to 1.2081 | whole circuit, trigen extracted, other blocks schematic | met |
+| powerdown_outputs_low | at least -0.1, at most 0.1 V | 5.2454e-06 V | fast temp=125 | 2.8991e-07 to 5.2454e-06 | whole circuit, trigen extracted, other blocks schematic | met |
+| wake_time | at least 0, at most 20 us | 5.4711 us | tt code=31 | 5.4711 to 10.92 | whole circuit, trigen extracted, other blocks schematic | met |
+| rewake_time | at least 0, at most 20 us | 4.3336 us | fast code=31 | 4.3336 to 7.788 | whole circuit, trigen extracted, other blocks schematic | met |
+| wake_runt_pulses | at least 0, at most 0 count | 0 count | tt code=0 | 0 to 0 | whole circuit, trigen extracted, other blocks schematic | met |
+| en_off_time | at least 0, at most 1 us | 0 us | tt code=0 | 0 to 0.2597 | whole circuit, trigen extracted, other blocks schematic | met |
+| wake_outputs_low | at least -0.1, at most 0.1 V | 0 V | tt code=0 | 0 to 0 | whole circuit, trigen extracted, other blocks schematic | met |
+| asleep_input_current | at least 0, at most 1 nA | 0.02444 nA | slow code=0 | 0.02444 to 0.55171 | whole circuit, trigen extracted, other blocks schematic | met |
+| powerup_runt_pulses | at least 0, at most 0 count | 0 count | tt | 0 to 0 | whole circuit, trigen extracted, other blocks schematic | met |
+| powerup_runt_pulses_trimmed_codes | at least 0, at most 0 count | 0 count | tt code=0 | 0 to 0 | whole circuit, trigen extracted, other blocks schematic | met |
+| latched_edges_fewest | at least 2, at most 2 count | 2 count | tt | 2 to 2 | whole circuit, trigen extracted, other blocks schematic | met |
+| latched_edges_most | at least 2, at most 2 count | 2 count | tt | 2 to 2 | whole circuit, trigen extracted, other blocks schematic | met |
+| bounce_level_latched | at least 20, at most 40 mV | 24.52 mV | slow | 24.52 to 32.923 | whole circuit, trigen extracted, other blocks schematic | met |
+| bounce_level_continuous | at least 20, at most 40 mV | 29.802 mV | tt | 29.802 to 29.802 | whole circuit, trigen extracted, other blocks schematic | met |
+| bandgap_wake_time | at least 0, at most 10 us | 3.4627 us | fast | 3.4627 to 4.0453 | schematic | met |
+| bandgap_off_current | at least 0, at most 250 nA | 0.28848 nA | slow | 0.28848 to 85.745 | schematic | met |
+| startup_up_off | at least -0.1, at most 0.1 V | 1.7747e-05 V | fast | 2.8563e-10 to 1.7747e-05 | schematic | met |
+| startup_up_on | at least 1 V | 1.0799 V | slow | 1.0799 to 1.3199 | schematic | met |
+| latch_duty_delta_25 | at least -0.2, at most 0.2 % | 0.0083796 % | slow | 0.0032197 to 0.0083796 | schematic | met |
+| latch_duty_delta_50 | at least -0.2, at most 0.2 % | 0.0084444 % | slow | 0.0032046 to 0.0084444 | schematic | met |
+| latch_duty_delta_75 | at least -0.2, at most 0.2 % | 0.0083611 % | slow | 0.0032424 to 0.0083611 | schematic | met |
+| latch_edges | at least 2, at most 2 edges | 2 edges | tt | 2 to 2 | schematic | met |
 
-Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, pwmcomp and vtoi loop-gain rows at typical). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us), and pwmcomp's nmos tail gate on vss by duty_linearity (2.74% at slow and -40 C). trimmed_frequency_supply runs the carrier at 1.08 and 1.32 V at every process corner at -40 and 125 C. signoff/pending holds four rows of the project's own and none of the specification: the carrier's change over the supply (0.39 to 0.91% against the 0.4% share of the budget, supply record in doc/crossings.md), the untrimmed carrier's mismatch spread (0.926% over 30 samples at typical against 0.65%, mismatch record), the generated schematics, and the trigen layout that a program places.
+Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, pwmcomp and vtoi loop-gain rows at typical). The combined extraction and the new switches changed the draws of every mismatch sample since the run of 57f33cf, so the sample rows moved (pwmcomp_duty_error_mismatch from -0.70 to -1.14 points, trimmed_frequency_mismatch from -1.37 to -1.47%). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us at six of nine points), pwmcomp's nmos tail gate on vss by duty_linearity (2.91% at slow and -40 C), and pwmlatch's clk phases swapped by latch_duty_delta_25 (25.0 to 25.2 points at every corner). trimmed_frequency_supply runs the carrier at 1.08 and 1.32 V at every process corner at -40 and 125 C. signoff/pending holds three rows of the project's own and none of the specification: the carrier's change over the supply (0.39 to 0.91% against the 0.4% share of the budget, supply record in doc/crossings.md, not run again on this design), the untrimmed carrier's mismatch spread (0.926% over 30 samples at typical against 0.65%, mismatch record, not run again on this design), and the trigen layout that a program places.
 
-Every command bench prints op_restarts (an operating point found again from a looser start) and first_order_runs (a transient run again with first-order integration after second order stalled) at every point. In this run the operating point was restarted at three carrier points (tt, -40 C, samples 2 and 4, and tt, -40 C, 1.32 V), and first order was used at four carrier points (fast, -40 C, sample 4; fast, 125 C, sample 3; slow, 125 C, sample 2; slow, 125 C, 1.32 V), at the startup bench at fast with code 31, the steps bench at tt, sample 4 (code 15) and the top bench at fast and 27 C. Every other point ran second order from its first operating point.
+Every command bench prints op_restarts (an operating point found again from a looser start) and first_order_runs (a transient run again with first-order integration after second order stalled) at every point. In this run the operating point was restarted at one carrier point (slow, -40 C, 1.32 V), the top bench at tt and -40 C, the bounce bench at tt and the wake bench at slow with codes 0 and 31. First order was used at three carrier points (fast, -40 C, sample 3; fast, 125 C, samples 1 and 2), the model bench at tt and at fast, 125 C, and the powerdown bench at tt and at slow, 125 C. Every other point ran second order from its first operating point.
 
-CPU minutes of each command bench's ngspice runs in this run, summed from the points' notes: carrier 58.4 over 57 points, steps 21.3 over 9, startup 23.3 over 9, top 15.0 over 10, model 13.8 over 9, duty 5.6 over 6, bandgap_step 0.8 over 9; together 138.2 of the 163.3. The rest, about 25 minutes, is the deck benches (dac, pwmcomp_duty, trigen_sources, vtoi_loop, bandgap_startup, bandgap_loop, each a few seconds a point), the two planted-fault runs (290 s of wall time, the model bench at nine points for the pwmcomp fault), extraction, DRC and LVS, pytest and the model's testbench, whose CPU time was not measured one by one. The longest point, startup at fast with code 31, whose ramp ran again with first-order integration, took 7.0 CPU minutes.
+CPU minutes of each command bench's ngspice runs in this run, summed from the points' notes: carrier 45.7 over 57 points, top 18.7 over 10, wake 18.7 over 6, startup 20.1 over 9, steps 17.3 over 9, model 14.1 over 9, duty 9.6 over 6, powerdown 6.8 over 9, bounce 4.7 over 3, bounce_continuous 3.1 over 1, bandgap_step 1.2 over 9; together 160.0 of the 190.0. The rest is the deck benches (dac, pwmcomp_duty, trigen_sources, vtoi_loop, bandgap_startup, bandgap_loop, bandgap_wake, latch_duty), the three planted-fault runs, extraction, DRC and LVS, pytest and the model's testbench, whose CPU time was not measured one by one.
 
-trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches (58 devices and 8 ports), the block is 119,412 um2 with 2,135 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.890 to 1.106 MHz over the three corners at -40, 27 and 125 C, fed 4.75 uA, in the same run.
+trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches, the block is 123,381 um2 with 2,281 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.889 to 1.105 MHz over the three corners at -40, 27 and 125 C, fed 4.75 uA, in the same run. That configuration simulates Magic's extraction as it is, with every unit a device of its own.
 
 ## Running it
 

@@ -72,47 +72,57 @@ A buck converter's switch current returning through a pad that the IP shares mov
 
 The figures hold over vdd 1.08 to 1.32 V and -40 to 125 C at the corners named, with pwm and clk each loaded by a kit inverter and 20 fF, vctrl through 10 kohm, and the trim inputs through 1 kohm. The corners are tt (1.2 V), slow (ss transistors, worst-case resistor and capacitor, 1.08 V) and fast (ff transistors, best-case passives, 1.32 V), each at -40, 27 and 125 C. Samples are six fixed-seed mismatch draws at each of the three corners unless the table says otherwise.
 
-The source column says what was simulated. E: the whole circuit with trigen from its extracted layout (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads. S: schematic only. M: the real-number model (model/ricflat.sv) with its parameters from block simulations at the same corner and temperature. The run column names the run. CI: the clean-clone `.ci/run` named in the README's results. MR: `make model-records` (doc/model_records.md). MM: `make mismatch` (doc/mismatch.md). SF: `make steps-full` (doc/trim_steps.md). SU: `make supply` (doc/crossings.md). CR: `make crossings` (doc/crossings.md). The MR lines and the model's records were made on the design of commit e8fb376, before the supply work, and were not run again on the present design.
+The source column says what was simulated. E: the whole circuit with trigen from its extracted layout (capacitance only, the units of each matched group combined) and the other blocks from their schematics with junction areas and estimated wire loads. A: the analog blocks alone (the top level less pwmlatch, with kit inverters for its inputs), as in E otherwise. S: schematic only. M: the real-number model (model/ricflat.sv) with its parameters from block simulations at the same corner and temperature. The run column names the run. CI: the clean-clone `.ci/run` named in the README's results. MR: `make model-records` (doc/model_records.md). MM: `make mismatch` (doc/mismatch.md). SF: `make steps-full` (doc/trim_steps.md). SU: `make supply` (doc/crossings.md). CR: `make crossings` (doc/crossings.md). The MR lines and the model's records were made on the design of commit e8fb376, before the supply work, and were not run again on the present design.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Supply current | code 16, vctrl 0.55 V; typical at tt, 1.2 V, 27 C | 113.0 | 133.0 | 158.2 | uA | E | CI |
-| Carrier frequency before trim | code 16; typical at tt, 27 C | 0.850 | 1.023 | 1.246 | MHz | E | CI |
-| Carrier frequency before trim, samples | code 16, six samples at each corner | 0.837 | | 1.249 | MHz | E | CI |
+| Supply current | code 16, vctrl 0.55 V, en high; typical at tt, 1.2 V, 27 C | 112.8 | 132.7 | 157.7 | uA | E | CI |
+| Carrier frequency before trim | code 16; typical at tt, 27 C | 0.849 | 1.021 | 1.245 | MHz | A | CI |
+| Carrier frequency before trim, samples | code 16, six samples at each corner | 0.842 | | 1.245 | MHz | A | CI |
 | Carrier change over the supply | code 16, 1.08 to 1.32 V, every corner and temperature | 0.39 | | 0.91 | % | E | SU |
 | Mismatch spread before trim | code 16, tt, 27 C, 30 samples, one sigma | | 0.926 | | % | E | MM |
-| Frequency error after trim | one trim at 27 C and 1.2 V, against 1 MHz | -1.25 | | +0.74 | % | E | CI |
-| Frequency error after trim, both supply ends | 1.08 and 1.32 V, every corner at -40 and 125 C | -1.25 | | +0.96 | % | E | CI |
+| Frequency error after trim | one trim at 27 C and 1.2 V, against 1 MHz | -0.20 | | +0.70 | % | A | CI |
+| Frequency error after trim, both supply ends | 1.08 and 1.32 V, every corner at -40 and 125 C | -0.20 | | +1.12 | % | A | CI |
 | Frequency error after trim, 1.08, 1.2 and 1.32 V | every corner at -40, 27 and 125 C | -1.30 | | +0.96 | % | E | SU |
-| Frequency error after trim, samples | six samples at each corner | -1.37 | | +1.30 | % | E | CI |
+| Frequency error after trim, samples | six samples at each corner | -1.47 | | +0.75 | % | A | CI |
 | Frequency error after trim, samples at the supply crossings | six samples at ff, 1.08 V, 125 C and at ss, 1.32 V, 125 C | -1.27 | | +1.38 | % | E | SU |
 | Frequency error after trim, model | every 5 C from -40 to 125 C, three corners | -1.19 | | +0.83 | % | M | MR |
 | Parts within 2% after trim, model | 1,000 parts a corner, mismatch sigma 0.507%, worst over -40 to 125 C | 100 | | | % | M | MR |
 | Trim span down | code 0 against code 16 | 25.78 | | | % | E | CI |
-| Trim span up | code 31 against code 16 | 24.13 | | | % | E | CI |
-| Largest step between adjacent codes | fit of five codes at each corner | | | 2.039 | % | E | CI |
+| Trim span up | code 31 against code 16 | 24.15 | | | % | E | CI |
+| Largest step between adjacent codes | fit of five codes at each corner | | | 2.038 | % | A | CI |
 | Largest step between adjacent codes | all 32 codes by transient, tt, ss and ff at 27 C and 1.2 V | | | 2.024 | % | E | SF |
-| Duty span | vctrl 0.45 to 0.65 V | 47.5 | 48.1 | 48.4 | points | E | CI |
-| Duty at mid-scale, drift | against 27 C, vctrl at the middle of the peaks | -0.04 | | +0.50 | points | E | CI |
-| Duty departure from a straight line | vctrl 10 to 90% of the span, 17 levels | | 0.005 | 0.073 | points | M | CI |
-| Model frequency against the transistors | code 16, each corner and temperature | +0.24 | | +0.44 | % | M and E | CI |
-| Model frequency against the transistors, trimmed | trimmed code, each corner and temperature | +0.005 | | +0.78 | % | M and E | CI |
-| pwmcomp duty error | 1 MHz triangle, vctrl at 10, 50 and 90% | -0.25 | | -0.01 | points | S | CI |
-| pwmcomp duty error, samples | vctrl at 50%, six samples at tt | -0.70 | | -0.07 | points | S | CI |
+| Duty span | vctrl 0.45 to 0.65 V | 47.4 | 48.0 | 48.3 | points | E | CI |
+| Duty at mid-scale, drift | against 27 C, vctrl at the middle of the peaks | -0.04 | | +0.47 | points | E | CI |
+| Duty departure from a straight line | vctrl 10 to 90% of the span, 17 levels | | 0.005 | 0.076 | points | M | CI |
+| Model frequency against the transistors | code 16, each corner and temperature | +0.24 | | +0.45 | % | M and A | CI |
+| Model frequency against the transistors, trimmed | trimmed code, each corner and temperature | +0.08 | | +0.61 | % | M and A | CI |
+| pwmcomp duty error | 1 MHz triangle, vctrl at 10, 50 and 90% | -0.22 | | -0.01 | points | S | CI |
+| pwmcomp duty error, samples | vctrl at 50%, six samples at tt | -1.14 | | +0.43 | points | S | CI |
 | Triangle peaks | tt, 27 C (model of the block runs) | | 0.343 to 0.760 | | V | M | MR |
-| Window comparator delays td_h, td_l | tt, 27 C, code 16, from the trigen transient | | 15.3, 22.9 | | ns | E | CI |
-| Settling after a 10 us supply ramp | to within 3% of the final frequency, from the end of the ramp | 2.02 | | 6.87 | us | E | CI |
-| Settling after a 10 us supply ramp, codes 0 and 31 | as above | 1.93 | | 7.43 | us | E | CI |
-| Bandgap start-up | 1 us, 10 us and 1 ms supply ramps | | | 4.00 | us | S | CI |
-| vtoi loop phase margin | fb/vr loop, Tian's method | 68.1 | | | deg | S | CI |
+| Window comparator delays td_h, td_l | tt, 27 C, code 16, from the trigen transient | | 16.0, 23.2 | | ns | E | CI |
+| Settling after a 10 us supply ramp | to within 3% of the final frequency, from the end of the ramp | 2.89 | | 8.10 | us | E | CI |
+| Settling after a 10 us supply ramp, codes 0 and 31 | as above | 1.98 | | 10.60 | us | E | CI |
+| Bandgap start-up | 1 us, 10 us and 1 ms supply ramps | | | 4.04 | us | S | CI |
+| vtoi loop phase margin | fb/vr loop, Tian's method | 67.4 | | | deg | S | CI |
 | vtoi loop gain at dc | | 62.8 | | | dB | S | CI |
 | Bandgap loop phase margin | vamp/vg loop | 61.6 | | | deg | S | CI |
 | Bandgap loop gain at dc | vamp/vg loop | 30.7 | | | dB | S | CI |
 | Charge and discharge sources, change over 0.35 to 0.75 V | | | | 0.15, 0.47 | % | E | CI |
 | Charge and discharge sources, change over 1.08 to 1.32 V | vtri at 0.55 V | | | 0.20, 0.05 | % | E | CI |
-| Discharge mirror ratio, change from 27 C | vtri at 0.55 V | -0.05 | | +0.08 | % | E | CI |
+| Discharge mirror ratio, change from 27 C | vtri at 0.55 V | -0.05 | | +0.09 | % | E | CI |
+| Supply current asleep | en low, 20 to 25 us after a stop or a supply ramp; typical at tt, 27 C | | 0.014 | 1.21 | uA | E | CI |
+| Wake-up time | en rising with the supply up, to within 3% of the final period, codes 0 and 31 | 5.47 | | 10.92 | us | E | CI |
+| Wake-up time after 2 us asleep | as above | 4.33 | | 7.79 | us | E | CI |
+| pwm low after en falls | vctrl 0.55 V, codes 0 and 31 | 0 | | 0.26 | us | E | CI |
+| Current into vctrl and the trim inputs asleep | sum of magnitudes | | | 0.55 | nA | E | CI |
+| Pulses or gaps under 20 ns at wake-up and power-up | pwm and clk, codes 0, 16 and 31 | | 0 | | | E | CI |
+| pwm edges a period, latch high, shared ground pad | 1.2 ohm pad, 24.5 to 32.9 mV of bounce, every corner | 2 | | 2 | | E | CI |
+| pwm edges a period, latch low, shared ground pad | as above, tt | | 14 | | | E | CI |
+| Duty in latch mode less comparator mode | 25, 50 and 75% of a 1 MHz triangle, every corner | | | 0.008 | points | S | CI |
+| Bandgap wake-up | vh settled after en rises | 3.46 | | 4.05 | us | S | CI |
 
-The mismatch spread before trim is 0.926% (MM), above the 0.65% that the budget of the untrimmed window allows, and this stands open in signoff/pending. The readings at 27 C and 1.2 V lie 4.1% above 0.82 MHz at slow (0.855 MHz) and 4.7% below 1.30 MHz at fast (1.241 MHz), 4.4 and 5.1 sigma of that spread (CI). The six samples at each corner fall inside the window and meet the trimmed limit. On the model of the earlier design (spread 0.507%), no part of 1,000 at any corner is refused at trim, and every part stays within 2% from -40 to 125 C (MR).
+The mismatch spread before trim is 0.926% (MM), above the 0.65% that the budget of the untrimmed window allows, and this stands open in signoff/pending. The readings at 27 C and 1.2 V lie 4.1% above 0.82 MHz at slow (0.854 MHz) and 4.7% below 1.30 MHz at fast (1.239 MHz), 4.5 and 5.0 sigma of that spread (CI). The six samples at each corner fall inside the window and meet the trimmed limit. On the model of the earlier design (spread 0.507%), no part of 1,000 at any corner is refused at trim, and every part stays within 2% from -40 to 125 C (MR).
 
 At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -0.72 to +0.96%, and -0.89 to +1.02% with both supply ends at the same temperatures (CR). Over 1.08, 1.2 and 1.32 V at every corner and temperature it reads -1.30 to +0.96%, and the untrimmed carrier moves 0.39 to 0.91% over the supply, more than the 0.4% that the design budget gives it (SU).
 
