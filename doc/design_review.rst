@@ -242,3 +242,58 @@ The modes plan was read against the specification, the architecture and today's 
      - none found
      - The datasheet states that the trim pins must be held at the rails while en is low.
      - bandgap wake bench, wake-up bench, the latch's duty bench
+
+Review of the spread plan
+-------------------------
+
+The spread plan was read against the specification, the architecture, the modes plan and today's netlists. The legs were simulated on vtoi with the fixed leg at 44 units and four one-unit legs with steering pairs added, at tt, slow and fast; the plan's logic was written in SystemVerilog and run in Icarus; the whole circuit was run to 5 us at tt and 27 C with a hand mapping of the logic to kit standard cells (about 420 transistors); and the spectrum was computed for an ideal 50% square wave that follows the profile, at 10 kHz resolution, at every code. The decks and scripts lie in the reviewer's scratch folder and are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 28 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 41
+     - Power-up with en high. The logic is reset only while en is low, so it powers up in any state. Eight of the sixteen states of a 4-bit Johnson register never pass through 1100 (0010, 0100, 0101, 0110, 1001, 1010, 1011, 1101), so the stop rule never holds: forced to 1010 with spread low, the legs reached 1100 in none of 640 periods, and with en high from power-up the legs read xxxx after 200 periods (Icarus).
+     - spread low is not the signed-off carrier; unknown output
+     - The logic is reset while pwmlatch's ready is low, which is at every power-up and whenever en is seen low, and the Johnson register loads 1100 from any state outside the eight of the profile.
+     - testbench cases that force each illegal state and expect 1100 within one step; reset test from power-up with en high
+   * - 42
+     - An en low pulse shorter than the time to the next clk fall is not seen by pwmlatch, so clk keeps running, but it releases the logic's reset within the recovery window of a clk rise. At a rollover from 0111 the next state 0011 and the reset state 1100 differ in all four bits, so the flip-flops can settle in an illegal state, and the profile restarts mid-turn while the carrier runs.
+     - illegal state, profile restart
+     - As finding 41. ready falls only while clk is low, after the next clk fall, and rises at a clk fall, half a period before the next clk rise, so the reset never changes near the logic's clock edge.
+     - testbench case of an en low pulse between clk edges
+   * - 43
+     - CPU of the spread bench. The plan's own sum is 208 CPU minutes against 200. The whole circuit to 5 us at tt with the logic as standard cells took 120.7 s against 38.5 s without it, 3.1 times, so the 34 us bench is about 14 CPU minutes a corner and 41 over three, about 231 in all.
+     - CI over its budget
+     - The bench starts the logic at level 0 by initial conditions and runs one rise only, and its cost is measured on the synthesised netlist before it lands. CPU is found elsewhere first, or the bench does not land.
+     - the closing note of the spread work gives the bench's CPU a point and the run's total
+   * - 44
+     - The spectrum goal at the fundamental is missed at the top trim codes. The depth is a fixed number of units, so it shrinks as the code rises: with a step every 8 periods the fundamental drops 3.92 dB at code 31 with the tt delay term, 3.90 and 3.79 dB at codes 30 and 31 with the slow one, against 4 dB. Parts read at 0.833 MHz or less trim to those codes.
+     - goal missed at high codes
+     - Each level is held for 10 periods. Over all 32 codes and the three delay terms this gives at least 4.48 dB at the fundamental and 10.80 dB at the 9th harmonic.
+     - spectrum record at codes 0, 16 and 31 at every corner
+   * - 45
+     - spread falling stops the logic at 1100 with the period count wherever it stood. Stopped with the count at 3, it held 1100 for only 5 periods after spread rose again (Icarus).
+     - first level short after a restart
+     - The count is cleared while the logic is not stepping.
+     - testbench case of spread toggled two periods after level 2
+   * - 46
+     - No row sees the logic while asleep. A stand-in of the logic draws 1.04 uA at ff, 1.32 V, 125 C and 5.7 nA at tt, 27 C with its reset, clk and spread low, which with today's 1.21 uA and 13.9 nA leaves 2.25 uA against 3 uA and 20 nA against 0.1 uA, unseen.
+     - standby rows blind to the new load
+     - The synthesised netlist is placed in the powerdown bench.
+     - powerdown_current and powerdown_current_typical with the logic in
+   * - 47
+     - At code 0 the spread moves the current by plus and minus 4.35% (legs decks at every corner), about 4.0% in frequency, so a part at the trimmed row's worst of -1.47% runs some 5.5% below 1 MHz for a step of each turn, while the plan does not say which mode the 3% row judges.
+     - row ambiguous
+     - The carrier rows are judged with spread low, and the datasheet gives the spread as a range about the trimmed frequency, with its mean held within 0.2% of spread low.
+     - the carrier rows' text and the datasheet
+   * - 48
+     - Leg headroom and symmetry, the mean frequency, one leg changing a step, the run-out to level 2, clk held low until ready, en falling mid-profile, and the flow's clock period. At slow, code 31, level 4 the legs have 0.38 V across them at 0.57 V of gate drive and step by 68.9 to 69.0 nA a unit; the steps up and down are 2.592 and 2.595% at code 31 and 4.351 and 4.337% at code 0; the mean moves by 0.065% at code 0 and 0.023% at code 31; the fastest carrier with spread on is about 1.07 MHz against the 500 ns clock period (simulated legs, Icarus, by hand).
+     - none found
+     - The plan cited vtoi_sink_margin for the legs, which judges M13 and M14; the legs' headroom gets a row of its own.
+     - a legs row in the vtoi bench
