@@ -66,7 +66,7 @@ latch is sampled with the wake counter at each clk fall, so the mode changes onl
 
 ### Grounds
 
-A buck converter's switch current returning through a pad that the IP shares moves the IP's vss at each pwm edge, and vtri, referred to that vss, crosses a vctrl referred to the board back and forth. With a 1.2 ohm shared pad, a switch sinking about 25 mA and 30 mV of bounce, the continuous-time pwm makes 14 edges in each carrier period at tt, 84 of them pulses or gaps shorter than 20 ns over six periods (bounce_continuous, CI), which a power stage would follow. With latch high the same bench gives exactly two edges in every period at every corner (bounce, CI). The IP's vss should have a pad of its own, away from the power ground, and latch should be high wherever the grounds share a pad or a bond wire.
+A buck converter's switch current returning through a pad that the IP shares moves the IP's vss at each pwm edge, and vtri, referred to that vss, crosses a vctrl referred to the board back and forth. With a 1.2 ohm shared pad, a switch sinking about 25 mA and 30 mV of bounce, the continuous-time pwm makes 14 edges in each carrier period at tt, 84 of them pulses or gaps shorter than 20 ns over six periods (bounce_continuous, CI), and 10 edges in each period at slow and at fast, with 44 and 64 such pulses or gaps over five and seven periods (`make bounce-corners` on commit 6176415), which a power stage would follow. With latch high the same bench gives exactly two edges in every period at every corner (bounce, CI). The IP's vss should have a pad of its own, away from the power ground, and latch should be high wherever the grounds share a pad or a bond wire.
 
 ## Electrical characteristics
 
@@ -118,7 +118,7 @@ The source column says what was simulated. E: the whole circuit with trigen from
 | Current into vctrl and the trim inputs asleep | sum of magnitudes | | | 0.55 | nA | E | CI |
 | Pulses or gaps under 20 ns at wake-up and power-up | pwm and clk, codes 0, 16 and 31 | | 0 | | | E | CI |
 | pwm edges a period, latch high, shared ground pad | 1.2 ohm pad, 24.5 to 32.9 mV of bounce, every corner | 2 | | 2 | | E | CI |
-| pwm edges a period, latch low, shared ground pad | as above, tt | | 14 | | | E | CI |
+| pwm edges a period, latch low, shared ground pad | as above; 14 at tt (CI), 10 at slow and fast (`make bounce-corners`) | 10 | 14 | 14 | | E | CI |
 | Duty in latch mode less comparator mode | 25, 50 and 75% of a 1 MHz triangle, every corner | | | 0.008 | points | S | CI |
 | Bandgap wake-up | vh settled after en rises | 3.46 | | 4.05 | us | S | CI |
 

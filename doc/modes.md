@@ -70,6 +70,7 @@ These come from `signoff sim` runs of the first cut on 2026-12-26 (extracted tri
 | wake | tt, codes 0 and 31 | wake 7.48 and 5.47 us, wake after 2 us asleep 7.79 and 5.06 us, no pulse or gap under 20 ns, pwm low 0 and 0.24 us after en falls, 13 nA asleep, 0.15 to 0.22 nA from vctrl and the trim pins |
 | bounce | tt, latch high, 1.2 ohm shared pad | 2 pwm edges in each of 6 periods, 30.0 mV of bounce |
 | bounce_continuous | tt, latch low, the same pad | 14 pwm edges in each of 6 periods, 78 pulses or gaps under 20 ns, 30.0 mV of bounce |
+| bounce_continuous | slow and fast, latch low (`make bounce-corners` on commit 6176415) | 10 pwm edges in each of 5 and 7 periods, 44 and 64 pulses or gaps under 20 ns, 24.5 and 32.9 mV of bounce |
 | latch_duty | tt, slow and fast at -40, 27 and 125 C | latch mode less comparator mode 0.006 to 0.014 points at 25, 50 and 75%, 2 edges a period |
 | bandgap_wake | tt, slow, fast | vh settled 3.83, 4.05 and 3.46 us after en, 0.74, 0.29 and 85.7 nA asleep |
 
