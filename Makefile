@@ -54,7 +54,7 @@ steps-full: netlists layout
 delay-term:
 	python3 -m ricflat.delay_term build/signoff/steps-full-tt build/signoff/steps-full-slow build/signoff/steps-full-fast
 
-.PHONY: layout layout-picture rules bounce-corners
+.PHONY: layout layout-picture rules bounce-corners logic-test logic-flow
 
 # the trigen layout from the kit's pcells, with every device, size and net read from the schematic's netlist
 build/layout/trigen.gds: layout/trigen.py build/trigen.spice
@@ -123,3 +123,10 @@ plots: layout-picture
 # the ground-bounce bench with latch low at every corner, outside ci, where it runs at typical only
 bounce-corners: netlists layout
 	signoff sim signoff/ricflat.toml bounce_continuous --corner tt,slow,fast --samples 0 --out build/signoff/bounce-corners
+
+# the spread logic's testbench in Icarus, and its OpenROAD flow (about a minute on 3 cores, leaves build/logic/spread.v)
+logic-test:
+	logic/test.sh
+
+logic-flow:
+	logic/flow.sh

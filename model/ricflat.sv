@@ -7,8 +7,10 @@ module ricflat #(
   input logic latch,
   input logic [4:0] trim,
   input real vctrl,
+  input logic [3:0] legs,
   output logic pwm = 1'b0,
   output logic clk = 1'b0,
+  output logic ready,
   output real vtri
 );
 
@@ -29,6 +31,9 @@ module ricflat #(
 
   // events closer than this are taken as simultaneous
   localparam real resolution = 1e-15;
+
+  // spread legs on at rest, moved out of the fixed leg
+  localparam int resting_legs = 2;
 
   // source row in use, as offset + slope v
   real row_low, row_high, charge_offset, charge_slope, discharge_offset, discharge_slope;
@@ -99,10 +104,15 @@ module ricflat #(
     comparator_stale = 0;
   endfunction
 
+  // DAC units steered into itrim
+  function real units();
+    return fixed_units - resting_legs + $countones(legs) + trim;
+  endfunction
+
   // comparator delay at the turn, on the line through the delays at the untrimmed current and at delay_ratio times it
   function real turn_delay(input bit high);
     real ratio, untrimmed, other;
-    ratio = current_factor * (fixed_units + trim) / (fixed_units + untrimmed_code);
+    ratio = current_factor * units() / (fixed_units + untrimmed_code);
     untrimmed = high ? delay_high : delay_low;
     other = high ? delay_high_at_ratio : delay_low_at_ratio;
     turn_delay = untrimmed + (other - untrimmed) * (ratio - 1) / (delay_ratio - 1);
@@ -110,13 +120,10 @@ module ricflat #(
       turn_delay = 0;
   endfunction
 
-  function bit ready();
-    return awake_first && awake_second;
-  endfunction
-
   function void clock_fall();
     awake_second = awake_first;
     awake_first = en === 1'b1;
+    ready = awake_first && awake_second;
     latch_mode = latch === 1'b1;
   endfunction
 
@@ -125,7 +132,7 @@ module ricflat #(
       latched = 1;
     if (clk && !comparator)
       latched = 0;
-    pwm = ready() && (latch_mode ? latched : comparator);
+    pwm = ready && (latch_mode ? latched : comparator);
   endfunction
 
   // outputs low and the counter reset until en rises; the ramp then restarts at vl, charging
@@ -137,6 +144,7 @@ module ricflat #(
     latched = 0;
     awake_first = 0;
     awake_second = 0;
+    ready = 0;
     reversal_pending = 0;
     output_pending = 0;
     wait (en === 1'b1);
@@ -165,8 +173,8 @@ module ricflat #(
     if (output_pending && output_time < stop)
       stop = output_time;
 
-    // dv/dt = +-I(v) (fixed_units + trim) / (fixed_units + untrimmed_code) / C, by Heun
-    scale = current_factor * (fixed_units + trim) / ((fixed_units + untrimmed_code) * capacitance);
+    // dv/dt = +-I(v) units / (fixed_units + untrimmed_code) / C, by Heun
+    scale = current_factor * units() / ((fixed_units + untrimmed_code) * capacitance);
     if (!charging)
       scale = -scale;
     threshold = charging ? threshold_high : threshold_low;
@@ -241,7 +249,7 @@ module ricflat #(
 
     forever begin
       // on is en or ready, so a running carrier stops at the clk fall after en falls
-      if (!(en === 1'b1 || ready()))
+      if (!(en === 1'b1 || ready))
         sleep();
       grid = $realtime + time_step;
       do

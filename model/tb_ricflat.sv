@@ -8,7 +8,8 @@ module tb_ricflat;
   logic pwm, clk;
   real vtri;
 
-  ricflat dut (.en(en), .latch(latch), .trim(trim), .vctrl(vctrl), .pwm(pwm), .clk(clk), .vtri(vtri));
+  ricflat dut (.en(en), .latch(latch), .trim(trim), .vctrl(vctrl), .legs(4'b1100), .pwm(pwm), .clk(clk), .ready(),
+               .vtri(vtri));
 
   // parameter file, read here on its own
   real capacitance, threshold_high, threshold_low, delay_high, delay_low, fixed_units;

@@ -7,7 +7,8 @@ module tb_yield;
   logic pwm, clk;
   real vtri;
 
-  ricflat dut (.en(1'b1), .latch(1'b0), .trim(trim), .vctrl(vctrl), .pwm(pwm), .clk(clk), .vtri(vtri));
+  ricflat dut (.en(1'b1), .latch(1'b0), .trim(trim), .vctrl(vctrl), .legs(4'b1100), .pwm(pwm), .clk(clk), .ready(),
+               .vtri(vtri));
 
   // far longer than the period of any part
   localparam real clock_timeout = 100e-6;

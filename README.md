@@ -107,7 +107,7 @@ On a fresh machine with the tools below, from the project's root:
 
 There are two configurations. signoff/ricflat.toml (kind models) holds every row of the specification and the project's own rows, and simulates trigen from its extracted layout and the other blocks from their schematics. There trigen is Magic's extraction with the units of each matched group as one instance with m and the shorted dummies left out (layout/combine.py, build/layout/trigen_combined.spice), which signoff matches against the schematic. The carrier, steps and model benches run their frequency decks on the analog blocks alone (ricflat_analog in circuit/ricflat.spice, on and onb at the rails, kit inverters for pwmlatch's inputs), because pwmlatch only gates clk; every other whole-circuit bench runs the whole top level. signoff/trigen.toml (kind analog) holds the drawn trigen to DRC, LVS and capacitance extraction, and to its own row on trigen alone.
 
-Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells, then `signoff extract` and layout/combine.py), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the symbols into build/, which signoff run compares with the committed ones), `make bounce-corners` (the ground-bounce bench with latch low at every corner, whose edge counts CI prints at typical only). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient at a corner, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record), `make model-records` (the model bench's block simulations at every corner from -40 to 125 C in 5 C steps, then duty against vctrl, trimmed frequency against temperature and the trim yield over 1,000 model parts, model record). `make model-test` runs the model's self-checking testbench in Icarus, and `make plots` installs matplotlib and writes the datasheet's curves from the records and the last `signoff run` of ricflat.toml. `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record. `make supply` runs the carrier at 1.08, 1.2 and 1.32 V at every corner and temperature, with six samples at the two worst supply crossings, and writes the supply tables of the crossings record. `make steps-full CORNER=slow AT="--at vdd=1.2 --at temp=27"` runs the 32-code record at another corner, and `make delay-term` reads the records of tt, slow and fast and tabulates the trim's delay term against the worst trimmed error (trim step record).
+Other targets: `make netlists` (xschem netlists into build/), `make layout` (build/layout/trigen.gds from layout/trigen.py and the kit's PCells, then `signoff extract` and layout/combine.py), `make rules` (the project's own LU.b and wide-metal spacing script on that GDS), `make layout-picture` (doc/trigen_layout.png), `make symbols` (xschem's make_symbol writes every circuit/*.sym), `make views` (the symbols into build/, which signoff run compares with the committed ones), `make bounce-corners` (the ground-bounce bench with latch low at every corner, whose edge counts CI prints at typical only). Records too long for CI, each kept in doc/: `make steps-full` (the carrier at all 32 codes by transient at a corner, trim step record), `make mismatch` (the untrimmed carrier over 30 fixed-seed samples at typical, mismatch record), `make model-records` (the model bench's block simulations at every corner from -40 to 125 C in 5 C steps, then duty against vctrl, trimmed frequency against temperature and the trim yield over 1,000 model parts, model record). `make model-test` runs the model's self-checking testbench in Icarus, `make logic-test` the spread logic's testbench around the model and `make logic-flow` its OpenROAD flow (both also run as command benches of signoff/ricflat.toml), and `make plots` installs matplotlib and writes the datasheet's curves from the records and the last `signoff run` of ricflat.toml. `make crossings` runs each block's shortest bench and the carrier at the crossing corners from a copy of the configuration in build/ and writes the table of the crossings record. `make supply` runs the carrier at 1.08, 1.2 and 1.32 V at every corner and temperature, with six samples at the two worst supply crossings, and writes the supply tables of the crossings record. `make steps-full CORNER=slow AT="--at vdd=1.2 --at temp=27"` runs the 32-code record at another corner, and `make delay-term` reads the records of tt, slow and fast and tabulates the trim's delay term against the worst trimmed error (trim step record).
 
 ## Tools
 
@@ -120,7 +120,8 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | Magic and Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 kit under $PDK_ROOT | models, PCells, DRC deck, xschem symbols, and the standard cells of the benches' loads |
 | Python 3 with pytest | trim procedure, measurements, command benches and their tests |
-| Icarus Verilog 13 | the carrier model and its testbenches (`iverilog -g2012`, `vvp`) |
+| Icarus Verilog 13 | the carrier model, the spread logic and their testbenches (`iverilog -g2012`, `vvp`) |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | the spread logic's flow on the kit's sg13g2 standard cells ($FLOW_HOME, /opt/orfs/flow by default) |
 | matplotlib | the datasheet's curves, installed by `make plots` only |
 | GNU make | builds and runs everything |
 
@@ -133,6 +134,7 @@ Other targets: `make netlists` (xschem netlists into build/), `make layout` (bui
 | layout/ | the trigen layout script, the script that combines parallel units of its extraction for the whole-circuit benches, the rule script and the layout picture script |
 | benches/ | ngspice decks and the command benches, among them the model bench |
 | model/ | the real-number carrier model and its testbenches |
+| logic/ | the spread logic (SystemVerilog), its testbench around the carrier model, and the script and settings that take it through the kit's stock OpenROAD flow |
 | ricflat/ | the trim procedure, waveform measurements, the spread of sampled figures and the command benches' helpers |
 | signoff/ | the two configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest cases, the rule script's test shapes and the model's parameter file (tests/cases/), and the planted faults (tests/faults/) |

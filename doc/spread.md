@@ -20,7 +20,7 @@ The mean frequency with spread on differs from spread off by the curvature of f 
 
 ## DAC legs
 
-vtoi's fixed leg M10 (46 units, 184 fingers of 0.3/25 um) becomes 44 units (176 fingers), and four spread legs of one unit (4 fingers each, as the trim LSB leg M60) are added, each with a steering pair to itrim or to dump as the trim legs have. The legs share the output stage's common source vdds, so the power-down switch M84 cuts them too. With spread low, legs 0 and 1 steer to itrim, so the sum is 46 + code units as before. The steering switches are the size of the LSB leg's (0.6/0.13 um). At slow, code 31 and level 4 the legs keep 0.38 V across them at 0.57 V of gate drive, and a row of the vtoi bench holds that margin.
+vtoi's fixed leg M10 (46 units, 184 fingers of 0.3/25 um) becomes 44 units (176 fingers), and four spread legs of one unit (4 fingers each, as the trim LSB leg M60) are added, each with a steering pair to itrim or to dump as the trim legs have. The legs share the output stage's common source vdds, so the power-down switch M84 cuts them too. With spread low, the legs driven by legs[3] and legs[2] steer to itrim (the Johnson state 1100), so the sum is 46 + code units as before. The steering switches are the size of the LSB leg's (0.6/0.13 um). At slow, code 31 and level 4 the legs keep 0.38 V across them at 0.57 V of gate drive, and a row of the vtoi bench holds that margin.
 
 The spread legs' mismatch adds to the trim's. Each is one unit, so the level steps carry the unit's spread (the DAC's unit legs are typed out by their script and matched as the trim legs).
 
@@ -57,3 +57,7 @@ A planted logic fault compares the count's rollover at 10 in place of 9, so each
 ## CPU
 
 The whole circuit with the logic as standard cells cost 3.1 times as much as without it (5 us at tt, 27 C, a hand mapping of about 420 transistors), and the standard cells' flip-flops were the source of the solver's stalls in the first cut of pwmlatch. One rise of the profile is 40 periods, about 14 CPU minutes a corner on that measure, or some 40 minutes over three corners, which the budget of 200 cannot hold beside today's run. The bench starts the logic at level 0 by initial conditions on its flip-flops, runs one rise only, and its cost is measured on the synthesised netlist before it lands. CPU must be found elsewhere in CI first, or the bench stays open.
+
+## State of the work
+
+The logic, its testbench and its flow are built (logic/), and the model has the legs input and the ready output, with legs at 1100 giving the former model exactly. The spread legs in vtoi, ready out of pwmlatch, the spread pin at the top level, the whole-circuit spread bench, the logic in the powerdown bench, the legs row of the vtoi bench and the spectrum record are not built yet.
