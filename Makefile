@@ -127,6 +127,7 @@ bounce-corners: netlists layout
 # the spread logic's testbench in Icarus, and its OpenROAD flow (about a minute on 3 cores, leaves build/logic/spread.v)
 logic-test:
 	logic/test.sh
+	tail -n 1 build/logic/tb_spread.log | grep -qx PASS
 
 logic-flow:
 	logic/flow.sh

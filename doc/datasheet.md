@@ -137,14 +137,18 @@ where b = 80 ns is the part of the period that does not scale with itrim (the de
 
 ## Carrier model
 
-model/ricflat.sv is a real-number SystemVerilog model of the carrier and modulator for Icarus Verilog (`iverilog -g2012`). It integrates dv/dt = I(v) / C on each ramp, with the charge and discharge currents tabulated against vtri, turns the ramp td_h after vtri crosses vh and td_l after it crosses vl, with each delay on a line against the trim current through its values at code 16 and at the trimmed code (the comparators answer a steeper ramp in another time), and switches pwm after pwmcomp's rise or fall delay once vtri crosses vctrl plus pwmcomp's offset, both tabulated against vctrl. The trim code scales both currents by (46 + code) / (46 + 16).
+model/ricflat.sv is a real-number SystemVerilog model of the carrier and modulator for Icarus Verilog (`iverilog -g2012`). It integrates dv/dt = I(v) / C on each ramp, with the charge and discharge currents tabulated against vtri, turns the ramp td_h after vtri crosses vh and td_l after it crosses vl, with each delay on a line against the trim current through its values at code 16 and at the trimmed code (the comparators answer a steeper ramp in another time), and switches pwm after pwmcomp's rise or fall delay once vtri crosses vctrl plus pwmcomp's offset, both tabulated against vctrl. The trim code and the spread legs scale both currents by (44 + n + code) / (46 + 16), where n is the number of legs on (two at rest, which gives (46 + code) / (46 + 16)).
 
 | Port | Type | Description |
 |---|---|---|
+| en | input logic | high runs the carrier; low stops it and holds pwm and clk low |
+| latch | input logic | high selects the latched pwm |
 | trim[4:0] | input logic | trim code |
 | vctrl | input real | control voltage, V |
+| legs[3:0] | input logic | spread legs steered into itrim; 1100 at rest |
 | pwm | output logic | PWM output |
 | clk | output logic | high while the ramp charges |
+| ready | output logic | high once the wake counter has run, as pwmlatch's ready |
 | vtri | output real | ramp voltage, V |
 
 The model reads its parameters at time 0 from the file given by `+ricflat_parameters=PATH`. The reader is in model/ricflat_parameters.svh, which the model includes, so every compile of the model names model/ as an include folder (`iverilog -g2012 -I model`). A missing file, key, table row or number stops the simulation with an error. The file is written by the model bench (benches/model.py), never by hand:
