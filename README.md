@@ -19,7 +19,7 @@ The datasheet is doc/datasheet.md: pins, modes, electrical characteristics with 
 
 ## Results
 
-The figures below are from `.ci/run` on a clean clone of commit a643bc4 on 2026-12-26, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 63 of 63 items passed, the stretch row met, the three planted circuit faults caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,968 s on 8 cores and the run printed 190.0 CPU minutes, within the budget of 200. The carrier, trim-step and model rows come from the analog blocks alone (ricflat_analog), and the function, duty, supply, settling and mode rows from the whole circuit with pwmlatch. In both, trigen is its extracted layout (capacitance only, parallel units combined) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own, those from powerdown_current_typical down of the modes.
+The figures below are from `.ci/run` on a clean clone of commit b13a87b on 2026-12-26, beside a copy of the shared folder and with an empty HOME. `signoff run signoff/ricflat.toml` ended SIGNOFF PASS (spec 68 of 68 items passed, the stretch row met, the three planted circuit faults and the planted logic fault caught) and `signoff run signoff/trigen.toml` ended SIGNOFF PASS. `make check` took 1,851 s on 8 cores and the run printed 181.8 CPU minutes, within the budget of 200 (the run of a643bc4, without the spread logic, printed 190.0 on the same machine, so the figure varies by some 5% with the machine's load). The carrier, trim-step and model rows come from the analog blocks alone (ricflat_analog), and the function, duty, supply, settling and mode rows from the whole circuit with pwmlatch. In both, trigen is its extracted layout (capacitance only, parallel units combined) and the other blocks are their schematics with junction areas and estimated wire loads. The model's rows judge the real-number model, whose parameters come from block simulations at the same corner and temperature with trigen extracted. The rows from bandgap_supply_step_ringing down are the project's own, those from powerdown_current_typical to latch_edges of the modes, and the last five of the spread logic, which is built and checked but not yet connected to the circuit.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
@@ -87,12 +87,17 @@ The figures below are from `.ci/run` on a clean clone of commit a643bc4 on 2026-
 | latch_duty_delta_50 | at least -0.2, at most 0.2 % | 0.0084444 % | slow | 0.0032046 to 0.0084444 | schematic | met |
 | latch_duty_delta_75 | at least -0.2, at most 0.2 % | 0.0083611 % | slow | 0.0032424 to 0.0083611 | schematic | met |
 | latch_edges | at least 2, at most 2 edges | 2 edges | tt | 2 to 2 | schematic | met |
+| spread_logic_failures | at least 0, at most 0 count | 0 count | tt | 0 to 0 | spread logic in Icarus around the model | met |
+| spread_logic_unknown_outputs | at least 0, at most 0 count | 0 count | tt | 0 to 0 | spread logic in Icarus around the model | met |
+| spread_route_violations | at least 0, at most 0 count | 0 count | tt | 0 to 0 | spread logic through the OpenROAD flow | met |
+| spread_slack_slow | at least 0 ns | 0.4327 ns | tt | 0.4327 to 0.4327 | spread logic through the OpenROAD flow | met |
+| spread_slack_fast | at least 0 ns | 0.1451 ns | tt | 0.1451 to 0.1451 | spread logic through the OpenROAD flow | met |
 
-Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, pwmcomp and vtoi loop-gain rows at typical). The combined extraction and the new switches changed the draws of every mismatch sample since the run of 57f33cf, so the sample rows moved (pwmcomp_duty_error_mismatch from -0.70 to -1.14 points, trimmed_frequency_mismatch from -1.37 to -1.47%). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us at six of nine points), pwmcomp's nmos tail gate on vss by duty_linearity (2.91% at slow and -40 C), and pwmlatch's clk phases swapped by latch_duty_delta_25 (25.0 to 25.2 points at every corner). trimmed_frequency_supply runs the carrier at 1.08 and 1.32 V at every process corner at -40 and 125 C. signoff/pending holds three rows of the project's own and none of the specification: the carrier's change over the supply (0.39 to 0.91% against the 0.4% share of the budget, supply record in doc/crossings.md, not run again on this design), the untrimmed carrier's mismatch spread (0.926% over 30 samples at typical against 0.65%, mismatch record, not run again on this design), and the trigen layout that a program places.
+Mismatch rows draw six fixed-seed samples at tt, slow and fast (the trim-span, pwmcomp and vtoi loop-gain rows at typical). The combined extraction and the new switches changed the draws of every mismatch sample since the run of 57f33cf, so the sample rows moved (pwmcomp_duty_error_mismatch from -0.70 to -1.14 points, trimmed_frequency_mismatch from -1.37 to -1.47%). The planted circuit faults are caught in the same run: the start-up injector driven ahead of its inverter by bandgap_startup (20 us at six of nine points), pwmcomp's nmos tail gate on vss by duty_linearity (2.91% at slow and -40 C), pwmlatch's clk phases swapped by latch_duty_delta_25 (25.0 to 25.2 points at every corner), and the spread logic's count rolling over at 10 by spread_logic_failures (36 failed checks). trimmed_frequency_supply runs the carrier at 1.08 and 1.32 V at every process corner at -40 and 125 C. signoff/pending holds three rows of the project's own and none of the specification: the carrier's change over the supply (0.39 to 0.91% against the 0.4% share of the budget, supply record in doc/crossings.md, not run again on this design), the untrimmed carrier's mismatch spread (0.926% over 30 samples at typical against 0.65%, mismatch record, not run again on this design), and the trigen layout that a program places.
 
 Every command bench prints op_restarts (an operating point found again from a looser start) and first_order_runs (a transient run again with first-order integration after second order stalled) at every point. In this run the operating point was restarted at one carrier point (slow, -40 C, 1.32 V), the top bench at tt and -40 C, the bounce bench at tt and the wake bench at slow with codes 0 and 31. First order was used at three carrier points (fast, -40 C, sample 3; fast, 125 C, samples 1 and 2), the model bench at tt and at fast, 125 C, and the powerdown bench at tt and at slow, 125 C. Every other point ran second order from its first operating point.
 
-CPU minutes of each command bench's ngspice runs in this run, summed from the points' notes: carrier 45.7 over 57 points, top 18.7 over 10, wake 18.7 over 6, startup 20.1 over 9, steps 17.3 over 9, model 14.1 over 9, duty 9.6 over 6, powerdown 6.8 over 9, bounce 4.7 over 3, bounce_continuous 3.1 over 1, bandgap_step 1.2 over 9; together 160.0 of the 190.0. The rest is the deck benches (dac, pwmcomp_duty, trigen_sources, vtoi_loop, bandgap_startup, bandgap_loop, bandgap_wake, latch_duty), the three planted-fault runs, extraction, DRC and LVS, pytest and the model's testbench, whose CPU time was not measured one by one.
+CPU minutes of each command bench's ngspice runs in this run, summed from the points' notes: carrier 47.2 over 57 points, top 18.9 over 10, startup 17.9 over 9, wake 17.1 over 6, steps 15.3 over 9, model 12.1 over 9, duty 7.8 over 6, powerdown 6.4 over 9, bounce 4.7 over 3, bounce_continuous 2.9 over 1, bandgap_step 1.2 over 9; together 151.5 of the 181.8. The spread logic's OpenROAD flow took 58.9 CPU s (48.4 s of wall time on 3 cores). The rest is the deck benches (dac, pwmcomp_duty, trigen_sources, vtoi_loop, bandgap_startup, bandgap_loop, bandgap_wake, latch_duty), the spread logic's testbench, the four planted-fault runs, extraction, DRC and LVS, pytest and the model's testbench, whose CPU time was not measured one by one.
 
 trigen alone, extracted (signoff/trigen.toml): DRC has no error in the kit's deck, LVS matches, the block is 123,381 um2 with 2,281 fF of wiring, and the planted layout fault (a missing Via1 on every gate) is caught by LVS. trigen_frequency (at least 0.82, at most 1.30 MHz) reads 0.889 to 1.105 MHz over the three corners at -40, 27 and 125 C, fed 4.75 uA, in the same run. That configuration simulates Magic's extraction as it is, with every unit a device of its own.
 

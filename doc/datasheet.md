@@ -164,6 +164,12 @@ The model reads its parameters at time 0 from the file given by `+ricflat_parame
 
 The model bench runs these block simulations at each corner and temperature of the sign-off, writes the file, runs the self-checking testbench model/tb_ricflat.sv on it, and runs the whole circuit at code 16 and at the trimmed code for the two frequencies that the model is compared with. Each window comparator's delay is measured twice, from trigen transients at the code-16 current and at the trimmed code's current (code 31 where the trimmed code is 16), and the model places each delay on the line through the two against the trim current. At tt and 27 C the model runs at 1.0264 MHz against 1.0229 MHz on the transistors at code 16 (+0.35%), and at 0.9960 MHz against 0.9927 MHz at the trimmed code 14 (+0.33%) (CI). The testbench checks the model's frequency at code 16 and at the trimmed code against the period that it integrates from the file's tables, the duty at 25, 50 and 75% of the span against the duty integrated from the tables, and that pwm and clk are never unknown. `make model-test` runs it on tests/cases/model/parameters_tt_27.txt, a file that the model bench wrote at tt and 27 C. model/tb_yield.sv runs a list of model parts (current factor and trim code) in one simulation, for the yield record.
 
+## Spread spectrum (in progress)
+
+The spread option is planned in doc/spread.md. With pin spread high, four one-unit legs of vtoi's DAC step the charge current through the levels 2, 3, 4, 3, 2, 1, 0, 1 units above a fixed leg two units shorter than today's, ten carrier periods a level, so the current moves by plus and minus two units (3.2% at code 16) about the trimmed value and the mean frequency stays within 0.2% of spread low. Only the logic is built so far: the legs, the spread pin at the top level and the spectrum record are not, and the frequency rows above are judged with spread low.
+
+The logic (logic/spread.sv) holds a two-stage synchroniser for spread, a period count and a 4-bit Johnson state that drives the legs directly, reset to 1100 while pwmlatch's ready is low. Through the kit's stock OpenROAD flow at a 500 ns clock with a 5% derate it has 62 standard cells of 1,007 um2, no routing violation, and a worst slack of 0.433 ns at the slow corner and 0.145 ns at the fast one, both set by hold (CI). Its testbench around the carrier model finds no failed check and no unknown output (CI).
+
 ## Layout
 
 trigen is drawn by layout/trigen.py from the kit's PCells and is 119,412 um2. The charge and discharge mirrors and each comparator's input pair are placed in common-centroid groups with dummies, the ramp capacitor is one cap_cmim, and substrate ties meet LU.b. It has no DRC error in the kit's deck, matches its schematic in LVS, and carries 2,135 fF of wiring after capacitance extraction (signoff/trigen.toml, CI). Fed the code-16 current alone (4.75 uA), it runs at 0.890 to 1.106 MHz over the three corners. The script places and routes the block by program, and it is to be redrawn at explicit coordinates (signoff/pending).

@@ -292,3 +292,7 @@ pwmlatch then took 37% of each iteration, and it only gates clk. The carrier, st
 The stalls were traced with a diagnostic wrapper around the kit's MOS model in a scratch deck. In the step that stalled, the first Newton iterates put the whole circuit's nodes near 1e6 V before the model returned NaN. In many earlier steps at pwm edges the first iterates had put pwm, its load inverter and the stack nodes of pwmlatch's latch gate 3 to 9 V outside the rails and recovered. Estimated wire loads of 0.5 fF on pwmlatch's routed nets, which its schematic now carries, moved one deck's stall but not the others. Eight decks that stalled in a scratch run at every corner all ran through with a truncation error tolerance of 1 or of 3, at about 1.2 times the CPU of a deck that does not stall, so the whole-circuit decks set trtol 3, and the first-order rerun stays as the last resort. One deck of the powerdown bench (a supply ramp with en low at tt and -40 C) then stalled with steps of up to 20 ns while asleep, in second and in first order, and ran through with 10 ns and with 2 ns, so its steps are held to 10 ns.
 
 The clean-clone run of commit a643bc4 then printed 190.0 CPU minutes with every row met, against 163.3 before the modes. Its whole-circuit and carrier points still fell back to first order at seven points (three carrier samples at fast, the model bench at tt and at fast, 125 C, the powerdown bench at tt and at slow, 125 C).
+
+## Spread logic: the planted fault read as a failed run
+
+The first clean-clone run with the spread logic (commit 239a46d) ended SIGNOFF FAIL on its faults: with the count rolling over at 10 the testbench found 36 failed checks, but its runner exited non-zero on FAIL, so the sign-off read the bench as giving no value rather than spread_logic_failures as missed. The runner now fails only when the testbench does not finish or its figure lines are missing, the failed checks are the figure, and `make logic-test` still requires PASS. The next run (commit b13a87b) caught the fault.
