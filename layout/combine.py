@@ -25,7 +25,7 @@ def value(text):
 
 
 def combine(lines):
-    kept, groups, order = [], {}, []
+    kept, groups = [], {}
     for line in lines:
         fields = line.split()
         if not fields or not line.startswith("X") or not any(field in MOS for field in fields):

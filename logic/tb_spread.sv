@@ -25,36 +25,6 @@ module tb_spread;
   logic [3:0] profile[turn_steps] = '{4'b1100, 4'b1110, 4'b1111, 4'b0111, 4'b0011, 4'b0001, 4'b0000, 4'b1000};
   int profile_level[turn_steps] = '{2, 3, 4, 3, 2, 1, 0, 1};
 
-  integer trim_code;
-
-  task automatic read_parameters(input string path);
-    integer file, rows;
-    string line, key;
-    real value;
-    bit found = 0;
-
-    file = $fopen(path, "r");
-    if (file == 0)
-      $fatal(1, "tb_spread: cannot open %s", path);
-    while ($fgets(line, file)) begin
-      key = "";
-      if ($sscanf(line, "%s %f", key, value) != 2 || key.substr(0, 0) == "#")
-        continue;
-      if (key == "trim_code") begin
-        trim_code = value;
-        found = 1;
-      end
-      // skip the tables
-      if (key == "sources" || key == "comparator")
-        for (rows = value; rows > 0 && $fgets(line, file); )
-          if ($sscanf(line, "%s", key) == 1 && key.substr(0, 0) != "#")
-            rows--;
-    end
-    $fclose(file);
-    if (!found)
-      $fatal(1, "tb_spread: %s: no trim_code", path);
-  endtask
-
   function automatic int position(input logic [3:0] state);
     for (int index = 0; index < turn_steps; index++)
       if (profile[index] === state)
@@ -137,14 +107,9 @@ module tb_spread;
   endtask
 
   initial begin
-    string path;
     int count, total, level_sum;
     logic [3:0] old_state, new_state;
     real spread_low_period, start, mean_period, mean_level;
-
-    if (!$value$plusargs("ricflat_parameters=%s", path))
-      $fatal(1, "tb_spread: no parameter file, give +ricflat_parameters=PATH");
-    read_parameters(path);
 
     fork
       forever begin
@@ -155,8 +120,9 @@ module tb_spread;
     join_none
 
     // power-up with en high
-    // trim is set a picosecond in, so the model's ready falls from unknown once the logic waits on it
-    #1e-12 trim = trim_code;
+    // trim is set a picosecond in, from the parameters that the model has read at time 0, so the model's ready
+    // falls from unknown once the logic waits on it
+    #1e-12 trim = carrier.trim_code;
     @(posedge ready);
     #1e-9;
     check("reset_state", legs === profile[0], $sformatf("%b", legs));
