@@ -296,3 +296,7 @@ The clean-clone run of commit a643bc4 then printed 190.0 CPU minutes with every 
 ## Spread logic: the planted fault read as a failed run
 
 The first clean-clone run with the spread logic (commit 239a46d) ended SIGNOFF FAIL on its faults: with the count rolling over at 10 the testbench found 36 failed checks, but its runner exited non-zero on FAIL, so the sign-off read the bench as giving no value rather than spread_logic_failures as missed. The runner now fails only when the testbench does not finish or its figure lines are missing, the failed checks are the figure, and `make logic-test` still requires PASS. The next run (commit b13a87b) caught the fault.
+
+## Modes: benches that the first cut broke, and a fault whose build failed
+
+Two failures of the first clean-clone run of the modes (commit 9225fda, SIGNOFF FAIL) were in the benches, not the circuits. The steps and model benches instance the blocks on their own and still gave pwmcomp its former six pins, so ngspice refused their decks and five rows gave no value; pwmcomp now gets on and onb there as in the top level. In the next run (commit 9254435) the trigen layout fault's build, `make layout`, also ran the extraction for the combined netlist, which a layout that fails LVS cannot pass, so the fault's build failed instead of LVS; the fault now builds the GDS alone. The run of a643bc4 passed.
