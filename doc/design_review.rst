@@ -297,3 +297,21 @@ The spread plan was read against the specification, the architecture, the modes 
      - none found
      - The plan cited vtoi_sink_margin for the legs, which judges M13 and M14; the legs' headroom gets a row of its own.
      - a legs row in the vtoi bench
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 28 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 49
+     - One en fall's 0.26 us stood as pwm's bound after en falls; sf, fs and crossed passives, run at 27 C only, read as covered to 125 C.
+     - overclaim
+     - Bound of finding 37 given; crossings narrowed.
+     - finding 37

@@ -2,7 +2,9 @@
 
 The specification's ranges allow process, supply, temperature and passives to meet in more ways than the three sign-off corners. `make crossings` (benches/crossings.py) runs each block's shortest bench and the carrier bench once at each crossing below, outside CI, from a copy of signoff/ricflat.toml with seven more corners in build/, each bench at its crossing's temperature, and writes the table. trigen is its extracted layout in every bench that contains it, and the other blocks are their schematics. hbt follows the passives, and sf and fs run typical passives. The table comes from these runs on 2026-12-25, on the design of the clean-clone CI run of commit 6dbbd34.
 
-Every binding row, every row of the project's own and the stretch row (within 2% after trim) are met at every crossing. The carrier after trim reads -0.72 to +0.96% at the crossings' own supply, and -0.89 to +1.02% with the supply ends that trimmed_frequency_supply adds at the same temperatures. The largest error is at ff, 1.08 V and 125 C, as on the earlier designs (+1.83% on the design of a59e6b3). ss, 1.08 V and 125 C with wcs passives is also the sign-off's slow corner at 125 C.
+Every binding row, every row of the project's own and the stretch row (within 2% after trim) are met at every crossing of the table. Those are the first three at their own supply and temperature, and sf, fs and the two crossed-passive corners at 27 C only (1.2 V, and the supply ends at 27 C). The carrier after trim reads -0.72 to +0.96% at the crossings' own supply, and -0.89 to +1.02% with the supply ends that trimmed_frequency_supply adds at the same temperatures. Of these, the largest error is at ff, 1.08 V and 125 C, as on the earlier designs (+1.83% on the design of a59e6b3). ss, 1.08 V and 125 C with wcs passives is also the sign-off's slow corner at 125 C.
+
+Outside the table, the stretch row fails at fs, 125 C and 1.08 V: trimmed once at 27 C and 1.2 V (code 15) and held, the whole circuit read +2.79% against 1 MHz there, and +0.59% at 125 C and 1.2 V (a scratch run of the whole circuit, trigen extracted, on 2026-12-26, not of `make crossings`); the 3% limit holds. When hot, the carrier moves much more between 1.08 and 1.32 V there than at the sign-off corners, because the vh window comparator's NMOS input pair is left little drain-source voltage under its slow-PMOS diode loads at low supply. No requirement binds a skewed corner.
 
 | Block | Crossing | Figure |
 |---|---|---|

@@ -60,7 +60,7 @@ While en is low every block is off: the bandgap's mirror gates are held at vdd, 
 
 When en rises with the supply up, the start-up circuit starts the bandgap core exactly as after a supply ramp. A wake counter in pwmlatch is released on the first clk rise after the core runs and then counts three clk falls, so pwm and clk leave the IP from a clk fall after the carrier has run whole periods, and no pulse shorter than a period's share of vctrl reaches the pins. The carrier is within 3% of its final period 10.9 us after en rises at worst (slow, code 0), 5.5 us at tt with code 31, and 4.3 to 7.8 us after an en low of 2 us, over the three corners at codes 0 and 31 (CI).
 
-When en falls while the carrier runs, a pwm pulse in progress ends at its own vctrl crossing, en is sampled at the next clk fall, and pwm and clk then stay low while the blocks turn off. pwm is low at most 0.26 us after en falls with vctrl at mid-scale (CI). The bound is one carrier period, which exceeds 1 us only with vctrl near the top of the triangle on a part trimmed low. An en low pulse shorter than the time to the next clk fall is not seen.
+When en falls while the carrier runs, a pwm pulse in progress ends at its own vctrl crossing, en is sampled at the next clk fall, and pwm and clk then stay low while the blocks turn off. When en falls just after a clk fall, on stays high until the next clk fall, so a whole pwm pulse still starts and ends. pwm is therefore low within (1 + x) T / 2 of en falling, where T is the carrier period and x is vctrl's place in the span, which is 0.75 of a period at mid-scale and one period at the top of the span. It exceeds 1 us only with vctrl near the top of the triangle on a part trimmed low. An en low pulse shorter than the time to the next clk fall is not seen.
 
 latch is sampled with the wake counter at each clk fall, so the mode changes only where both outputs are low. In latched mode the latch is set only while clk is low and the comparator is high, and reset only while clk is high and the comparator is low, so comparator chatter in between cannot reach pwm. Within a few millivolts of vh (the comparator delays times the ramp slope) pwm stays high through a period, and as close to vl no pulse leaves.
 
@@ -72,7 +72,7 @@ A buck converter's switch current returning through a pad that the IP shares mov
 
 The figures hold over vdd 1.08 to 1.32 V and -40 to 125 C at the corners named, with pwm and clk each loaded by a kit inverter and 20 fF, vctrl through 10 kohm, and the trim inputs through 1 kohm. The corners are tt (1.2 V), slow (ss transistors, worst-case resistor and capacitor, 1.08 V) and fast (ff transistors, best-case passives, 1.32 V), each at -40, 27 and 125 C. Samples are six fixed-seed mismatch draws at each of the three corners unless the table says otherwise.
 
-The source column says what was simulated. E: the whole circuit with trigen from its extracted layout (capacitance only, the units of each matched group combined) and the other blocks from their schematics with junction areas and estimated wire loads. A: the analog blocks alone (the top level less pwmlatch, with kit inverters for its inputs), as in E otherwise. S: schematic only. M: the real-number model (model/ricflat.sv) with its parameters from block simulations at the same corner and temperature. The run column names the run. CI: the clean-clone `.ci/run` named in the README's results. MR: `make model-records` (doc/model_records.md). MM: `make mismatch` (doc/mismatch.md). SF: `make steps-full` (doc/trim_steps.md). SU: `make supply` (doc/crossings.md). CR: `make crossings` (doc/crossings.md). The MR lines and the model's records were made on the design of commit e8fb376, before the supply work, and were not run again on the present design.
+The source column says what was simulated. E: the whole circuit with trigen from its extracted layout (capacitance only, the units of each matched group combined) and the other blocks from their schematics with junction areas and estimated wire loads. A: the analog blocks alone (the top level less pwmlatch, with kit inverters for its inputs), as in E otherwise. S: schematic only. H: by hand from the circuit's timing (modes plan), with no run behind it. M: the real-number model (model/ricflat.sv) with its parameters from block simulations at the same corner and temperature. The run column names the run. CI: the clean-clone `.ci/run` named in the README's results. MR: `make model-records` (doc/model_records.md). MM: `make mismatch` (doc/mismatch.md). SF: `make steps-full` (doc/trim_steps.md). SU: `make supply` (doc/crossings.md). CR: `make crossings` (doc/crossings.md). The MR lines and the model's records were made on the design of commit e8fb376, before the supply work, and were not run again on the present design.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The source column says what was simulated. E: the whole circuit with trigen from
 | Supply current asleep | en low, 20 to 25 us after a stop or a supply ramp; typical at tt, 27 C | | 0.014 | 1.21 | uA | E | CI |
 | Wake-up time | en rising with the supply up, to within 3% of the final period, codes 0 and 31 | 5.47 | | 10.92 | us | E | CI |
 | Wake-up time after 2 us asleep | as above | 4.33 | | 7.79 | us | E | CI |
-| pwm low after en falls | vctrl 0.55 V, codes 0 and 31 | 0 | | 0.26 | us | E | CI |
+| pwm low after en falls | vctrl 0.55 V (mid-scale), en falling at any place in the period; CI read 0 to 0.26 us from one en fall at each corner and code, which an en fall just after a clk fall exceeds | 0 | | 0.75 | periods | H | none |
 | Current into vctrl and the trim inputs asleep | sum of magnitudes | | | 0.55 | nA | E | CI |
 | Pulses or gaps under 20 ns at wake-up and power-up | pwm and clk, codes 0, 16 and 31 | | 0 | | | E | CI |
 | pwm edges a period, latch high, shared ground pad | 1.2 ohm pad, 24.5 to 32.9 mV of bounce, every corner | 2 | | 2 | | E | CI |
@@ -124,7 +124,7 @@ The source column says what was simulated. E: the whole circuit with trigen from
 
 The mismatch spread before trim is 0.926% (MM), above the 0.65% that the budget of the untrimmed window allows, and this stands open in signoff/pending. The readings at 27 C and 1.2 V lie 4.1% above 0.82 MHz at slow (0.854 MHz) and 4.7% below 1.30 MHz at fast (1.239 MHz), 4.5 and 5.0 sigma of that spread (CI). The six samples at each corner fall inside the window and meet the trimmed limit. On the model of the earlier design (spread 0.507%), no part of 1,000 at any corner is refused at trim, and every part stays within 2% from -40 to 125 C (MR).
 
-At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -0.72 to +0.96%, and -0.89 to +1.02% with both supply ends at the same temperatures (CR). Over 1.08, 1.2 and 1.32 V at every corner and temperature it reads -1.30 to +0.96%, and the untrimmed carrier moves 0.39 to 0.91% over the supply, more than the 0.4% that the design budget gives it (SU).
+At the crossings outside CI (slow and hot, fast and hot at 1.08 V, fast and cold at 1.08 V, each process against the other extreme of the passives, sf and fs), every block's own rows hold and the carrier after trim reads -0.72 to +0.96%, and -0.89 to +1.02% with both supply ends at the same temperatures (CR, on the design of commit 6dbbd34). sf, fs and the two crossed-passive corners were run at 27 C only, and at fs, 125 C and 1.08 V the trimmed carrier is outside 2%, though within 3% (crossings record). Over 1.08, 1.2 and 1.32 V at every corner and temperature it reads -1.30 to +0.96%, and the untrimmed carrier moves 0.39 to 0.91% over the supply, more than the 0.4% that the design budget gives it (SU).
 
 ## Trim procedure
 
