@@ -60,7 +60,7 @@ While en is low every block is off: the bandgap's mirror gates are held at vdd, 
 
 When en rises with the supply up, the start-up circuit starts the bandgap core exactly as after a supply ramp. A wake counter in pwmlatch is released on the first clk rise after the core runs and then counts three clk falls, so pwm and clk leave the IP from a clk fall after the carrier has run whole periods, and no pulse shorter than a period's share of vctrl reaches the pins. The carrier is within 3% of its final period 10.9 us after en rises at worst (slow, code 0), 5.5 us at tt with code 31, and 4.3 to 7.8 us after an en low of 2 us, over the three corners at codes 0 and 31 (CI).
 
-When en falls while the carrier runs, a pwm pulse in progress ends at its own vctrl crossing, en is sampled at the next clk fall, and pwm and clk then stay low while the blocks turn off. When en falls just after a clk fall, on stays high until the next clk fall, so a whole pwm pulse still starts and ends. pwm is therefore low within (1 + x) T / 2 of en falling, where T is the carrier period and x is vctrl's place in the span, which is 0.75 of a period at mid-scale and one period at the top of the span. It exceeds 1 us only with vctrl near the top of the triangle on a part trimmed low. An en low pulse shorter than the time to the next clk fall is not seen.
+When en falls while the carrier runs, a pwm pulse in progress ends at its own vctrl crossing, en is sampled at the next clk fall, and pwm and clk then stay low while the blocks turn off. When en falls just after a clk fall, on stays high until the next clk fall, so a whole pwm pulse still starts and ends. pwm is therefore low within (1 + x) T / 2 of en falling, where T is the carrier period and x is vctrl's place in the span: 0.75 of a period at mid-scale and one period at the top of the span. It exceeds 1 us only with vctrl near the top of the triangle on a part trimmed low. An en low pulse shorter than the time to the next clk fall is not seen.
 
 latch is sampled with the wake counter at each clk fall, so the mode changes only where both outputs are low. In latched mode the latch is set only while clk is low and the comparator is high, and reset only while clk is high and the comparator is low, so comparator chatter in between cannot reach pwm. Within a few millivolts of vh (the comparator delays times the ramp slope) pwm stays high through a period, and as close to vl no pulse leaves.
 
